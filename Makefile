@@ -1,0 +1,41 @@
+# tandem-vane
+
+CONFIG := signoff/tandem_vane.toml
+VENV := build/venv
+SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: check test signoff sweep stimulus headroom lock clean
+
+check: test signoff
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+test: $(VENV)/.ready
+	python3 -m pytest -v tests
+
+signoff: $(VENV)/.ready
+	signoff run $(CONFIG)
+
+sweep: $(VENV)/.ready
+	signoff sim $(CONFIG) phase_sweep --corner tt
+	python3 -m measure.plot $(SWEEP)/phase_sweep.raw doc/phase_sweep_tt.png
+
+headroom: $(VENV)/.ready
+	for corner in ss_cold ss_hot; do \
+	  signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; \
+	done
+
+stimulus: $(VENV)/.ready
+	python3 -m measure.stimulus
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+tandem_vane IF leakage, code 0 then every tail off
+.include ../circuits/tandem_vane.spice
+.include harness.spice
+.include stimulus/leakage_codes.spice
+
+* RF tone, -30 dBm available
+vrf rf_drive vss sin(0 20m 2.45g)
+
+.option num_threads=1
+.save time v(if_p) v(if_n)
+.control
+set num_threads=1
+set filetype=binary
+tran 5p 60n 0 5p
+write if_leakage.raw
+.endc
+.end

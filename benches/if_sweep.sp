@@ -1,0 +1,17 @@
+tandem_vane IF sweep, 32 codes through the mixer
+.include ../circuits/tandem_vane.spice
+.include harness.spice
+.include stimulus/if_codes.spice
+
+* RF tone, -30 dBm available
+vrf rf_drive vss sin(0 20m 2.45g)
+
+.option num_threads=1
+.save time v(if_p) v(if_n)
+.control
+set num_threads=1
+set filetype=binary
+tran 5p 705n 0 5p
+write if_sweep.raw
+.endc
+.end

@@ -1,0 +1,17 @@
+tandem_vane mismatch sample, 32 codes at the sign-stage output
+.include ../circuits/tandem_vane.spice
+.include harness.spice
+.include stimulus/phase_codes.spice
+
+* RF port idle
+vrf rf_drive vss 0
+
+.option num_threads=1
+.save time v(x1.lo_p) v(x1.lo_n)
+.control
+set num_threads=1
+set filetype=binary
+tran 5p 97n 0 5p
+write mismatch.raw
+.endc
+.end

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any design work, against the specification alone. Each finding below came with
+a failing case computed from the PDK's model files. The plan was then fixed, and each fix is covered by the
+test or run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Balance pairs with crossed drains put each line 1 to 7 on one output through four unit Cgd. The LO
+       feedthrough is 0.15 to 0.37 mA against about 0.5 mA of signal, codes move by 11 to 47 deg and the IF
+       falls only 5 to 10 dB with every tail off.
+     - high
+     - Each balance pair is built and wired exactly like the ninth pair, so every line meets each selector
+       output through exactly two unit Cgd.
+     - ``tests/test_netlist.py`` counts the unit devices from each line to each output (two and two).
+       ``if_leakage`` and ``phase_sweep`` run at every corner.
+   * - R2
+     - Every deck carries the bias bank, so the element holds about 290 to 350 MOSFETs. At a 2 ps step
+       ``if_sweep`` alone was 27 CPU-minutes, and the sign-off did not fit its time.
+     - high
+     - Phase benches step at most 5 ps, code windows are 3 ns, ``if_sweep`` settles for 2 ns a code, and the
+       budget is recomputed with the bias bank.
+     - CI prints the CPU time of each bench. The times are recorded against the plan in the design notes.
+   * - R3
+     - Gate-switched tails pull the shared mirror line down by 44 to 100 mV at each code step, and it
+       recovers in about 5 ns against 0.83 ns of settling.
+     - medium
+     - One tail source for each slot, steered by series switches to the unit or to its dummy, so the
+       mirror line never switches. A window counts only if its two halves agree within 0.1 deg and 0.05 dB.
+     - The settling check in ``measure/phasor.py``. ``tests/test_phasor.py`` and ``tests/test_benches.py``
+       feed a decaying tone that must fail.
+   * - R4
+     - With units near 8 um wide the selector output pole sits near 0.75 GHz, about 80 mV a side remains at
+       2.4 GHz, and the quad is only partly switched at ss_cold.
+     - medium
+     - Units of 4 um, a node budget of 130 fF a side, and a sign stage with gain at 2.4 GHz.
+     - ``phase_sweep`` prints the swing at the selector output and at the quad gates for every code.
+   * - R5
+     - With the offset taken over four codes that reuse two selector states, a sample reads about 0.71 of
+       its true sigma, so a true 1.9 deg passes as 1.35 deg.
+     - medium
+     - Every sample sweeps all 32 codes and removes the 32-code offset. The rows report codes 1, 10, 19 and
+       28.
+     - ``mismatch`` bench, 30 fixed-seed samples at tt. ``tests/test_benches.py`` checks the four codes.
+   * - R6
+     - The IF is the RF less the LO, so its phase moves by -11.25 deg a code, and a perfect element read
+       about 180 deg with the LO's error rule.
+     - medium
+     - The IF error of code c is its phase plus c x 11.25 deg.
+     - ``tests/test_benches.py`` feeds a tone stepping by -11.25 deg a code (passes) and by +11.25 deg
+       (fails).
+   * - R7
+     - Headroom was budgeted with nominal resistors, no body effect and a generic threshold. The IF common
+       mode fell to 1.02 V at ss_hot and the selector tail kept 0.11 V over Vdsat.
+     - medium
+     - Headroom redone from the PDK's own numbers at ss_cold and ss_hot with res high. LO common mode
+       1.4 V +- 0.05 V, sign stage coupled to the quad through MIM capacitors, quad gates at 1.5 V.
+     - ``make headroom`` prints each transistor's Vds - Vdsat at ss_cold and ss_hot, worst first.
+   * - R8
+     - A doubled tail moved its code by 3.79 deg, 3.55 deg after the offset, so ``phase_error`` need not
+       fail. A dummy that follows its unit changes about 7 fF on a line, which narrower units hide.
+     - medium
+     - ``tail_double_width`` is aimed at ``amplitude_spread`` and a model figure of the same spread.
+       ``dummy_follows_unit`` is replaced by ``ninth_pair_not_inverted``.
+     - Not covered yet. The planted faults come with the model and the layout, and are listed in
+       ``signoff/pending``.
+   * - R9
+     - Enable low turns the dummies off too, so each LO line loses about 6 fF, near 0.5 deg for the other
+       elements on the same LO.
+     - noted
+     - None, because power-down must cut the current and no row binds enable. The datasheet states the step.
+     - Not covered yet. A run that toggles enable and reports the LO phase step is planned with the
+       datasheet.

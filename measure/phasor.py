@@ -1,0 +1,108 @@
+"""Phasors of sampled waveforms against absolute-time references"""
+
+import numpy as np
+
+SETTLE_PHASE_DEG = 0.1
+SETTLE_AMPLITUDE_DB = 0.05
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NotSettled(MeasureError):
+    pass
+
+
+def fit(time, values, start, stop, freqs, step=1e-12):
+    """Least-squares amplitudes of DC and each frequency over [start, stop].
+
+    Returns complex amplitudes A_f, with values ~ dc + sum Re(A_f exp(j 2 pi f t))
+    and t the simulation's own time, so phases are absolute."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.shape != values.shape:
+        raise MeasureError("waveform is empty or its time and value lengths differ")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(
+            f"window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    # resample onto a uniform grid
+    count = max(int(round((stop - start) / step)), 16)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    sampled = np.interp(grid, time, values)
+
+    columns = [np.ones_like(grid)]
+    for freq in freqs:
+        columns.append(np.cos(2 * np.pi * freq * grid))
+        columns.append(np.sin(2 * np.pi * freq * grid))
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return {freq: complex(solution[1 + 2 * i], -solution[2 + 2 * i]) for i, freq in enumerate(freqs)}
+
+
+def tone(time, values, freq, start, stop, harmonics=5, others=()):
+    """Complex amplitude at freq, fitted with its harmonics and other tones."""
+    freqs = [freq * k for k in range(1, harmonics + 1)] + list(others)
+    return fit(time, values, start, stop, freqs)[freq]
+
+
+def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label="window"):
+    """Complex amplitude over the window, failing unless its two halves agree."""
+    middle = 0.5 * (start + stop)
+    first = tone(time, values, freq, start, middle, harmonics, others)
+    second = tone(time, values, freq, middle, stop, harmonics, others)
+    if abs(first) == 0 or abs(second) == 0:
+        raise NotSettled(f"{label}: no signal at {freq:.6g} Hz")
+    phase_step = abs(wrap_deg(np.degrees(np.angle(second) - np.angle(first))))
+    amplitude_step = abs(20 * np.log10(abs(second) / abs(first)))
+    if phase_step > SETTLE_PHASE_DEG or amplitude_step > SETTLE_AMPLITUDE_DB:
+        raise NotSettled(
+            f"{label}: halves differ by {phase_step:.3f} deg and {amplitude_step:.3f} dB "
+            f"(limits {SETTLE_PHASE_DEG} deg, {SETTLE_AMPLITUDE_DB} dB)")
+    return tone(time, values, freq, start, stop, harmonics, others)
+
+
+def wrap_deg(angle):
+    """Wrap degrees to the range -180 to 180."""
+    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def phase_deg(amplitude):
+    return float(np.degrees(np.angle(amplitude)))
+
+
+def circular_mean_deg(angles):
+    angles = np.radians(np.asarray(angles, dtype=float))
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * angles)))))
+
+
+def code_errors(phases, step_deg):
+    """Error of each code against code x step, with the circular-mean offset removed."""
+    phases = np.asarray(phases, dtype=float)
+    raw = wrap_deg(phases - step_deg * np.arange(phases.size))
+    return wrap_deg(raw - circular_mean_deg(raw))
+
+
+def worst(values):
+    """Index and value of the entry of largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick from")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def peak_to_peak_deg(phases):
+    """Spread of a set of phases about their circular mean."""
+    spread = wrap_deg(np.asarray(phases, dtype=float) - circular_mean_deg(phases))
+    return float(spread.max() - spread.min())
+
+
+def spread_db(amplitudes):
+    amplitudes = np.abs(np.asarray(amplitudes, dtype=complex))
+    if amplitudes.size == 0 or amplitudes.min() <= 0:
+        raise MeasureError("amplitude spread needs nonzero amplitudes")
+    return float(20 * np.log10(amplitudes.max() / amplitudes.min()))

@@ -1,0 +1,63 @@
+"""Stimulus timing shared by the benches and their measurements"""
+
+LO_HZ = 2.4e9
+RF_HZ = 2.45e9
+RF2_HZ = 2.46e9
+IF_HZ = RF_HZ - LO_HZ
+CODES = 32
+STEP_DEG = 360.0 / CODES
+EDGE = 100e-12
+LEAD = 1e-9
+
+# phase_sweep and mismatch
+PHASE_SLOT = 3e-9
+PHASE_PERIODS = 5
+
+# if_sweep
+IF_SETTLE = 2e-9
+IF_WINDOW = 1 / IF_HZ
+IF_SLOT = IF_SETTLE + IF_WINDOW
+
+# if_leakage: code 0, then every tail steered to its dummy
+LEAK_SETTLE = 10e-9
+LEAK_SLOT = LEAK_SETTLE + IF_WINDOW
+
+# two_tone
+TONE_SETTLE = 20e-9
+TONE_WINDOW = 100e-9
+TONE_DBM = -30.0
+SOURCE_OHM = 50.0
+
+
+def phase_window(code):
+    stop = LEAD + (code + 1) * PHASE_SLOT
+    return stop - PHASE_PERIODS / LO_HZ, stop
+
+
+def if_window(code):
+    stop = LEAD + (code + 1) * IF_SLOT
+    return stop - IF_WINDOW, stop
+
+
+def leak_window(slot):
+    stop = (slot + 1) * LEAK_SLOT
+    return stop - IF_WINDOW, stop
+
+
+def tone_window():
+    return TONE_SETTLE, TONE_SETTLE + TONE_WINDOW
+
+
+def pins(code):
+    """Levels of the code pins for code 0..31, or None for every tail off."""
+    levels = {f"en_{unit}{pair}": 0 for unit in "ab" for pair in range(9)}
+    levels["sign"] = 0
+    levels["enable"] = 1
+    if code is None:
+        return levels
+    levels["sign"] = (code >> 4) & 1
+    k = code & 15
+    pair = k >> 1
+    levels[f"en_a{pair}"] = 1
+    levels[f"en_b{pair + (k & 1)}"] = 1
+    return levels

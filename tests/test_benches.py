@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from measure import benches, schedule
+from measure.phasor import NotSettled
+
+
+def if_waves(step_deg, bump=None):
+    time = np.arange(0, schedule.LEAD + 32 * schedule.IF_SLOT + 1e-9, 5e-12)
+    phase = np.zeros_like(time)
+    for code in range(32):
+        start, stop = schedule.if_window(code)
+        # the response to a code step starts just after the slot boundary
+        inside = time >= start - schedule.IF_SETTLE + 50e-12
+        phase[inside] = step_deg * code + (bump[1] if bump and bump[0] == code else 0.0)
+    wave = 0.01 * np.cos(2 * np.pi * schedule.IF_HZ * time + np.radians(phase + 25))
+    return {"time": time, "v(if_p)": 0.9 + wave / 2, "v(if_n)": 0.9 - wave / 2}
+
+
+def test_if_error_follows_negative_step():
+    figures = dict(benches.if_sweep(if_waves(-schedule.STEP_DEG)))
+    assert figures["if_phase_error_max_deg"] < 0.01
+
+
+def test_if_error_catches_positive_step():
+    figures = dict(benches.if_sweep(if_waves(+schedule.STEP_DEG)))
+    assert figures["if_phase_error_max_deg"] > 90
+
+
+@pytest.mark.parametrize("code", [3, 29])
+def test_if_error_names_the_bad_code(code):
+    figures = dict(benches.if_sweep(if_waves(-schedule.STEP_DEG, bump=(code, 2.0))))
+    assert figures["if_phase_error_worst_code"] == code
+    assert figures["if_phase_error_max_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.02)
+
+
+def two_tone_waves(im_lower, im_upper):
+    time = np.arange(0, 121e-9, 2e-12)
+    fundamental = 0.01
+    wave = (fundamental * np.cos(2 * np.pi * 50e6 * time) + fundamental * np.cos(2 * np.pi * 60e6 * time)
+            + im_lower * np.cos(2 * np.pi * 40e6 * time) + im_upper * np.cos(2 * np.pi * 70e6 * time))
+    rf = 0.01 * np.cos(2 * np.pi * schedule.RF_HZ * time) + 0.01 * np.cos(2 * np.pi * schedule.RF2_HZ * time)
+    return {"time": time, "v(if_p)": 1 + wave / 2, "v(if_n)": 1 - wave / 2, "v(rf_in)": rf}
+
+
+@pytest.mark.parametrize("lower,upper", [(1e-4, 1e-5), (1e-5, 1e-4)])
+def test_iip3_takes_worse_side_in_both_orders(lower, upper):
+    figures = dict(benches.two_tone(two_tone_waves(lower, upper)))
+
+    # 40 dB below the fundamental reads -30 + 20 = -10 dBm
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
+    assert max(figures["iip3_lower_dbm"], figures["iip3_upper_dbm"]) == pytest.approx(0.0, abs=0.01)
+    assert figures["conversion_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def phase_waves(errors, amplitudes=None, decay_code=None):
+    time = np.arange(0, schedule.LEAD + 32 * schedule.PHASE_SLOT + 1e-10, 2e-12)
+    output = np.zeros_like(time)
+    for code in range(32):
+        start, stop = schedule.phase_window(code)
+        inside = (time >= stop - schedule.PHASE_SLOT + 50e-12) & (time <= stop + 50e-12)
+        amplitude = 0.3 if amplitudes is None else amplitudes[code]
+        envelope = np.exp(-(time[inside] - start) / 1e-9) if code == decay_code else 1.0
+        phase = np.radians(schedule.STEP_DEG * code + errors[code])
+        output[inside] = amplitude * envelope * np.cos(2 * np.pi * schedule.LO_HZ * time[inside] + phase)
+    waves = {"time": time, "v(x1.lo_p)": 1.3 + output / 2, "v(x1.lo_n)": 1.3 - output / 2,
+             "v(x1.sel_p)": 1.6 + 0.09 * np.cos(2 * np.pi * schedule.LO_HZ * time),
+             "v(x1.xmix.qg_p)": 1.5 + 0.3 * np.cos(2 * np.pi * schedule.LO_HZ * time),
+             "v(vdd)": np.full_like(time, 1.8), "i(vvdd)": np.full_like(time, -0.01)}
+    for k in range(16):
+        waves[f"v(lo{k})"] = 1.4 + 0.25 * np.sin(2 * np.pi * schedule.LO_HZ * time + np.radians(22.5 * k))
+    return waves
+
+
+@pytest.mark.parametrize("code,error", [(5, 3.0), (26, -3.5)])
+def test_phase_sweep_picks_worst_code(code, error):
+    errors = np.zeros(32)
+    errors[5], errors[26] = 1.0, -1.0
+    errors[code] = error
+    figures = dict(benches.phase_sweep(phase_waves(errors)))
+    assert figures["phase_error_worst_code"] == code
+    assert figures["phase_error_max_deg"] == pytest.approx(abs(error), abs=0.15)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-6)
+    assert figures["lo_disturbance_deg"] < 1e-3
+    assert figures["amplitude_spread_db"] < 1e-3
+
+
+def test_phase_sweep_amplitude_spread():
+    amplitudes = np.full(32, 0.3)
+    amplitudes[12] = 0.15
+    figures = dict(benches.phase_sweep(phase_waves(np.zeros(32), amplitudes)))
+    assert figures["amplitude_spread_db"] == pytest.approx(20 * np.log10(2), abs=1e-3)
+
+
+def test_phase_sweep_fails_on_unsettled_code():
+    with pytest.raises(NotSettled, match="code 7"):
+        benches.phase_sweep(phase_waves(np.zeros(32), decay_code=7))
+
+
+def test_mismatch_reports_the_four_codes():
+    errors = np.zeros(32)
+    errors[10] = 2.0
+    figures = dict(benches.mismatch(phase_waves(errors)))
+    assert figures["error_code10_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.01)
+    assert figures["error_code1_deg"] == pytest.approx(-2.0 / 32, abs=0.01)
+    assert set(figures) == {"error_code1_deg", "error_code10_deg", "error_code19_deg", "error_code28_deg",
+                            "sample_error_max_deg"}
