@@ -6,12 +6,13 @@ tandem_vane IF leakage, code 0 then every tail off
 * RF tone, -30 dBm available
 vrf rf_drive vss sin(0 20m 2.45g)
 
-.option num_threads=1
+.option num_threads=1 klu abstol=1e-10
 .save time v(if_p) v(if_n)
 .control
 set num_threads=1
 set filetype=binary
 tran 5p 60n 0 5p
 write if_leakage.raw
+rusage time tranpoints traniter
 .endc
 .end

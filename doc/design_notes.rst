@@ -19,3 +19,65 @@ IF common mode at ss_hot with the planned 2.5 mA
    common mode fell to 1.057 V, because the replica sits at a higher drain voltage than the gm devices and
    its ratio drifts over the corners. The replica current was set to 80 uA, which gives 2.37 mA at tt and
    1.073 V of IF common mode at ss_hot.
+
+Bias bank
+---------
+
+Tail ratio 2.7 % low
+   The reference diode runs at a Vds of 0.78 V against 0.37 V on the tails, and DIBL skews the ratio. The
+   diode was made 9.75 um wide instead of 10 um.
+
+vb_rf replica short of current
+   The first replica source ran its pfets at Vsg 1.17 V to 1.37 V against 0.83 V on the source, and the
+   replica read 73 to 75 uA instead of 78 uA. The pfets went to L = 1 um, and the source is sized for the
+   lower Vsd of the replica branch.
+
+Running units disturbed by a shared pull-up rail
+   One rail fed every steering gate and drooped 44 mV at each step, which moved the running units by 0.5 %
+   for about 1 ns. Each slot now has its own enable header.
+
+Break-before-make on turn-on
+   With the unit gate decoded from the dummy gate, the unit switch could only rise after the dummy switch
+   had opened. The steering node fell to 0.08 V and the tail current reversed. Both gates are now decoded
+   from the pin in parallel, with a fast rise and a slow fall, so the incoming switch closes first.
+
+Low gate crossing at ss_cold
+   The steering gates crossed at 0.92 V, which kicked the mirror line by 0.55 mV and moved the running tails
+   by -0.54 %. Stronger pull-ups and a slower pull-down on the dummy gate raised the crossing to 1.32 V.
+
+Sign steering collapse
+   The sign steering node fell to 0.02 V, the mirror line jumped 5 mV, and the sign tail took 1.4 ns to
+   settle. The same parallel decode with 24 um pull-ups brought the settling to 0.51 to 0.67 ns.
+
+Element
+-------
+
+Codes that never settled after a step
+   The first whole-element ``phase_sweep`` at tt failed its settling check at code 2 (halves 0.106 deg
+   apart), and every code after the first step drifted by 0.06 to 0.11 deg across its window. A unit whose
+   tail switch opens keeps a floating source, and its subthreshold current charges that node only as 1/t,
+   so the unit still conducted tens of ns later (its tail net rose from 0.88 V to 1.0 V over 9 ns). Each
+   unit and dummy source now has a small pfet that lifts it to vdd while its switch is open. The worst half
+   difference fell to 0.017 deg.
+
+Sign step that never settled
+   With the units fixed, code 16 still failed its settling check on amplitude (0.058 dB between halves). The
+   idle sign pair's source floats in the same way after a sign step. That pair cannot be lifted to vdd,
+   because its drains swing down to about 1 V and it would conduct, so both sign tails now carry a 20 uA
+   bleed that holds the idle source near its working point. The idle pair returns about 3 % of gain in
+   both sign states alike. ``phase_sweep`` at tt then passed every check (``signoff sim`` of
+   ``phase_sweep`` at tt, phase error 0.039 deg, amplitude spread 0.17 dB).
+
+Sign stage gain below the planned 3.5
+   With the mixer's quad gates (about 54 fF a side) and 20 fF of wire on each output, no sizing of the
+   sign stage reached a gain of 3.5 at 2.4 GHz within its 0.35 V to 0.53 V of load drop. Wider pairs gain
+   more but load the selector output, whose 32 drains already set its pole near 1.2 GHz. A sweep of width,
+   load and tail current in a chain testbench (selector core, sign stage and mixer with ideal tails) gave at
+   most about 2.5 at 2.4 GHz and about 500 mV differential at the sign-stage output. The pairs were set to
+   24 um with 530 ohm loads, which gave the largest quad-gate swing (about 225 mV a side at tt).
+
+CPU time four times the plan
+   The bias bank holds 352 MOSFETs where the plan counted about 150, mostly steering logic and the lift
+   pfets, and the element holds 490. A ``phase_sweep`` run at tt took 19,594 timepoints at about 10 ms each
+   (about 3.3 CPU-minutes against the plan's 1.2). The KLU solver took the matrix factor time down, and the
+   decks set it.

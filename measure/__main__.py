@@ -4,6 +4,9 @@ import argparse
 import os
 import sys
 
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 from .benches import BENCHES
 from .phasor import MeasureError
 from .raw import RawFileError, read_raw

@@ -65,6 +65,20 @@ def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label=
     return tone(time, values, freq, start, stop, harmonics, others)
 
 
+def settled_tone_among(time, values, freq, start, stop, freqs, label="window"):
+    """Like settled_tone, for a tone among others too close to separate in half a window.
+
+    The other tones are fitted over the whole window and taken out first, so each half only has to
+    find the one tone, and a change in it still shows."""
+    whole = fit(time, values, start, stop, freqs)
+    rest = np.asarray(values, dtype=float).copy()
+    for other, amplitude in whole.items():
+        if other != freq:
+            rest -= np.real(amplitude * np.exp(2j * np.pi * other * np.asarray(time, dtype=float)))
+    settled_tone(time, rest, freq, start, stop, harmonics=1, label=label)
+    return whole[freq]
+
+
 def wrap_deg(angle):
     """Wrap degrees to the range -180 to 180."""
     return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0

@@ -34,10 +34,11 @@ def test_if_error_names_the_bad_code(code):
     assert figures["if_phase_error_max_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.02)
 
 
-def two_tone_waves(im_lower, im_upper):
+def two_tone_waves(im_lower, im_upper, decay=None):
     time = np.arange(0, 121e-9, 2e-12)
     fundamental = 0.01
-    wave = (fundamental * np.cos(2 * np.pi * 50e6 * time) + fundamental * np.cos(2 * np.pi * 60e6 * time)
+    envelope = 1.0 if decay is None else 1 + 0.2 * np.exp(-time / decay)
+    wave = (fundamental * envelope * np.cos(2 * np.pi * 50e6 * time) + fundamental * np.cos(2 * np.pi * 60e6 * time)
             + im_lower * np.cos(2 * np.pi * 40e6 * time) + im_upper * np.cos(2 * np.pi * 70e6 * time))
     rf = 0.01 * np.cos(2 * np.pi * schedule.RF_HZ * time) + 0.01 * np.cos(2 * np.pi * schedule.RF2_HZ * time)
     return {"time": time, "v(if_p)": 1 + wave / 2, "v(if_n)": 1 - wave / 2, "v(rf_in)": rf}
@@ -51,6 +52,11 @@ def test_iip3_takes_worse_side_in_both_orders(lower, upper):
     assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
     assert max(figures["iip3_lower_dbm"], figures["iip3_upper_dbm"]) == pytest.approx(0.0, abs=0.01)
     assert figures["conversion_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_two_tone_fails_on_unsettled_fundamental():
+    with pytest.raises(NotSettled, match="50 MHz"):
+        benches.two_tone(two_tone_waves(1e-4, 1e-4, decay=20e-9))
 
 
 def phase_waves(errors, amplitudes=None, decay_code=None):

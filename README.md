@@ -1,0 +1,82 @@
+# tandem-vane
+
+tandem-vane is the LO path of one receive element of an eight-element 2.4 GHz beamforming receiver, with the
+element's mixer, on SKY130. Sixteen LO phases 22.5° apart enter the element. A current-mode interpolator picks
+one phase or the midpoint of two neighbours between 0° and 180°, a sign stage adds 180° when asked, and the
+result drives a degenerated Gilbert mixer that brings the 2.45 GHz RF down to a 50 MHz IF. A 5-bit code gives
+32 phases on an 11.25° grid. Every error is untrimmed.
+
+The circuit uses the PDK's nfet_01v8 and pfet_01v8 at 1.8 V, res_high_po loads and MIM capacitors. It is
+hand-written SPICE, one block a file, in `circuits/`.
+
+```
+lo0..lo15 ────►┌──────────── selector_core ────────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
+16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer ├──► if_p, if_n
+via 100 ohm    │ dummy_array: a dummy beside each unit, │         └─────▲──────┘        └─▲───▲─┘
+               │ seven balance pairs                    │               │ sign tails      │   │ rf_in (50 ohm)
+               └───────────────────▲────────────────────┘               │                 │   │
+iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴─────────────────┘
+en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer bias
+sign           └──────────────────────────────────────────────────────────────────────────────
+```
+
+## The constant-load interpolator
+
+Each of the 32 unit slots (16 pairs, two units each) has one tail source of 0.2 mA and two series switches
+that steer it to the unit or to the unit's dummy twin on the same two LO lines. Every slot therefore holds
+one conducting and one idle differential pair in every code, so the load on each LO line does not change as
+the code steps. Pairs 0 to 8 are the selector (pair 8 takes lo8 against lo0, the inverted 0° phase). Pairs
+9 to 15 are balance pairs wired like pair 8, whose units never conduct, so every LO line meets each selector
+output through exactly two unit gate-drain capacitances. The source of every idle pair is lifted to vdd, so
+that an idle pair stops conducting at once instead of decaying over tens of nanoseconds.
+
+## Code map
+
+| Code bits | Meaning |
+|---|---|
+| c[4] | `sign`, high adds 180° |
+| k = c[3:0] even | `en_a{k/2}` and `en_b{k/2}` high |
+| k = c[3:0] odd | `en_a{(k-1)/2}` and `en_b{(k+1)/2}` high |
+
+The ideal phase of code c is c × 11.25°. The benches drive this map until the serial phase register exists.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal, 1.71 V to 1.89 V |
+| lo0 to lo15 | input | LO phase k at k × 22.5°, 2.4 GHz, common mode 1.4 V, 250 mV peak, from 100 Ω |
+| rf_in | input | RF, single-ended, terminated on chip in 50 Ω, DC-blocked |
+| if_p, if_n | output | IF, differential, 50 MHz, rated load 0.3 pF a side |
+| en_a0 to en_a8, en_b0 to en_b8 | input | tail enables of units a and b of pair k, 1.8 V CMOS |
+| sign | input | high adds 180° |
+| enable | input | low turns every current off |
+| iref | input | 50 µA sunk by a diode-connected nfet |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the `signoff` command, the project's sign-off tool, with ngspice and the SKY130 PDK under
+`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending` with its reason.
+
+| Command | What it does |
+|---|---|
+| `make sweep` | runs the 32-code phase sweep at tt and writes `doc/phase_sweep_tt.png` (phase error and amplitude against code) |
+| `make check` | runs the tests and the whole sign-off, `signoff run signoff/tandem_vane.toml` |
+| `make headroom` | prints every transistor's Vds − Vdsat at ss_cold and ss_hot, worst first |
+
+Both `make sweep` and `make check` set up their own Python environment in `build/venv` from
+`requirements.txt`. CI runs `.ci/run`, which calls `make check`.
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | the blocks and the element netlist with its estimated wire loads |
+| `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
+| `measure/` | the phase measurement, read from ngspice raw files, and the stimulus generator |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
+| `doc/` | design review, design notes and plots |
