@@ -26,8 +26,10 @@ sweep: $(VENV)/.ready
 	python3 -m measure.plot $(SWEEP)/phase_sweep.raw doc/phase_sweep_tt.png
 
 headroom: $(VENV)/.ready
+	python3 -m measure.headroom probes
 	for corner in ss_cold ss_hot; do \
-	  signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; \
+	  signoff sim benches/headroom.toml headroom --corner $$corner --schematic || exit 1; \
+	  cat build/signoff/headroom.sim.headroom/spec/headroom/$$corner/post.log || exit 1; \
 	done
 
 stimulus: $(VENV)/.ready

@@ -81,3 +81,15 @@ CPU time four times the plan
    pfets, and the element holds 490. A ``phase_sweep`` run at tt took 19,594 timepoints at about 10 ms each
    (about 3.3 CPU-minutes against the plan's 1.2). The KLU solver took the matrix factor time down, and the
    decks set it.
+
+Measurement
+-----------
+
+Half windows too short to separate the tones
+   The first ``two_tone`` and ``if_sweep`` runs at tt failed the settling check (0.244 deg between the halves
+   at 50 MHz, and 0.117 deg at IF code 0) although windows shifted by 10 ns agreed within 0.01 deg. Each half
+   was fitted with every tone at once, and 50 ns cannot separate 50 MHz from 60 MHz, nor half an IF period
+   the IF from its harmonics, so the fit amplified small residues into a false step. The check now fits every
+   other tone and harmonic over the whole window, where they are orthogonal, takes them out, and fits only
+   the one tone and DC in each half. The same runs then gave 0.022 deg (two_tone) and 0.026 deg (if_sweep)
+   between halves, and a decaying tone still fails in the tests.

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import schedule
 from .phasor import (MeasureError, code_errors, fit, peak_to_peak_deg, phase_deg, settled_tone,
-                     settled_tone_among, spread_db, tone, worst)
+                     spread_db, tone, worst)
 from .raw import vector
 
 LO_PINS = [f"v(lo{k})" for k in range(16)]
@@ -126,7 +126,8 @@ def two_tone(waves):
     products = [im_lower, lower, upper, im_upper]
     others = [schedule.LO_HZ, schedule.RF_HZ, schedule.RF2_HZ]
     for freq in (lower, upper):
-        settled_tone_among(time, output, freq, start, stop, products + others, label=f"IF at {freq / 1e6:.0f} MHz")
+        settled_tone(time, output, freq, start, stop, harmonics=1,
+                     others=[f for f in products + others if f != freq], label=f"IF at {freq / 1e6:.0f} MHz")
     amplitudes = {f: abs(a) for f, a in fit(time, output, start, stop, products + others).items()}
     rf = abs(fit(time, vector(waves, "v(rf_in)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ])[schedule.RF_HZ])
     if min(amplitudes[f] for f in products) <= 0 or rf <= 0:

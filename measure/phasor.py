@@ -50,10 +50,21 @@ def tone(time, values, freq, start, stop, harmonics=5, others=()):
 
 
 def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label="window"):
-    """Complex amplitude over the window, failing unless its two halves agree."""
+    """Complex amplitude over the window, failing unless its two halves agree.
+
+    Harmonics and other tones are fitted over the whole window, where they are orthogonal, and taken
+    out first. Each half then only has to find the one tone, so a half window too short to separate
+    close tones does not amplify them into a false step, and a change in the tone itself still shows."""
+    freqs = [freq * k for k in range(1, harmonics + 1)] + list(others)
+    whole = fit(time, values, start, stop, freqs)
+    rest = np.asarray(values, dtype=float).copy()
+    for other, amplitude in whole.items():
+        if other != freq:
+            rest -= np.real(amplitude * np.exp(2j * np.pi * other * np.asarray(time, dtype=float)))
+
     middle = 0.5 * (start + stop)
-    first = tone(time, values, freq, start, middle, harmonics, others)
-    second = tone(time, values, freq, middle, stop, harmonics, others)
+    first = fit(time, rest, start, middle, [freq])[freq]
+    second = fit(time, rest, middle, stop, [freq])[freq]
     if abs(first) == 0 or abs(second) == 0:
         raise NotSettled(f"{label}: no signal at {freq:.6g} Hz")
     phase_step = abs(wrap_deg(np.degrees(np.angle(second) - np.angle(first))))
@@ -62,20 +73,6 @@ def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label=
         raise NotSettled(
             f"{label}: halves differ by {phase_step:.3f} deg and {amplitude_step:.3f} dB "
             f"(limits {SETTLE_PHASE_DEG} deg, {SETTLE_AMPLITUDE_DB} dB)")
-    return tone(time, values, freq, start, stop, harmonics, others)
-
-
-def settled_tone_among(time, values, freq, start, stop, freqs, label="window"):
-    """Like settled_tone, for a tone among others too close to separate in half a window.
-
-    The other tones are fitted over the whole window and taken out first, so each half only has to
-    find the one tone, and a change in it still shows."""
-    whole = fit(time, values, start, stop, freqs)
-    rest = np.asarray(values, dtype=float).copy()
-    for other, amplitude in whole.items():
-        if other != freq:
-            rest -= np.real(amplitude * np.exp(2j * np.pi * other * np.asarray(time, dtype=float)))
-    settled_tone(time, rest, freq, start, stop, harmonics=1, label=label)
     return whole[freq]
 
 
