@@ -54,7 +54,7 @@ xtail_b14 steer_b14 iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.
 xtail_b15 steer_b15 iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * steer each tail to its unit or dummy
-* Balance slots 9 to 15 hold the unit switch off and the dummy switch on while enabled.
+* Balance slots 9 to 15 steer to the dummy for good, so they have no unit switch.
 xunit_a0 tail_a0 on_a0 steer_a0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 mV at 0.2 mA
 xdummy_a0 tdum_a0 off_a0 steer_a0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xunit_a1 tail_a1 on_a1 steer_a1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -73,19 +73,12 @@ xunit_a7 tail_a7 on_a7 steer_a7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 a
 xdummy_a7 tdum_a7 off_a7 steer_a7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xunit_a8 tail_a8 on_a8 steer_a8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a8 tdum_a8 off_a8 steer_a8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a9 tail_a9 vss steer_a9 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a9 tdum_a9 enabled steer_a9 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a10 tail_a10 vss steer_a10 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a10 tdum_a10 enabled steer_a10 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a11 tail_a11 vss steer_a11 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a11 tdum_a11 enabled steer_a11 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a12 tail_a12 vss steer_a12 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a12 tdum_a12 enabled steer_a12 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a13 tail_a13 vss steer_a13 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a13 tdum_a13 enabled steer_a13 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a14 tail_a14 vss steer_a14 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a14 tdum_a14 enabled steer_a14 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_a15 tail_a15 vss steer_a15 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_a15 tdum_a15 enabled steer_a15 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xunit_b0 tail_b0 on_b0 steer_b0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b0 tdum_b0 off_b0 steer_b0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -105,19 +98,12 @@ xunit_b7 tail_b7 on_b7 steer_b7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 a
 xdummy_b7 tdum_b7 off_b7 steer_b7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xunit_b8 tail_b8 on_b8 steer_b8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b8 tdum_b8 off_b8 steer_b8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b9 tail_b9 vss steer_b9 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b9 tdum_b9 enabled steer_b9 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b10 tail_b10 vss steer_b10 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b10 tdum_b10 enabled steer_b10 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b11 tail_b11 vss steer_b11 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b11 tdum_b11 enabled steer_b11 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b12 tail_b12 vss steer_b12 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b12 tdum_b12 enabled steer_b12 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b13 tail_b13 vss steer_b13 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b13 tdum_b13 enabled steer_b13 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b14 tail_b14 vss steer_b14 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b14 tdum_b14 enabled steer_b14 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_b15 tail_b15 vss steer_b15 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy_b15 tdum_b15 enabled steer_b15 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * drive the steering gates
@@ -236,7 +222,8 @@ xon_b8_n on_b8 invert_b8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218
 * lift the off side of every slot
 * An off pair whose source floats keeps conducting a subthreshold current that decays only as 1/t,
 * which drags a code's phase for tens of ns after a step. Holding its source at vdd cuts it at once,
-* and every slot still holds one off pair, so the LO lines see the same load in every code.
+* and every slot still holds one off pair, so the LO lines see the same load in every code. The balance
+* units never run and are lifted for good. Balance dummies always run and need no lift.
 xlift_a0 tail_a0 on_a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_dummy_a0 tdum_a0 off_a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a1 tail_a1 on_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -256,19 +243,12 @@ xlift_dummy_a7 tdum_a7 off_a7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xlift_a8 tail_a8 on_a8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_dummy_a8 tdum_a8 off_a8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a9 tail_a9 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a9 tdum_a9 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a10 tail_a10 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a10 tdum_a10 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a11 tail_a11 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a11 tdum_a11 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a12 tail_a12 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a12 tdum_a12 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a13 tail_a13 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a13 tdum_a13 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a14 tail_a14 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a14 tdum_a14 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_a15 tail_a15 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_a15 tdum_a15 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b0 tail_b0 on_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_dummy_b0 tdum_b0 off_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b1 tail_b1 on_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -288,19 +268,12 @@ xlift_dummy_b7 tdum_b7 off_b7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xlift_b8 tail_b8 on_b8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_dummy_b8 tdum_b8 off_b8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b9 tail_b9 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b9 tdum_b9 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b10 tail_b10 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b10 tdum_b10 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b11 tail_b11 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b11 tdum_b11 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b12 tail_b12 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b12 tdum_b12 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b13 tail_b13 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b13 tdum_b13 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b14 tail_b14 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b14 tdum_b14 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_b15 tail_b15 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_dummy_b15 tdum_b15 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steer the sign tail
 xsign_tail sign_steer iref vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 2.0 mA, ten tails

@@ -34,7 +34,8 @@ vb_rf replica short of current
 
 Running units disturbed by a shared pull-up rail
    One rail fed every steering gate and drooped 44 mV at each step, which moved the running units by 0.5 %
-   for about 1 ns. Each slot now has its own enable header.
+   for about 1 ns. Each slot first got its own enable header. The gates now run straight from vdd with no
+   enable gating at all, because enable low already grounds the mirror line, and that removed 54 devices.
 
 Break-before-make on turn-on
    With the unit gate decoded from the dummy gate, the unit switch could only rise after the dummy switch
@@ -76,11 +77,14 @@ Sign stage gain below the planned 3.5
    most about 2.5 at 2.4 GHz and about 500 mV differential at the sign-stage output. The pairs were set to
    24 um with 530 ohm loads, which gave the largest quad-gate swing (about 225 mV a side at tt).
 
-CPU time four times the plan
-   The bias bank holds 352 MOSFETs where the plan counted about 150, mostly steering logic and the lift
-   pfets, and the element holds 490. A ``phase_sweep`` run at tt took 19,594 timepoints at about 10 ms each
-   (about 3.3 CPU-minutes against the plan's 1.2). The KLU solver took the matrix factor time down, and the
-   decks set it.
+CPU time three times the plan
+   With the lift pfets the bias bank held 352 MOSFETs where the plan counted about 150, and the element held
+   490. A ``phase_sweep`` run at tt took 19,594 timepoints at about 10 ms each (about 3.3 CPU-minutes against
+   the plan's 1.2), and the first whole sign-off took 40 minutes on 8 cores. The decks now set the KLU
+   solver. The steering gates lost their enable gating (54 devices), the balance slots lost their unit
+   switches, which never close, and the lifts of their dummies, which never open (28 devices). The bias bank
+   now holds 270 MOSFETs and the element 408. The sign-off schedules its runs in the order of the
+   specification's rows, so ``if_sweep``, the longest single run, starts last.
 
 Measurement
 -----------

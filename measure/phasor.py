@@ -57,10 +57,16 @@ def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label=
     close tones does not amplify them into a false step, and a change in the tone itself still shows."""
     freqs = [freq * k for k in range(1, harmonics + 1)] + list(others)
     whole = fit(time, values, start, stop, freqs)
-    rest = np.asarray(values, dtype=float).copy()
+
+    # keep only the samples around the window
+    time = np.asarray(time, dtype=float)
+    first_index = max(int(np.searchsorted(time, start)) - 1, 0)
+    last_index = int(np.searchsorted(time, stop)) + 1
+    time = time[first_index:last_index]
+    rest = np.asarray(values, dtype=float)[first_index:last_index].copy()
     for other, amplitude in whole.items():
         if other != freq:
-            rest -= np.real(amplitude * np.exp(2j * np.pi * other * np.asarray(time, dtype=float)))
+            rest -= np.real(amplitude * np.exp(2j * np.pi * other * time))
 
     middle = 0.5 * (start + stop)
     first = fit(time, rest, start, middle, [freq])[freq]

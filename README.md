@@ -20,6 +20,10 @@ en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail
 sign           └──────────────────────────────────────────────────────────────────────────────
 ```
 
+## Results
+
+RESULTS_TABLE
+
 ## The constant-load interpolator
 
 Each of the 32 unit slots (16 pairs, two units each) has one tail source of 0.2 mA and two series switches
@@ -52,10 +56,6 @@ The ideal phase of code c is c × 11.25°. The benches drive this map until the 
 | sign | input | high adds 180° |
 | enable | input | low turns every current off |
 | iref | input | 50 µA sunk by a diode-connected nfet |
-
-## Results
-
-RESULTS_TABLE
 
 ## Using it
 
