@@ -7,6 +7,9 @@ run that made them.
 Mixer
 -----
 
+Figures in this section come from the mixer's block testbench, which drives the LO from an ideal source
+through 430 ohm a side.
+
 Conversion gain short with the planned degeneration
    The first cut followed the plan (80 ohm a side, 0.1 V across it, gm*R near 0.95) and gave 1.8 dB of
    conversion gain at tt and 0.3 dB at ff_hot in the mixer's block testbench. The quad switches softly with
@@ -22,6 +25,8 @@ IF common mode at ss_hot with the planned 2.5 mA
 
 Bias bank
 ---------
+
+Figures in this section come from the bias bank's block testbench, with the tail nets held by ideal sources.
 
 Tail ratio 2.7 % low
    The reference diode runs at a Vds of 0.78 V against 0.37 V on the tails, and DIBL skews the ratio. The
@@ -97,3 +102,51 @@ Half windows too short to separate the tones
    other tone and harmonic over the whole window, where they are orthogonal, takes them out, and fits only
    the one tone and DC in each half. The same runs then gave 0.022 deg (two_tone) and 0.026 deg (if_sweep)
    between halves, and a decaying tone still fails in the tests.
+
+CPU time against the plan
+-------------------------
+
+The table gives the ngspice analysis time of each bench in the whole sign-off run that ``.ci/run`` made on a
+clean clone of commit 4ed2b95, as ``.ci/bench_times.py`` printed it, against the plan's CPU-minutes for each
+corner or sample. The whole CI run took 1,814 s on 8 cores, 14 s over its 30-minute aim, because the sign-off
+starts ``if_sweep`` last, about 13 minutes in, and it then runs for 17 minutes alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - A run
+     - Plan, a run
+     - Timepoints
+   * - phase_sweep
+     - 4
+     - 10.1
+     - 2.53
+     - 1.2
+     - 78,376
+   * - mismatch
+     - 30
+     - 81.1
+     - 2.70
+     - 1.2
+     - 587,820
+   * - if_leakage
+     - 4
+     - 7.2
+     - 1.79
+     - 0.8
+     - 48,056
+   * - two_tone
+     - 4
+     - 31.6
+     - 7.91
+     - 3.5
+     - 240,032
+   * - if_sweep
+     - 1
+     - 16.8
+     - 16.76
+     - 8.0
+     - 141,194

@@ -22,12 +22,33 @@ sign           └────────────────────�
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit 4ed2b95
+(2026-12-20, `SIGNOFF OPEN`, 1,814 s on 8 cores). Every figure is from the schematic netlists with the estimated
+wire loads, because no block is drawn yet. Worst means the worst of the four corners (tt; ss at 1.71 V and
+-40 °C or 85 °C with res and cap high; ff at 1.89 V and 85 °C with res and cap low).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.072° | ss_hot | met, schematic |
+| Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.050° (code 1) | tt | met, schematic |
+| Output amplitude spread over 32 codes | at most 1.0 dB | 0.176 dB | ff_hot | met, schematic |
+| Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.0075° | ff_hot | met, schematic |
+| IF leakage with all tails off, below the on level | at least 30 dB | 64.4 dB | ss_cold | met, schematic |
+| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | 2.6 dBm | ss_cold | met, schematic |
+| Supply power | at most 36 mW | 20.3 mW | tt only | met, schematic |
+| IF phase over 32 codes through the mixer | at most 4° | 0.107° | tt only | met, schematic |
+| Conversion gain, RF port to differential IF | at least 0 dB | 1.4 dB | ff_hot | met, schematic |
+| Model against transistors, phase per code | at most 1.5° | not measured | | open, no model yet |
+
+The rows of the extracted selector core, the Verilog-A model and the planted faults are open and listed in
+`signoff/pending`. The phase error and amplitude of each code at tt are plotted in `doc/phase_sweep_tt.png`,
+made by `python3 -m measure.plot` from the same run's `phase_sweep` raw file.
 
 ## The constant-load interpolator
 
-Each of the 32 unit slots (16 pairs, two units each) has one tail source of 0.2 mA and two series switches
-that steer it to the unit or to the unit's dummy twin on the same two LO lines. Every slot therefore holds
+Each of the 32 unit slots (16 pairs, two units each) has one tail source of 0.2 mA. In the 18 selector slots
+two series switches steer it to the unit or to the unit's dummy twin on the same two LO lines, and the 14
+balance slots feed their dummies for good. Every slot therefore holds
 one conducting and one idle differential pair in every code, so the load on each LO line does not change as
 the code steps. Pairs 0 to 8 are the selector (pair 8 takes lo8 against lo0, the inverted 0° phase). Pairs
 9 to 15 are balance pairs wired like pair 8, whose units never conduct, so every LO line meets each selector
