@@ -43,10 +43,14 @@ def fit(time, values, start, stop, freqs, step=1e-12):
     return {freq: complex(solution[1 + 2 * i], -solution[2 + 2 * i]) for i, freq in enumerate(freqs)}
 
 
+def tone_set(freq, harmonics, others):
+    """The tone, its harmonics up to the given order, and the other tones."""
+    return [freq * k for k in range(1, harmonics + 1)] + list(others)
+
+
 def tone(time, values, freq, start, stop, harmonics=5, others=()):
     """Complex amplitude at freq, fitted with its harmonics and other tones."""
-    freqs = [freq * k for k in range(1, harmonics + 1)] + list(others)
-    return fit(time, values, start, stop, freqs)[freq]
+    return fit(time, values, start, stop, tone_set(freq, harmonics, others))[freq]
 
 
 def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label="window"):
@@ -55,8 +59,7 @@ def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label=
     Harmonics and other tones are fitted over the whole window, where they are orthogonal, and taken
     out first. Each half then only has to find the one tone, so a half window too short to separate
     close tones does not amplify them into a false step, and a change in the tone itself still shows."""
-    freqs = [freq * k for k in range(1, harmonics + 1)] + list(others)
-    whole = fit(time, values, start, stop, freqs)
+    whole = fit(time, values, start, stop, tone_set(freq, harmonics, others))
 
     # keep only the samples around the window
     time = np.asarray(time, dtype=float)
