@@ -4,7 +4,7 @@ import pathlib
 import re
 import sys
 
-PLAN_MINUTES = {"phase_sweep": 1.2, "mismatch": 1.2, "if_leakage": 0.8, "two_tone": 3.5, "if_sweep": 8.0}
+BUDGET_MINUTES = {"phase_sweep": 1.2, "mismatch": 1.2, "if_leakage": 0.8, "two_tone": 3.5, "if_sweep": 8.0}
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 POINTS = re.compile(r"Transient timepoints = (\d+)")
 
@@ -28,14 +28,14 @@ def main(folder):
             entry[2] += points[-1] if points else 0
         else:
             entry[3] += 1
-    print("bench CPU time (ngspice analysis), against the plan's CPU-minutes a corner or sample")
-    print(f"  {'bench':12s} {'runs':>5s} {'CPU-min':>8s} {'a run':>7s} {'plan':>6s} {'points':>9s}")
+    print("bench CPU time (ngspice analysis), against the budget of tandem-vane architecture, Measurement")
+    print(f"  {'bench':12s} {'runs':>5s} {'CPU-min':>8s} {'a run':>7s} {'budget':>6s} {'points':>9s}")
     for bench, (runs, seconds, points, missing) in sorted(totals.items()):
         timed = runs - missing
         each = seconds / 60 / timed if timed else float("nan")
-        plan = PLAN_MINUTES.get(bench, float("nan"))
+        budget = BUDGET_MINUTES.get(bench, float("nan"))
         note = f"  ({missing} runs without a time)" if missing else ""
-        print(f"  {bench:12s} {runs:5d} {seconds / 60:8.1f} {each:7.2f} {plan:6.1f} {points:9d}{note}")
+        print(f"  {bench:12s} {runs:5d} {seconds / 60:8.1f} {each:7.2f} {budget:6.1f} {points:9d}{note}")
     return 0
 
 

@@ -10,14 +10,14 @@ Mixer
 Figures in this section come from the mixer's block testbench, which drives the LO from an ideal source
 through 430 ohm a side.
 
-Conversion gain short with the planned degeneration
-   The first cut followed the plan (80 ohm a side, 0.1 V across it, gm*R near 0.95) and gave 1.8 dB of
+Conversion gain short with the budgeted degeneration
+   The first cut followed the architecture's budget (80 ohm a side, 0.1 V across it, gm*R near 0.95) and gave 1.8 dB of
    conversion gain at tt and 0.3 dB at ff_hot in the mixer's block testbench. The quad switches softly with
    about 0.26 V a side at its gates, which costs about 1.5 dB, and Gm at 2.45 GHz is 10 % under its DC
    value. The degeneration was halved to about 40 ohm (four 160 ohm legs a side). IIP3 still reads +2.8 dBm
    or better at every corner in the same testbench.
 
-IF common mode at ss_hot with the planned 2.5 mA
+IF common mode at ss_hot with the budgeted 2.5 mA
    With the vb_rf replica set for 2.5 mA at tt (83.4 uA into the replica), ss_hot drew 2.69 mA and the IF
    common mode fell to 1.057 V, because the replica sits at a higher drain voltage than the gm devices and
    its ratio drifts over the corners. The replica current was set to 80 uA, which gives 2.37 mA at tt and
@@ -74,7 +74,7 @@ Sign step that never settled
    both sign states alike. ``phase_sweep`` at tt then passed every check (``signoff sim`` of
    ``phase_sweep`` at tt, phase error 0.039 deg, amplitude spread 0.17 dB).
 
-Sign stage gain below the planned 3.5
+Sign stage gain below the budgeted 3.5
    With the mixer's quad gates (about 54 fF a side) and 20 fF of wire on each output, no sizing of the
    sign stage reached a gain of 3.5 at 2.4 GHz within its 0.35 V to 0.53 V of load drop. Wider pairs gain
    more but load the selector output, whose 32 drains already set its pole near 1.2 GHz. A sweep of width,
@@ -82,10 +82,10 @@ Sign stage gain below the planned 3.5
    most about 2.5 at 2.4 GHz and about 500 mV differential at the sign-stage output. The pairs were set to
    24 um with 530 ohm loads, which gave the largest quad-gate swing (about 225 mV a side at tt).
 
-CPU time three times the plan
-   With the lift pfets the bias bank held 352 MOSFETs where the plan counted about 150, and the element held
+CPU time three times the budget
+   With the lift pfets the bias bank held 352 MOSFETs where *tandem-vane architecture* (Measurement) counted about 150, and the element held
    490. A ``phase_sweep`` run at tt took 19,594 timepoints at about 10 ms each (about 3.3 CPU-minutes against
-   the plan's 1.2), and the first whole sign-off took 40 minutes on 8 cores. The decks now set the KLU
+   the budgeted 1.2), and the first whole sign-off took 40 minutes on 8 cores. The decks now set the KLU
    solver. The steering gates lost their enable gating (54 devices), the balance slots lost their unit
    switches, which never close, and the lifts of their dummies, which never open (28 devices). The bias bank
    now holds 270 MOSFETs and the element 408. The sign-off schedules its runs in the order of the
@@ -103,12 +103,12 @@ Half windows too short to separate the tones
    the one tone and DC in each half. The same runs then gave 0.022 deg (two_tone) and 0.026 deg (if_sweep)
    between halves, and a decaying tone still fails in the tests.
 
-CPU time against the plan
--------------------------
+CPU time against the budget
+---------------------------
 
 The table gives the ngspice analysis time of each bench in the whole sign-off run that ``.ci/run`` made on a
-clean clone of commit 4ed2b95, as ``.ci/bench_times.py`` printed it, against the plan's CPU-minutes for each
-corner or sample. The whole CI run took 1,814 s on 8 cores, 14 s over its 30-minute aim, because the sign-off
+clean clone of commit 4ed2b95, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
+sample budgeted in *tandem-vane architecture* (Measurement). The whole CI run took 1,814 s on 8 cores, 14 s over its 30-minute aim, because the sign-off
 starts ``if_sweep`` last, about 13 minutes in, and it then runs for 17 minutes alone.
 
 .. list-table::
@@ -118,7 +118,7 @@ starts ``if_sweep`` last, about 13 minutes in, and it then runs for 17 minutes a
      - Runs
      - CPU-minutes
      - A run
-     - Plan, a run
+     - Budget, a run
      - Timepoints
    * - phase_sweep
      - 4

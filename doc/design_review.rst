@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification alone. Each finding below came with
-a failing case computed from the PDK's model files. The plan was then fixed, and each fix is covered by the
-test or run named in the last column.
+The architecture (*tandem-vane architecture*) was reviewed before any design work, against the specification
+alone. Each finding below came with a failing case computed from the PDK's model files. The architecture was
+then fixed, and each fix is covered by the test or run named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ test or run named in the last column.
      - high
      - Phase benches step at most 5 ps, code windows are 3 ns, ``if_sweep`` settles for 2 ns a code, and the
        budget is recomputed with the bias bank.
-     - CI prints the CPU time of each bench. The times are recorded against the plan in the design notes.
+     - CI prints the CPU time of each bench. The times are recorded against the architecture's budget in the design notes.
    * - R3
      - Gate-switched tails pull the shared mirror line down by 44 to 100 mV at each code step, and it
        recovers in about 5 ns against 0.83 ns of settling.
