@@ -109,7 +109,9 @@ CPU time against the budget
 The table gives the ngspice analysis time of each bench in the whole sign-off run that ``.ci/run`` made on a
 clean clone of commit 4ed2b95, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
 sample budgeted in *tandem-vane architecture* (Measurement). The whole CI run took 1,814 s on 8 cores, 14 s over its 30-minute aim, because the sign-off
-starts ``if_sweep`` last, about 13 minutes in, and it then runs for 17 minutes alone.
+starts ``if_sweep`` last, about 13 minutes in, and it then runs for 17 minutes alone. The next run, of commit
+f2fd864 with the same circuits, took 1,780 s and gave the same figures, so the margin to the aim is within the
+run-to-run spread of this machine.
 
 .. list-table::
    :header-rows: 1
