@@ -1,4 +1,4 @@
-tandem_vane headroom, operating point at code 0 with the LO common mode at its low edge
+tandem_vane headroom, operating point of code 0 at t = 0 (lo4 at its peak), LO common mode at its low edge
 .include ../circuits/tandem_vane.spice
 .include harness.spice
 .include stimulus/code0.spice
