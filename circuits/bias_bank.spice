@@ -7,7 +7,7 @@
 + tail_b12 tail_b13 tail_b14 tail_b15 tdum_a0 tdum_a1 tdum_a2 tdum_a3 tdum_a4 tdum_a5 tdum_a6
 + tdum_a7 tdum_a8 tdum_a9 tdum_a10 tdum_a11 tdum_a12 tdum_a13 tdum_a14 tdum_a15 tdum_b0 tdum_b1
 + tdum_b2 tdum_b3 tdum_b4 tdum_b5 tdum_b6 tdum_b7 tdum_b8 tdum_b9 tdum_b10 tdum_b11 tdum_b12
-+ tdum_b13 tdum_b14 tdum_b15 sgn_a sgn_b vb_rf vb_lo
++ tdum_b13 tdum_b14 tdum_b15 sgn_a sgn_b vb_rf vb_lo pbias
 
 * buffer enable
 xdisable_p disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
 * Gilbert mixer
 
-.subckt mixer vdd vss rf_in lo_p lo_n vb_rf vb_lo if_p if_n
+.subckt mixer vdd vss rf_in lo_p lo_n vb_rf vb_lo vb_bleed if_p if_n
 
 * terminate rf_in, three 150 ohm legs
 xrterm1 rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
@@ -49,9 +49,16 @@ xmq2 if_n qg_n quad_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.
 xmq3 if_n qg_p quad_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xmq4 if_p qg_n quad_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* load if, 430 ohm a side
-xrload_p vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.3
-xrload_n vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.3
+* bleed the quad, twelve copies of the bias bank's 39 uA pfet
+* Each pfet supplies about 0.47 mA of its gm device's 1.2 mA, so the quad and its load carry only the
+* rest. The load then doubles to 750 ohm at the same IF common mode, and the quad, at a lower current
+* density, switches harder on the small LO swing of the fast corners.
+xbleed_p quad_p vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
+xbleed_n quad_n vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
+
+* load if, 750 ohm a side
+xrload_p vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=11
+xrload_n vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=11
 
 * filter if, corner 0.3 to 0.5 GHz with the rated 0.3 pF load
 xcif if_p if_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -26,11 +26,11 @@ xbias vdd vss iref enable sign en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 e
 + tail_b13 tail_b14 tail_b15 tdum_a0 tdum_a1 tdum_a2 tdum_a3 tdum_a4 tdum_a5 tdum_a6 tdum_a7 tdum_a8
 + tdum_a9 tdum_a10 tdum_a11 tdum_a12 tdum_a13 tdum_a14 tdum_a15 tdum_b0 tdum_b1 tdum_b2 tdum_b3
 + tdum_b4 tdum_b5 tdum_b6 tdum_b7 tdum_b8 tdum_b9 tdum_b10 tdum_b11 tdum_b12 tdum_b13 tdum_b14
-+ tdum_b15 sgn_a sgn_b vb_rf vb_lo bias_bank
++ tdum_b15 sgn_a sgn_b vb_rf vb_lo vb_bleed bias_bank
 
 * sign and mixer
 xsign vdd vss sel_p sel_n sgn_a sgn_b lo_p lo_n sign_stage
-xmix vdd vss rf_in lo_p lo_n vb_rf vb_lo if_p if_n mixer
+xmix vdd vss rf_in lo_p lo_n vb_rf vb_lo vb_bleed if_p if_n mixer
 
 * estimated wire loads, until the core is drawn
 cw_lo0 lo0 vss 20f
@@ -49,8 +49,9 @@ cw_lo12 lo12 vss 20f
 cw_lo13 lo13 vss 20f
 cw_lo14 lo14 vss 20f
 cw_lo15 lo15 vss 20f
-cw_sel_p sel_p vss 15f
-cw_sel_n sel_n vss 15f
+* sel_p and sel_n hold the 30 fF a side that the layout is allowed
+cw_sel_p sel_p vss 30f
+cw_sel_n sel_n vss 30f
 cw_lo_p lo_p vss 20f
 cw_lo_n lo_n vss 20f
 cw_tail_a0 tail_a0 vss 5f

@@ -91,6 +91,19 @@ CPU time three times the budget
    now holds 270 MOSFETs and the element 408. The sign-off schedules its runs in the order of the
    specification's rows, so ``if_sweep``, the longest single run, starts last.
 
+Conversion gain at the fast corners with the drawn selector's wiring
+   The layout allows sel_p and sel_n 30 fF of wiring a side, twice the first estimate. With that load on the
+   schematic the conversion gain fell to 0.86 dB at ff_hot and to 0.45 dB at ff, 1.71 V, 85 C with res and
+   cap low, where the quad gates swing only 175 mV a side (a one-tone run of the element at code 0, 42 ns,
+   the last 20 ns measured). Halving the degeneration gave 1.1 dB more but raised the gm current with the
+   replica unchanged and cost 95 mV of IF common mode. Quad devices of 48 um gave 0.5 dB more. The fix is a
+   pfet bleed on each quad source, twelve copies of the bias bank's 39 uA pfet (0.47 mA of the 1.2 mA), with
+   the IF load raised from 430 ohm to 750 ohm. The quad load then carries the same voltage drop, and the quad
+   switches harder at its lower current density. The same run gave 4.30 dB at that crossing and an IF common
+   mode of 1.073 V at ss_hot, and ``signoff sim`` of ``two_tone`` gave 4.74 dB at ff_hot and 9.08 dB at
+   ss_cold. The supply current is unchanged. IIP3 fell from 2.6 dBm to -0.85 dBm at ss_cold, which still
+   clears the stretch row.
+
 Measurement
 -----------
 
