@@ -1,6 +1,7 @@
 # tandem-vane
 
 CONFIG := signoff/tandem_vane.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -18,8 +19,15 @@ $(VENV)/.ready: requirements.txt
 test: $(VENV)/.ready
 	python3 -m pytest -v tests
 
+# Run every configuration whole, and time each
 signoff: $(VENV)/.ready
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
 
 sweep: $(VENV)/.ready
 	signoff sim $(CONFIG) phase_sweep --corner tt
