@@ -6,7 +6,7 @@ SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: check test signoff sweep stimulus headroom lock clean
+.PHONY: check test signoff sweep stimulus headroom crossings lock clean
 
 check: test signoff
 
@@ -31,6 +31,10 @@ headroom: $(VENV)/.ready
 	  signoff sim benches/headroom.toml headroom --corner $$corner --schematic || exit 1; \
 	  cat build/signoff/headroom.sim.headroom/spec/headroom/$$corner/post.log || exit 1; \
 	done
+
+crossings: $(VENV)/.ready
+	python3 -m measure.crossings run -j 3
+	python3 -m measure.crossings table
 
 stimulus: $(VENV)/.ready
 	python3 -m measure.stimulus

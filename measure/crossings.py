@@ -1,0 +1,331 @@
+"""Crossed corners: their runs and their table"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+CONFIG = "benches/crossings.toml"
+LIMITS = "signoff/tandem_vane.limits.toml"
+OUT = "build/crossings"
+DOC = "doc/crossings.rst"
+BENCHES = ("two_tone", "phase_sweep")
+LO_LOW = {"lo_cm": 1.35, "lo_amplitude": 0.225}
+LO_SMALL = {"lo_amplitude": 0.225}
+
+# LO port tolerances, run where each hurts most
+LO_RUNS = [
+    ("phase_sweep", "ss_cold", LO_LOW,
+     "least selector tail headroom: the largest gate-source voltage, the lowest LO common mode and the "
+     "smallest LO swing, with res high on the loads"),
+    ("two_tone", "ss_cold", LO_LOW,
+     "the same starved selector driving the mixer, where IIP3 is least at the locked corners"),
+    ("two_tone", "ff_1v71_hot_low", LO_SMALL,
+     "least conversion gain: the smallest LO swing where the quad gates already swing least"),
+    ("phase_sweep", "ff_1v71_hot_low", LO_SMALL,
+     "the selector and quad-gate swings behind that conversion gain"),
+]
+
+# columns: figure, heading
+COLUMNS = [
+    ("phase_sweep.phase_error_max_deg", "Phase error (deg)"),
+    ("phase_sweep.amplitude_spread_db", "Amplitude spread (dB)"),
+    ("phase_sweep.lo_disturbance_deg", "LO disturbance (deg)"),
+    ("phase_sweep.power_mw", "Power (mW)"),
+    ("two_tone.iip3_dbm", "IIP3 (dBm)"),
+    ("two_tone.conversion_gain_db", "Conversion gain (dB)"),
+    ("phase_sweep.sel_swing_min_mv", "Selector swing, least (mV)"),
+    ("phase_sweep.qg_swing_min_mv", "Quad-gate swing, least (mV)"),
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+POINTS = re.compile(r"Transient timepoints\s*=\s*([0-9]+)")
+
+
+def crossings(config=CONFIG):
+    with open(config, "rb") as handle:
+        return tomllib.load(handle)["corner"]
+
+
+def runs(config=CONFIG):
+    """Every run as (name, bench, corner, parameters, reason), longest bench first."""
+    found = []
+    for bench in BENCHES:
+        for corner in crossings(config):
+            found.append((f"{bench}_{corner['name']}", bench, corner["name"], {}, ""))
+    for bench, corner, params, reason in LO_RUNS:
+        suffix = "_".join(f"{key}_{value}" for key, value in sorted(params.items()))
+        found.append((f"{bench}_{corner}_{suffix}", bench, corner, params, reason))
+    found.sort(key=lambda run: BENCHES.index(run[1]))
+    return found
+
+
+def command(bench, corner, params, out):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out]
+    for key, value in sorted(params.items()):
+        words += ["--at", f"{key}={value}"]
+    return words
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "signoff"],
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def run_all(jobs, out=OUT):
+    os.makedirs(out, exist_ok=True)
+    todo = runs()
+    manifest = {"commit": commit(), "config": CONFIG, "runs": []}
+    active = []
+    print(f"crossings: {len(todo)} runs, {jobs} at a time, commit {manifest['commit']}")
+
+    # keep at most jobs runs going
+    while todo or active:
+        while todo and len(active) < jobs:
+            name, bench, corner, params, reason = todo.pop(0)
+            folder = os.path.join(out, name)
+            words = command(bench, corner, params, folder)
+            log = open(os.path.join(out, f"{name}.log"), "w")
+            print(f"crossings: start {name}")
+            process = subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT)
+            entry = {"name": name, "bench": bench, "corner": corner, "params": params, "reason": reason,
+                     "command": " ".join(words), "out": folder}
+            active.append((process, log, entry))
+        pid, _ = os.wait()
+        for item in list(active):
+            process, log, entry = item
+            if process.pid != pid:
+                continue
+            process.returncode = None
+            process.wait()
+            log.close()
+            entry["exit"] = process.returncode
+            manifest["runs"].append(entry)
+            active.remove(item)
+            print(f"crossings: {entry['name']} exit {process.returncode}, {len(todo) + len(active)} to go")
+
+    with open(os.path.join(out, "runs.json"), "w") as handle:
+        json.dump(manifest, handle, indent=1)
+    print(f"crossings: wrote {out}/runs.json")
+    return 0
+
+
+def read_run(entry):
+    """Figures of one run, its CPU seconds and its failure, if any."""
+    logs = []
+    bench_folder = os.path.join(entry["out"], "spec", entry["bench"])
+    if os.path.isdir(bench_folder):
+        for sub in sorted(os.listdir(bench_folder)):
+            path = os.path.join(bench_folder, sub, "run.log")
+            if os.path.isfile(path):
+                logs.append(path)
+    figures, cpu, points = {}, None, None
+    for path in logs:
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = FIGURE.match(line)
+                if match:
+                    try:
+                        figures[f"{entry['bench']}.{match.group(1)}"] = float(match.group(2))
+                    except ValueError:
+                        pass
+                match = CPU.search(line)
+                if match:
+                    cpu = float(match.group(1))
+                match = POINTS.search(line)
+                if match:
+                    points = int(match.group(1))
+
+    wanted = [figure for figure, _ in COLUMNS if figure.startswith(entry["bench"] + ".")]
+    missing = [figure for figure in wanted if figure not in figures]
+    failure = None
+    if len(logs) != 1:
+        failure = f"{len(logs)} run logs under {bench_folder}"
+    elif entry.get("exit") != 0 or missing:
+        failure = f"exit {entry.get('exit')}, " + (f"no {', '.join(missing)}" if missing else "figures printed")
+        failure += "; " + last_error(entry, logs[0])
+    return figures, cpu, points, failure
+
+
+def last_error(entry, log):
+    lines = []
+    for path in (os.path.join(os.path.dirname(entry["out"]), entry["name"] + ".log"), log):
+        if os.path.isfile(path):
+            with open(path, errors="replace") as handle:
+                lines += [line.strip() for line in handle if re.search(r"error|fail|abort", line, re.I)]
+    return lines[-1] if lines else "no error message"
+
+
+def limits(path=LIMITS):
+    """Binding bound of each figure as {figure: (kind, value, corners)}."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    bounds = {}
+    for row in rows:
+        if row.get("stretch") or row.get("samples"):
+            continue
+        kind = "max" if "max" in row else "min"
+        bounds[row["figure"]] = (kind, row[kind], row.get("corners"))
+    return bounds
+
+
+def judge(value, bound):
+    kind, limit, corners = bound
+    if corners:
+        return "", f"{'at most' if kind == 'max' else 'at least'} {limit:g} at {', '.join(corners)} only"
+    missed = value > limit if kind == "max" else value < limit
+    return (" (miss)" if missed else ""), f"{'at most' if kind == 'max' else 'at least'} {limit:g}"
+
+
+def crossing_label(corner, params):
+    words = [corner["name"], f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"]
+    if "res" in corner:
+        words[-1] += f", res and cap {corner['res']}"
+    if params:
+        words.append("LO " + ", ".join(
+            f"{value:g} V common mode" if key == "lo_cm" else f"{1e3 * value:g} mV amplitude"
+            for key, value in sorted(params.items())))
+    return words
+
+
+def table(out=OUT, doc=DOC):
+    path = os.path.join(out, "runs.json")
+    if not os.path.isfile(path):
+        print(f"crossings: error: no {path}; run make crossings first", file=sys.stderr)
+        return 1
+    with open(path) as handle:
+        manifest = json.load(handle)
+    corners = {corner["name"]: corner for corner in crossings()}
+    with open(LIMITS, "rb") as handle:
+        corners.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+    bounds = limits()
+
+    # group the runs by crossing
+    rows, order, failures, cpu_rows = {}, [], [], []
+    for entry in manifest["runs"]:
+        key = (entry["corner"], json.dumps(entry["params"], sort_keys=True))
+        if key not in rows:
+            rows[key] = {}
+            order.append(key)
+        figures, cpu, points, failure = read_run(entry)
+        rows[key][entry["bench"]] = (figures, failure)
+        if failure:
+            failures.append((entry["name"], failure))
+        cpu_rows.append((entry["name"], cpu, points, "failed" if failure else "ran"))
+    expected = {(bench, corner, json.dumps(params, sort_keys=True)) for _, bench, corner, params, _ in runs()}
+    present = {(entry["bench"], entry["corner"], json.dumps(entry["params"], sort_keys=True))
+               for entry in manifest["runs"]}
+    for bench, corner, params in sorted(expected - present):
+        failures.append((f"{bench}_{corner}", "listed but never run"))
+        key = (corner, params)
+        if key not in rows:
+            rows[key] = {}
+            order.append(key)
+        rows[key][bench] = ({}, "never run")
+    order.sort(key=lambda key: (key[1] != "{}", list(corners).index(key[0]) if key[0] in corners else 99))
+
+    misses = []
+    lines = [
+        "..  Generated by python3 -m measure.crossings table; edit measure/crossings.py, not this file.",
+        "",
+        "Crossed corners",
+        "===============",
+        "",
+        "The sign-off judges the element at four corners. These runs take it through the crossings of process,",
+        "supply, temperature and passives that *tandem-vane architecture* (Sign-off) lists, and through the LO",
+        "port's tolerances of *tandem-vane architecture* (Ports). ``phase_sweep`` covers the selector core, the",
+        "bias bank and the sign stage, and ``two_tone`` covers the mixer. Each run is one ``signoff sim`` of",
+        "``benches/crossings.toml``, which adds these crossings as corners to the sign-off configuration, so the",
+        "runs use the sign-off's own cells and benches. No crossing gates CI. You can repeat every run with",
+        "``make crossings``, which also rewrites this page.",
+        "",
+        f"Every figure below comes from the schematic netlists with the estimated wire loads, at commit "
+        f"{manifest['commit']}, configuration ``{manifest['config']}``, command ``make crossings`` "
+        f"(one ``signoff sim`` a run, listed under Runs). A figure that misses the specification's limit is",
+        "marked (miss). A run that failed shows as failed.",
+        "",
+        "Figures",
+        "-------",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+    ]
+    for figure, heading in COLUMNS:
+        bound = bounds.get(figure)
+        limit = f", {judge(0.0, bound)[1]}" if bound else ""
+        lines.append(f"     - {heading}{limit}")
+    for key in order:
+        corner_name, params = key
+        corner = corners.get(corner_name, {"name": corner_name, "process": "?", "vdd": 0, "temp": 0})
+        label = crossing_label(corner, json.loads(params))
+        lines.append(f"   * - {label[0]} ({'; '.join(label[1:])})")
+        for figure, _ in COLUMNS:
+            bench = figure.split(".")[0]
+            if bench not in rows[key]:
+                lines.append("     - not run")
+                continue
+            figures, failure = rows[key][bench]
+            if failure:
+                lines.append("     - failed")
+                continue
+            value = figures[figure]
+            mark = judge(value, bounds[figure])[0] if figure in bounds else ""
+            if mark:
+                misses.append(f"{corner_name} {params if params != '{}' else ''} {figure} = {value:.4g}".strip())
+            lines.append(f"     - {value:.3f}{mark}" if abs(value) < 100 else f"     - {value:.1f}{mark}")
+    lines += ["", "Misses and failures", "-------------------", ""]
+    if not misses and not failures:
+        lines.append("Every run finished, and every figure meets its limit.")
+    for text in misses:
+        lines.append(f"- miss: {text}")
+    for name, text in failures:
+        lines.append(f"- failed: ``{name}``, {text}")
+
+    lines += ["", "LO tolerance runs", "-----------------", "",
+              "The LO port runs at most four times at the edges of its tolerances. They are chosen as follows.", ""]
+    for bench, corner, params, reason in LO_RUNS:
+        label = crossing_label(corners.get(corner, {"name": corner, "process": "?", "vdd": 0, "temp": 0}), params)
+        lines.append(f"- ``{bench}`` at {label[0]} ({'; '.join(label[1:])}), {reason}.")
+
+    lines += ["", "Runs", "----", "",
+              "CPU time is ngspice's total analysis time in each run's log.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Run", "     - Command", "     - CPU (s)", "     - Timepoints", "     - Result"]
+    commands = {entry["name"]: entry["command"] for entry in manifest["runs"]}
+    for name, cpu, points, result in cpu_rows:
+        lines += [f"   * - {name}", f"     - ``{commands[name]}``",
+                  f"     - {cpu:.0f}" if cpu is not None else "     - none",
+                  f"     - {points}" if points is not None else "     - none", f"     - {result}"]
+    with open(doc, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"crossings: wrote {doc}, {len(misses)} misses, {len(failures)} failures")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.crossings")
+    sub = parser.add_subparsers(dest="step", required=True)
+    start = sub.add_parser("run", help="run phase_sweep and two_tone at every crossing")
+    start.add_argument("-j", "--jobs", type=int, default=3)
+    sub.add_parser("table", help=f"collect every figure into {DOC}")
+    sub.add_parser("list", help="print the runs and their commands")
+    args = parser.parse_args(argv)
+    if args.step == "run":
+        return run_all(args.jobs)
+    if args.step == "list":
+        for name, bench, corner, params, _ in runs():
+            print(" ".join(command(bench, corner, params, os.path.join(OUT, name))))
+        return 0
+    return table()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
