@@ -3,6 +3,7 @@
 CONFIG := signoff/tandem_vane.toml
 VENV := build/venv
 SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
+HEADROOM_OUT := build/headroom/runs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
@@ -27,9 +28,11 @@ sweep: $(VENV)/.ready
 
 headroom: $(VENV)/.ready
 	python3 -m measure.headroom probes
+	signoff sim benches/headroom.toml headroom --corner ss_cold,ss_hot --schematic -j 2 --out $(HEADROOM_OUT)
 	for corner in ss_cold ss_hot; do \
-	  signoff sim benches/headroom.toml headroom --corner $$corner --schematic || exit 1; \
-	  cat build/signoff/headroom.sim.headroom/spec/headroom/$$corner/post.log || exit 1; \
+	  log=$(HEADROOM_OUT)/spec/headroom/$$corner/post.log; \
+	  grep -q '^headroom_min_mv' $$log || { echo "headroom: $$corner printed no headroom"; exit 1; }; \
+	  echo "headroom at $$corner, worst first"; head -n 40 $$log; \
 	done
 
 crossings: $(VENV)/.ready

@@ -28,6 +28,11 @@ TONE_WINDOW = 100e-9
 TONE_DBM = -30.0
 SOURCE_OHM = 50.0
 
+# headroom: code 1, code 0, then the sign step to code 16
+HEADROOM_SLOT = 3e-9
+HEADROOM_PERIODS = 2
+HEADROOM_CODES = (1, 0, 16)
+
 
 def phase_window(code):
     stop = LEAD + (code + 1) * PHASE_SLOT
@@ -46,6 +51,18 @@ def leak_window(slot):
 
 def tone_window():
     return TONE_SETTLE, TONE_SETTLE + TONE_WINDOW
+
+
+def headroom_classes():
+    """Code classes of the headroom run as {name: (start, stop)}.
+
+    A steady class is its slot's last periods. The sign step runs from the edge to the end of the run."""
+    end_alone = LEAD + 2 * HEADROOM_SLOT
+    return {
+        "interpolating": (LEAD + HEADROOM_SLOT - HEADROOM_PERIODS / LO_HZ, LEAD + HEADROOM_SLOT),
+        "alone": (end_alone - HEADROOM_PERIODS / LO_HZ, end_alone),
+        "sign_step": (end_alone, LEAD + 3 * HEADROOM_SLOT),
+    }
 
 
 def pins(code):

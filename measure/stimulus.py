@@ -37,6 +37,10 @@ def sweeps():
         "leakage_codes": ("code 0, then every tail off",
                           [(0.0, 0), (schedule.LEAK_SLOT, None)]),
         "code0": ("code 0 held", [(0.0, 0)]),
+        "headroom_codes": ("codes 1 and 0, then the sign step to code 16, 3 ns each after a 1 ns lead",
+                           [(0.0, schedule.HEADROOM_CODES[0])]
+                           + [(lead + slot * schedule.HEADROOM_SLOT, code)
+                              for slot, code in enumerate(schedule.HEADROOM_CODES[1:], start=1)]),
     }
 
 

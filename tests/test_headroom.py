@@ -1,36 +1,65 @@
+import numpy as np
 import pytest
 
 from measure import headroom
 
-LOG = """\
-@m.x1.xbias.xtail_a0.msky130_fd_pr__nfet_01v8[vds] = 4.000000e-01
-@m.x1.xbias.xtail_a0.msky130_fd_pr__nfet_01v8[vdsat] = 1.500000e-01
-@m.x1.xbias.xtail_a0.msky130_fd_pr__nfet_01v8[id] = 2.000000e-04
-@m.x1.xbias.xsource.msky130_fd_pr__pfet_01v8[vds] = -3.000000e-01
-@m.x1.xbias.xsource.msky130_fd_pr__pfet_01v8[vdsat] = -2.000000e-01
-@m.x1.xbias.xsource.msky130_fd_pr__pfet_01v8[id] = -3.000000e-05
-@m.x1.xbias.xswitch.msky130_fd_pr__nfet_01v8[vds] = 2.000000e-02
-@m.x1.xbias.xswitch.msky130_fd_pr__nfet_01v8[vdsat] = 1.000000e-01
-@m.x1.xbias.xswitch.msky130_fd_pr__nfet_01v8[id] = 2.000000e-04
-"""
+CLASSES = {"alone": (1e-9, 2e-9), "sign_step": (2e-9, 3e-9)}
+TIME = np.linspace(0, 3e-9, 3001)
+TAIL = "x1.xbias.xtail_a0.msky130_fd_pr__nfet_01v8"
+SOURCE = "x1.xbias.xsource.msky130_fd_pr__pfet_01v8"
+SWITCH = "x1.xbias.xunit_a0.msky130_fd_pr__nfet_01v8"
+IDLE = "x1.xcore.xselector.xb1_pos.msky130_fd_pr__nfet_01v8"
+
+
+def probe(waves, device, vds, vdsat, current):
+    for name, value in (("vds", vds), ("vdsat", vdsat), ("id", current)):
+        waves[f"@m.{device}[{name}]"] = np.broadcast_to(np.asarray(value, dtype=float), TIME.shape).copy()
+
+
+def waves(order=1):
+    found = {"time": TIME}
+    devices = [
+        (TAIL, 0.4 + 0.1 * np.cos(2 * np.pi * 2.4e9 * TIME), 0.15, 2e-4),
+        (SOURCE, -0.3, -0.22, -3e-5),
+        # a switch that opens in the second class, passing through saturation
+        (SWITCH, np.where(TIME < 2.5e-9, 0.02, 0.6), 0.1, np.where(TIME < 2.5e-9, 2e-4, 2e-5)),
+        (IDLE, 0.9, 0.05, 1e-9),
+    ]
+    for device in devices[::order]:
+        probe(found, *device)
+    return found
+
+
+def test_known_answer():
+    rows = headroom.headroom(waves(), CLASSES)
+    tail = [row for row in rows if row[2] == TAIL and row[3] == "alone"][0]
+    assert tail[0] == "active"
+    assert tail[1] == pytest.approx(0.15, abs=1e-4)
+    # the cosine's trough falls at half an LO period past a whole number of periods
+    period = 1 / 2.4e9
+    assert (tail[4] / period) % 1 == pytest.approx(0.5, abs=0.01)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_active_first_in_both_orders(tmp_path, capsys, order):
-    lines = LOG.splitlines()
-    groups = [lines[i:i + 3] for i in range(0, len(lines), 3)][::order]
-    log = tmp_path / "run.log"
-    log.write_text("\n".join(line for group in groups for line in group) + "\n")
-    assert headroom.report(str(log)) == 0
-    out = capsys.readouterr().out.splitlines()
-    assert out[0] == "headroom_min_mv = 100.0"
-    assert "xsource" in out[3] and "xtail_a0" in out[4] and "switch" in out[5]
+def test_worst_active_first_in_both_orders(order):
+    rows = headroom.headroom(waves(order), CLASSES)
+    assert [(row[0], row[2]) for row in rows[:4:2]] == [("active", SOURCE), ("active", TAIL)]
+    assert rows[0][1] == pytest.approx(0.08)
+    assert {row[0] for row in rows if row[2] == SWITCH} == {"switch"}
+    assert {row[0] for row in rows if row[2] == IDLE} == {"off"}
 
 
-def test_incomplete_probes_fail(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("\n".join(LOG.splitlines()[:-1]) + "\n")
-    assert headroom.report(str(log)) == 1
+def test_missing_quantity_fails():
+    broken = waves()
+    del broken[f"@m.{TAIL}[vdsat]"]
+    with pytest.raises(headroom.HeadroomError):
+        headroom.headroom(broken, CLASSES)
+
+
+def test_short_run_fails():
+    cut = {name: value[:1500] for name, value in waves().items()}
+    with pytest.raises(headroom.HeadroomError):
+        headroom.headroom(cut, CLASSES)
 
 
 def test_flattens_the_hierarchy(tmp_path):

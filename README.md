@@ -88,7 +88,8 @@ that failed is listed in `signoff/pending` with its reason.
 |---|---|
 | `make sweep` | runs the 32-code phase sweep at tt and writes `doc/phase_sweep_tt.png` (phase error and amplitude against code) |
 | `make check` | runs the tests and the whole sign-off, `signoff run signoff/tandem_vane.toml` |
-| `make headroom` | prints every transistor's Vds − Vdsat at ss_cold and ss_hot, worst first |
+| `make headroom` | prints every transistor's least Vds − Vdsat over each code class of a transient at ss_cold and ss_hot, worst first |
+| `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
 
 Both `make sweep` and `make check` set up their own Python environment in `build/venv` from
 `requirements.txt`. CI runs `.ci/run`, which calls `make check`.
