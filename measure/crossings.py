@@ -108,6 +108,8 @@ def run_all(jobs, out=OUT):
             entry["exit"] = process.returncode
             manifest["runs"].append(entry)
             active.remove(item)
+            with open(os.path.join(out, "runs.json"), "w") as handle:
+                json.dump(manifest, handle, indent=1)
             print(f"crossings: {entry['name']} exit {process.returncode}, {len(todo) + len(active)} to go")
 
     with open(os.path.join(out, "runs.json"), "w") as handle:
@@ -126,7 +128,8 @@ def read_run(entry):
             if os.path.isfile(path):
                 logs.append(path)
     figures, cpu, points = {}, None, None
-    for path in logs:
+    posts = [os.path.join(os.path.dirname(path), "post.log") for path in logs]
+    for path in logs + [post for post in posts if os.path.isfile(post)]:
         with open(path, errors="replace") as handle:
             for line in handle:
                 match = FIGURE.match(line)
@@ -147,19 +150,22 @@ def read_run(entry):
     failure = None
     if len(logs) != 1:
         failure = f"{len(logs)} run logs under {bench_folder}"
-    elif entry.get("exit") != 0 or missing:
-        failure = f"exit {entry.get('exit')}, " + (f"no {', '.join(missing)}" if missing else "figures printed")
-        failure += "; " + last_error(entry, logs[0])
+    elif missing:
+        failure = f"exit {entry.get('exit')}, no {', '.join(missing)}; {last_error(entry, logs + posts)}"
+    elif entry.get("exit") != 0 and last_error(entry, logs + posts, default=None):
+        # a missed row alone may end signoff sim with a non-zero exit, and is judged in the table
+        failure = f"exit {entry.get('exit')}; {last_error(entry, logs + posts)}"
     return figures, cpu, points, failure
 
 
-def last_error(entry, log):
+def last_error(entry, logs, default="no error message"):
     lines = []
-    for path in (os.path.join(os.path.dirname(entry["out"]), entry["name"] + ".log"), log):
+    for path in [os.path.join(os.path.dirname(entry["out"]), entry["name"] + ".log")] + logs:
         if os.path.isfile(path):
             with open(path, errors="replace") as handle:
-                lines += [line.strip() for line in handle if re.search(r"error|fail|abort", line, re.I)]
-    return lines[-1] if lines else "no error message"
+                lines += [line.strip() for line in handle
+                          if re.search(r"error|fail|abort", line, re.I) and not line.lower().startswith("warning")]
+    return lines[-1] if lines else default
 
 
 def limits(path=LIMITS):
@@ -185,8 +191,7 @@ def judge(value, bound):
 
 def crossing_label(corner, params):
     words = [corner["name"], f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"]
-    if "res" in corner:
-        words[-1] += f", res and cap {corner['res']}"
+    words[-1] += f", res and cap {corner.get('res', 'typical')}"
     if params:
         words.append("LO " + ", ".join(
             f"{value:g} V common mode" if key == "lo_cm" else f"{1e3 * value:g} mV amplitude"
@@ -217,7 +222,7 @@ def table(out=OUT, doc=DOC):
         rows[key][entry["bench"]] = (figures, failure)
         if failure:
             failures.append((entry["name"], failure))
-        cpu_rows.append((entry["name"], cpu, points, "failed" if failure else "ran"))
+        cpu_rows.append((entry["name"], cpu, points, f"failed, exit {entry['exit']}" if failure else f"ran, exit {entry['exit']}"))
     expected = {(bench, corner, json.dumps(params, sort_keys=True)) for _, bench, corner, params, _ in runs()}
     present = {(entry["bench"], entry["corner"], json.dumps(entry["params"], sort_keys=True))
                for entry in manifest["runs"]}
@@ -242,13 +247,13 @@ def table(out=OUT, doc=DOC):
         "port's tolerances of *tandem-vane architecture* (Ports). ``phase_sweep`` covers the selector core, the",
         "bias bank and the sign stage, and ``two_tone`` covers the mixer. Each run is one ``signoff sim`` of",
         "``benches/crossings.toml``, which adds these crossings as corners to the sign-off configuration, so the",
-        "runs use the sign-off's own cells and benches. No crossing gates CI. You can repeat every run with",
-        "``make crossings``, which also rewrites this page.",
+        "runs use the sign-off's own cells and benches. No crossing gates CI. ``make crossings`` repeats every",
+        "run, and ``python3 -m measure.crossings table`` then writes this page from them.",
         "",
-        f"Every figure below comes from the schematic netlists with the estimated wire loads, at commit "
-        f"{manifest['commit']}, configuration ``{manifest['config']}``, command ``make crossings`` "
-        f"(one ``signoff sim`` a run, listed under Runs). A figure that misses the specification's limit is",
-        "marked (miss). A run that failed shows as failed.",
+        "Every figure below comes from the schematic netlists with the estimated wire loads, made by",
+        f"``make crossings`` at commit {manifest['commit']} with configuration ``{manifest['config']}``, one",
+        "``signoff sim`` a run as listed under Runs. A figure that misses the specification's limit is marked",
+        "(miss), and a run that failed shows as failed.",
         "",
         "Figures",
         "-------",
@@ -279,7 +284,7 @@ def table(out=OUT, doc=DOC):
             value = figures[figure]
             mark = judge(value, bounds[figure])[0] if figure in bounds else ""
             if mark:
-                misses.append(f"{corner_name} {params if params != '{}' else ''} {figure} = {value:.4g}".strip())
+                misses.append(f"{'; '.join([label[0]] + label[2:])} {figure} = {value:.4g}")
             lines.append(f"     - {value:.3f}{mark}" if abs(value) < 100 else f"     - {value:.1f}{mark}")
     lines += ["", "Misses and failures", "-------------------", ""]
     if not misses and not failures:

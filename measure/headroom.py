@@ -64,10 +64,21 @@ def probes(circuits, out):
 QUANTITIES = ("vds", "vdsat", "id")
 OFF_AMPS = 1e-6
 SWITCH_VOLTS = 0.1
+IDLE_SHARE = 0.1
 
 
 class HeadroomError(Exception):
     pass
+
+
+def unwrap(waves):
+    """Device quantities under their probe names; ngspice writes them as v(@m...[vds]) and i(@m...[id])."""
+    found = {}
+    for name, value in waves.items():
+        if name[:3] in ("v(@", "i(@") and name.endswith(")"):
+            name = name[2:-1]
+        found[name] = value
+    return found
 
 
 def devices_in(waves):
@@ -85,41 +96,56 @@ def devices_in(waves):
     return sorted(found)
 
 
-def classify(time, vds, vdsat, current, start, stop):
+def settled_peak(time, current, start, stop, settled):
+    late = (time >= settled) & (time <= stop)
+    if late.sum() < 2:
+        raise HeadroomError(f"window {settled:.3g} s to {stop:.3g} s holds under two timepoints")
+    return float(np.abs(current[late]).max())
+
+
+def classify(time, vds, vdsat, current, start, stop, settled, largest):
     """Role, least Vds - Vdsat and its instant for one device over one window.
 
-    A device is off if it never carries 1 uA, and a switch if it has under 0.1 V across it at its largest
-    current, so that a switch passing through saturation as it opens is not taken for an active device.
-    An active device's least margin is taken over the instants at which it conducts."""
+    The role comes from the settled part of the window, from settled to stop. A device is off there if it
+    never carries 1 uA, a switch if it has under 0.1 V across it at its largest current, and idle if it
+    carries under a tenth of the largest settled current that it carries in any class (the bled sign pair
+    that is not selected). Logic and switches that pass through saturation only while the code steps
+    therefore keep their role. An active device's least margin is taken over the instants of the window at
+    which it carries at least that tenth, so that a pair still bled just after the sign step, or a quad
+    device near its off instant, does not count as starved."""
     inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise HeadroomError(f"window {start:.3g} s to {stop:.3g} s holds under two timepoints")
-    time, vds, vdsat, current = time[inside], np.abs(vds[inside]), np.abs(vdsat[inside]), np.abs(current[inside])
+    late = (time >= settled) & (time <= stop)
+    vds, vdsat, current = np.abs(vds), np.abs(vdsat), np.abs(current)
     margin = vds - vdsat
-    conducting = current >= OFF_AMPS
-    if not conducting.any():
-        role, pick = "off", np.argmin(margin)
-    elif vds[np.argmax(current)] < SWITCH_VOLTS:
-        role, pick = "switch", np.argmin(margin)
+    peak = current[late].max()
+    if peak < OFF_AMPS:
+        role = "off"
+    elif vds[late][np.argmax(current[late])] < SWITCH_VOLTS:
+        role = "switch"
+    elif peak < IDLE_SHARE * largest:
+        role = "idle"
     else:
         role = "active"
-        pick = np.flatnonzero(conducting)[np.argmin(margin[conducting])]
+    counted = inside & (current >= max(OFF_AMPS, IDLE_SHARE * largest)) if role == "active" else inside
+    pick = np.flatnonzero(counted)[np.argmin(margin[counted])]
     return role, float(margin[pick]), float(time[pick])
 
 
 def headroom(waves, classes=None):
     """Rows (role, margin, device, class, instant), active devices first, each group worst first."""
     classes = classes or schedule.headroom_classes()
+    waves = unwrap(waves)
     if "time" not in waves:
         raise HeadroomError("raw file has no time vector")
     time = np.asarray(waves["time"], dtype=float)
-    if time.size == 0 or time[-1] < max(stop for _, stop in classes.values()):
+    if time.size == 0 or time[-1] < max(window[1] for window in classes.values()):
         raise HeadroomError(f"run ends at {time[-1] if time.size else 0:.3g} s, before the last code class")
     rows = []
     for device in devices_in(waves):
         vds, vdsat, current = (np.asarray(waves[f"@m.{device}[{name}]"], dtype=float) for name in QUANTITIES)
-        for label, (start, stop) in classes.items():
-            role, margin, instant = classify(time, vds, vdsat, current, start, stop)
+        largest = max(settled_peak(time, current, *window) for window in classes.values())
+        for label, window in classes.items():
+            role, margin, instant = classify(time, vds, vdsat, current, *window, largest)
             rows.append((role, margin, device, label, instant))
     rows.sort(key=lambda row: (row[0] != "active", row[1]))
     return rows

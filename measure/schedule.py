@@ -54,14 +54,17 @@ def tone_window():
 
 
 def headroom_classes():
-    """Code classes of the headroom run as {name: (start, stop)}.
+    """Code classes of the headroom run as {name: (start, stop, settled)}.
 
-    A steady class is its slot's last periods. The sign step runs from the edge to the end of the run."""
+    A steady class is its slot's last periods, all of them settled. The sign step runs from the edge to
+    the end of the run, and only its last periods are settled."""
     end_alone = LEAD + 2 * HEADROOM_SLOT
+    end = LEAD + 3 * HEADROOM_SLOT
+    settle = HEADROOM_PERIODS / LO_HZ
     return {
-        "interpolating": (LEAD + HEADROOM_SLOT - HEADROOM_PERIODS / LO_HZ, LEAD + HEADROOM_SLOT),
-        "alone": (end_alone - HEADROOM_PERIODS / LO_HZ, end_alone),
-        "sign_step": (end_alone, LEAD + 3 * HEADROOM_SLOT),
+        "interpolating": (LEAD + HEADROOM_SLOT - settle, LEAD + HEADROOM_SLOT, LEAD + HEADROOM_SLOT - settle),
+        "alone": (end_alone - settle, end_alone, end_alone - settle),
+        "sign_step": (end_alone, end, end - settle),
     }
 
 

@@ -3,17 +3,18 @@ import pytest
 
 from measure import headroom
 
-CLASSES = {"alone": (1e-9, 2e-9), "sign_step": (2e-9, 3e-9)}
+CLASSES = {"alone": (1e-9, 2e-9, 1e-9), "sign_step": (2e-9, 3e-9, 2.6e-9)}
 TIME = np.linspace(0, 3e-9, 3001)
 TAIL = "x1.xbias.xtail_a0.msky130_fd_pr__nfet_01v8"
 SOURCE = "x1.xbias.xsource.msky130_fd_pr__pfet_01v8"
 SWITCH = "x1.xbias.xunit_a0.msky130_fd_pr__nfet_01v8"
-IDLE = "x1.xcore.xselector.xb1_pos.msky130_fd_pr__nfet_01v8"
+OFF = "x1.xcore.xselector.xb1_pos.msky130_fd_pr__nfet_01v8"
+BLED = "x1.xsign.xa_p.msky130_fd_pr__nfet_01v8"
 
 
 def probe(waves, device, vds, vdsat, current):
-    for name, value in (("vds", vds), ("vdsat", vdsat), ("id", current)):
-        waves[f"@m.{device}[{name}]"] = np.broadcast_to(np.asarray(value, dtype=float), TIME.shape).copy()
+    for kind, name, value in (("v", "vds", vds), ("v", "vdsat", vdsat), ("i", "id", current)):
+        waves[f"{kind}(@m.{device}[{name}])"] = np.broadcast_to(np.asarray(value, dtype=float), TIME.shape).copy()
 
 
 def waves(order=1):
@@ -21,9 +22,11 @@ def waves(order=1):
     devices = [
         (TAIL, 0.4 + 0.1 * np.cos(2 * np.pi * 2.4e9 * TIME), 0.15, 2e-4),
         (SOURCE, -0.3, -0.22, -3e-5),
-        # a switch that opens in the second class, passing through saturation
-        (SWITCH, np.where(TIME < 2.5e-9, 0.02, 0.6), 0.1, np.where(TIME < 2.5e-9, 2e-4, 2e-5)),
-        (IDLE, 0.9, 0.05, 1e-9),
+        # a switch that closes in the second class, passing through saturation as it does
+        (SWITCH, np.where(TIME < 2.5e-9, 0.6, 0.02), 0.1, np.where(TIME < 2.2e-9, 0.0, 2e-4)),
+        (OFF, 0.9, 0.05, 1e-9),
+        # a pair that runs in the first class and is bled in the second
+        (BLED, 0.9, 0.05, np.where(TIME < 2.3e-9, 1e-3, 1e-5)),
     ]
     for device in devices[::order]:
         probe(found, *device)
@@ -45,13 +48,14 @@ def test_worst_active_first_in_both_orders(order):
     rows = headroom.headroom(waves(order), CLASSES)
     assert [(row[0], row[2]) for row in rows[:4:2]] == [("active", SOURCE), ("active", TAIL)]
     assert rows[0][1] == pytest.approx(0.08)
-    assert {row[0] for row in rows if row[2] == SWITCH} == {"switch"}
-    assert {row[0] for row in rows if row[2] == IDLE} == {"off"}
+    assert {row[3]: row[0] for row in rows if row[2] == SWITCH} == {"alone": "off", "sign_step": "switch"}
+    assert {row[0] for row in rows if row[2] == OFF} == {"off"}
+    assert {row[3]: row[0] for row in rows if row[2] == BLED} == {"alone": "active", "sign_step": "idle"}
 
 
 def test_missing_quantity_fails():
     broken = waves()
-    del broken[f"@m.{TAIL}[vdsat]"]
+    del broken[f"v(@m.{TAIL}[vdsat])"]
     with pytest.raises(headroom.HeadroomError):
         headroom.headroom(broken, CLASSES)
 
