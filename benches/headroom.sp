@@ -14,7 +14,7 @@ vrf rf_drive vss 0
 .control
 set num_threads=1
 set filetype=binary
-tran 5p 10n 0 5p
+tran 5p 69n 0 5p
 write headroom.raw
 rusage time tranpoints traniter
 .endc

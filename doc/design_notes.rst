@@ -103,6 +103,28 @@ Half windows too short to separate the tones
    the one tone and DC in each half. The same runs then gave 0.022 deg (two_tone) and 0.026 deg (if_sweep)
    between halves, and a decaying tone still fails in the tests.
 
+Headroom from a transient
+-------------------------
+
+Figures in this section come from ``make headroom`` (``benches/headroom.toml``, schematic, ss_cold and
+ss_hot, LO common mode 1.35 V).
+
+Logic read as starved during the sign step
+   The first transient run reported the sign steering logic (``xsign_supply``, ``xsign_high_p``,
+   ``xsign_low_n``) at -534 mV to -279 mV of Vds - Vdsat at ss_cold, and the sign pair that had just been
+   deselected at 44.5 mV. Each of them passes through saturation only while a gate charges after the step,
+   and the report took any device with more than 0.1 V across it at its largest current as active. The
+   role of each device now comes from the settled end of its class, and a device that carries under a
+   tenth of its largest current there (the bled sign pair that is not selected) is listed as idle. Its
+   margin is then counted only at instants when it carries at least that tenth.
+
+Quad headroom read before the quad gates settled
+   With a 1 ns lead the quad device ``xmq2`` read 7.6 mV at ss_hot, and its least Vds - Vdsat in each LO
+   period still rose by about 80 mV over the first 10 ns. The quad gates are MIM-coupled and biased through
+   21 kohm, a time constant near 12 ns, so their mean had not settled. The run now holds code 1 for 60 ns
+   before the classes and prints the largest change of an active device's least margin between the two
+   halves of a steady class (0.3 mV at both corners). The quad then reads 157 mV at ss_hot.
+
 CPU time against the budget
 ---------------------------
 

@@ -151,6 +151,29 @@ def headroom(waves, classes=None):
     return rows
 
 
+def drift(waves, rows, classes=None):
+    """Largest change of an active device's least margin between the two halves of a steady class."""
+    classes = classes or schedule.headroom_classes()
+    waves = unwrap(waves)
+    time = np.asarray(waves["time"], dtype=float)
+    largest, worst = 0.0, None
+    for role, _, device, label, _ in rows:
+        start, stop, settled = classes[label]
+        if role != "active" or settled != start:
+            continue
+        margin = np.abs(waves[f"@m.{device}[vds]"]) - np.abs(waves[f"@m.{device}[vdsat]"])
+        current = np.abs(waves[f"@m.{device}[id]"])
+        middle = 0.5 * (start + stop)
+        halves = []
+        for first, last in ((start, middle), (middle, stop)):
+            inside = (time >= first) & (time <= last)
+            counted = inside & (current >= IDLE_SHARE * current[inside].max())
+            halves.append(margin[counted].min())
+        if abs(halves[1] - halves[0]) > largest:
+            largest, worst = abs(halves[1] - halves[0]), (device, label)
+    return largest, worst
+
+
 def short_name(device):
     """x1.xbias.xtail_a0.msky130_fd_pr__nfet_01v8 to nfet x1.xbias.xtail_a0."""
     path, _, master = device.rpartition(".")
@@ -160,7 +183,9 @@ def short_name(device):
 def report(path):
     print(f"headroom: reading {path}", file=sys.stderr)
     try:
-        rows = headroom(read_raw(path))
+        waves = read_raw(path)
+        rows = headroom(waves)
+        change, where = drift(waves, rows)
     except (RawFileError, HeadroomError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
@@ -172,6 +197,10 @@ def report(path):
     for label in schedule.headroom_classes():
         least = min(row[1] for row in active if row[3] == label)
         print(f"headroom_{label}_min_mv = {1e3 * least:.1f}")
+    # a steady class whose halves disagree has not settled
+    print(f"headroom_drift_mv = {1e3 * change:.1f}")
+    if where:
+        print(f"* largest drift between the halves of a steady class: {short_name(where[0])[1]} in {where[1]}")
     print(f"active_transistors = {len({row[2] for row in active})}")
     print(f"transistors = {len({row[2] for row in rows})}")
     for role, margin, device, label, instant in rows:

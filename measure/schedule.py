@@ -29,6 +29,9 @@ TONE_DBM = -30.0
 SOURCE_OHM = 50.0
 
 # headroom: code 1, code 0, then the sign step to code 16
+# Code 1 is held for 60 ns first, because the MIM-coupled quad gates settle through 21 kohm with a time
+# constant near 12 ns, and the quad's least Vds still moved by 80 mV over the first 10 ns at ss_hot.
+HEADROOM_LEAD = 60e-9
 HEADROOM_SLOT = 3e-9
 HEADROOM_PERIODS = 2
 HEADROOM_CODES = (1, 0, 16)
@@ -58,11 +61,12 @@ def headroom_classes():
 
     A steady class is its slot's last periods, all of them settled. The sign step runs from the edge to
     the end of the run, and only its last periods are settled."""
-    end_alone = LEAD + 2 * HEADROOM_SLOT
-    end = LEAD + 3 * HEADROOM_SLOT
+    end_interpolating = HEADROOM_LEAD + HEADROOM_SLOT
+    end_alone = HEADROOM_LEAD + 2 * HEADROOM_SLOT
+    end = HEADROOM_LEAD + 3 * HEADROOM_SLOT
     settle = HEADROOM_PERIODS / LO_HZ
     return {
-        "interpolating": (LEAD + HEADROOM_SLOT - settle, LEAD + HEADROOM_SLOT, LEAD + HEADROOM_SLOT - settle),
+        "interpolating": (end_interpolating - settle, end_interpolating, end_interpolating - settle),
         "alone": (end_alone - settle, end_alone, end_alone - settle),
         "sign_step": (end_alone, end, end - settle),
     }

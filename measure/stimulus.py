@@ -37,9 +37,9 @@ def sweeps():
         "leakage_codes": ("code 0, then every tail off",
                           [(0.0, 0), (schedule.LEAK_SLOT, None)]),
         "code0": ("code 0 held", [(0.0, 0)]),
-        "headroom_codes": ("codes 1 and 0, then the sign step to code 16, 3 ns each after a 1 ns lead",
+        "headroom_codes": ("code 1 for 63 ns, code 0 for 3 ns, then the sign step to code 16",
                            [(0.0, schedule.HEADROOM_CODES[0])]
-                           + [(lead + slot * schedule.HEADROOM_SLOT, code)
+                           + [(schedule.HEADROOM_LEAD + slot * schedule.HEADROOM_SLOT, code)
                               for slot, code in enumerate(schedule.HEADROOM_CODES[1:], start=1)]),
     }
 

@@ -41,6 +41,7 @@ def test_known_answer():
     # the cosine's trough falls at half an LO period past a whole number of periods
     period = 1 / 2.4e9
     assert (tail[4] / period) % 1 == pytest.approx(0.5, abs=0.01)
+    assert headroom.drift(waves(), rows, CLASSES)[0] == pytest.approx(0.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
