@@ -80,3 +80,93 @@ then fixed, and each fix is covered by the test or run named in the last column.
      - None, because power-down must cut the current and no row binds enable. The datasheet states the step.
      - Not covered yet. A run that toggles enable and reports the LO phase step is planned with the
        datasheet.
+
+Review of the first whole element
+---------------------------------
+
+The first whole element was reviewed again once every row was met on its schematic, with its netlists,
+benches and waveforms, and with runs at input levels and crossings that the sign-off does not make. A last
+reading checked the drawn-core plan and the sign-off tool's manual against the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The headroom run took one operating point at t = 0, the worst instant for the selector tail, and never
+       saw the unit drains, the sign stage or the quad at the LO peaks, the idle lifted pairs or a sign step.
+     - medium
+     - Headroom from a transient, the least Vds - Vdsat of each transistor over a whole LO period in each
+       code class.
+     - ``make headroom`` at ss_cold and ss_hot, worst first (``measure/headroom.py``,
+       ``tests/test_headroom.py``).
+   * - R11
+     - The first whole sign-off took 1,536 to 1,814 s on 8 cores with no layout, model or fault, and
+       ``if_sweep`` started last.
+     - high
+     - The locked rows list the longest benches first, and a convergence run sets the step and the code slot
+       of ``phase_sweep``, ``mismatch`` and ``if_sweep``.
+     - CONVERGENCE
+   * - R12
+     - With the layout key set, a slip in ``circuits/selector.spice`` alone fails only LVS, and
+       ``phase_error`` never sees it.
+     - medium
+     - ``ninth_pair_not_inverted`` patches the selector netlist and the layout script alike, so LVS still
+       matches.
+     - The ``[[fault]]`` entry of ``signoff/tandem_vane.toml``, which must fail ``spec:phase_error``.
+   * - R13
+     - IIP3 from one input level cannot show the 3 dB for each dB slope of IM3.
+     - low
+     - The datasheet gives IM3 and the IF tone against input level at tt, with their slopes.
+     - Not covered yet. It comes with the datasheet and its sweeps, and is listed in ``signoff/pending``.
+   * - R14
+     - The conversion gain was 1.4 dB at ff_hot and 1.0 dB at ff, 1.71 V, 85 C with res and cap low, and the
+       drawn core's capacitance on sel_p and sel_n lowers it further.
+     - medium
+     - The gain was recovered on the schematic with 30 fF a side on sel_p and sel_n, by a pfet bleed on the
+       quad sources and a 750 ohm IF load (see the design notes).
+     - ``two_tone`` on the extracted core at every corner in the sign-off, and at the crossings
+       (``make crossings``, recorded in ``doc/crossings.rst``).
+   * - R15
+     - LO lines of unequal length or with neighbours of different phase differ by 5 fF easily, which is
+       0.43 deg on the even codes.
+     - high
+     - Sixteen lines of one length on one metal, each between vss shields, with the same crossings, vias
+       and taps.
+     - ``make extract`` prints each LO line's extracted capacitance and their spread. ``phase_error`` and
+       ``lo_disturbance`` run on the extracted core at every corner.
+   * - R16
+     - With the ninth pair wired like pair 0, the half-window steps of code 15 rise above the 0.1 deg limit,
+       the measurement stopped, and the row errored instead of failing.
+     - high
+     - An unsettled window is counted, not fatal. Each bench prints ``unsettled_windows`` and
+       ``settle_step_max_deg``, and rows of the project's own hold the count at zero.
+     - SETTLE
+   * - R17
+     - Faults and the second configuration run after the benches, so the whole CI run came to 35 to 42
+       minutes on 8 cores.
+     - high
+     - The wall-time budget counts the benches, the faults and each configuration in series, and the sign-off
+       holds two fault entries of its own.
+     - ``.ci/bench_times.py`` prints the CPU time of every bench and fault run, and the Makefile prints the
+       wall time of each configuration. The times are recorded in the design notes.
+   * - R18
+     - A fault's copy keeps the clean build, so a patch to the layout script alone still extracts the clean
+       GDS, and an LO tap with two cuts still matches when one goes.
+     - medium
+     - Both layout faults rebuild the layout in their copy (``build = "make layout"``), and
+       ``lo_via_missing`` removes every cut of one tap.
+     - The ``[[fault]]`` entries of ``signoff/selector_core.toml`` and ``signoff/tandem_vane.toml``.
+   * - R19
+     - sel_p and sel_n reach 32 pair drains, and 31 to 58 fF of route above the 15 fF estimate would take
+       the conversion gain at ff_hot to between +0.5 and -1.0 dB.
+     - high
+     - The layout keeps at most 30 fF of wiring a side on sel_p and sel_n, and the fast-corner gain was
+       recovered on the schematic with that load first (R14).
+     - ``make extract`` prints the wiring capacitance of sel_p and sel_n. ``function_corners`` on the
+       extracted core at every corner.
