@@ -3,8 +3,8 @@
 import numpy as np
 
 from . import schedule
-from .phasor import (MeasureError, code_errors, fit, peak_to_peak_deg, phase_deg, settled_tone,
-                     spread_db, tone, worst)
+from .phasor import (MeasureError, code_errors, fit, peak_to_peak_deg, phase_deg, settling, spread_db,
+                     tone, window_tone, worst)
 from .raw import vector
 
 LO_PINS = [f"v(lo{k})" for k in range(16)]
@@ -18,24 +18,35 @@ def _supply_current(waves):
     raise MeasureError("raw file has no supply current i(vvdd)")
 
 
-def _code_tones(time, wave, windows, label):
-    return [settled_tone(time, wave, schedule.LO_HZ, start, stop, label=f"{label}, code {code}")
+def _code_windows(time, wave, windows, label):
+    return [window_tone(time, wave, schedule.LO_HZ, start, stop, label=f"{label}, code {code}")
             for code, (start, stop) in enumerate(windows)]
+
+
+def _amplitudes(windows):
+    return np.array([window.amplitude for window in windows])
+
+
+def phase_windows(waves):
+    """Sign-stage window of each of the 32 codes."""
+    time = vector(waves, "time")
+    output = vector(waves, "v(x1.lo_p)") - vector(waves, "v(x1.lo_n)")
+    windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
+    return _code_windows(time, output, windows, "sign-stage output")
 
 
 def phase_codes(waves):
     """Sign-stage phasor of each of the 32 codes."""
-    time = vector(waves, "time")
-    output = vector(waves, "v(x1.lo_p)") - vector(waves, "v(x1.lo_n)")
-    windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
-    return np.array(_code_tones(time, output, windows, "sign-stage output"))
+    return _amplitudes(phase_windows(waves))
 
 
 def phase_sweep(waves):
     figures = []
     time = vector(waves, "time")
     windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
-    tones = phase_codes(waves)
+    output_windows = phase_windows(waves)
+    checked = list(output_windows)
+    tones = _amplitudes(output_windows)
     errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
     worst_code, worst_error = worst(errors)
     figures.append(("phase_error_max_deg", abs(worst_error)))
@@ -46,8 +57,9 @@ def phase_sweep(waves):
     # LO pins as the code steps
     disturbance = []
     for pin in LO_PINS:
-        pin_tones = _code_tones(time, vector(waves, pin), windows, pin)
-        disturbance.append(peak_to_peak_deg([phase_deg(a) for a in pin_tones]))
+        pin_windows = _code_windows(time, vector(waves, pin), windows, pin)
+        checked += pin_windows
+        disturbance.append(peak_to_peak_deg([phase_deg(a) for a in _amplitudes(pin_windows)]))
     worst_pin, worst_spread = worst(disturbance)
     figures.append(("lo_disturbance_deg", worst_spread))
     figures.append(("lo_disturbance_worst_line", worst_pin))
@@ -68,14 +80,16 @@ def phase_sweep(waves):
         for code, swing in enumerate(swings):
             figures.append((f"{label}_swing_c{code:02d}_mv", 1e3 * swing))
         figures.append((f"{label}_swing_min_mv", 1e3 * min(swings)))
+    figures += settling(checked)
     return figures
 
 
 def mismatch(waves):
-    errors = code_errors([phase_deg(a) for a in phase_codes(waves)], schedule.STEP_DEG)
+    windows = phase_windows(waves)
+    errors = code_errors([phase_deg(a) for a in _amplitudes(windows)], schedule.STEP_DEG)
     figures = [(f"error_code{code}_deg", errors[code]) for code in MISMATCH_CODES]
     figures.append(("sample_error_max_deg", float(np.abs(errors).max())))
-    return figures
+    return figures + settling(windows)
 
 
 def _if_wave(waves):
@@ -87,25 +101,27 @@ IF_OTHERS = (schedule.LO_HZ, schedule.RF_HZ, schedule.LO_HZ + schedule.RF_HZ)
 
 def if_sweep(waves):
     time, output = _if_wave(waves)
-    tones = []
+    windows = []
     for code in range(schedule.CODES):
         start, stop = schedule.if_window(code)
-        tones.append(settled_tone(time, output, schedule.IF_HZ, start, stop, harmonics=3,
-                                  others=IF_OTHERS, label=f"IF, code {code}"))
+        windows.append(window_tone(time, output, schedule.IF_HZ, start, stop, harmonics=3,
+                                   others=IF_OTHERS, label=f"IF, code {code}"))
+    tones = _amplitudes(windows)
     errors = code_errors([phase_deg(a) for a in tones], -schedule.STEP_DEG)
     worst_code, worst_error = worst(errors)
     figures = [("if_phase_error_max_deg", abs(worst_error)),
                ("if_phase_error_worst_code", worst_code),
                ("if_amplitude_spread_db", spread_db(tones))]
     figures += [(f"if_error_c{code:02d}_deg", errors[code]) for code in range(schedule.CODES)]
-    return figures
+    return figures + settling(windows)
 
 
 def if_leakage(waves):
     time, output = _if_wave(waves)
     start, stop = schedule.leak_window(0)
-    on = abs(settled_tone(time, output, schedule.IF_HZ, start, stop, harmonics=3,
-                          others=IF_OTHERS, label="IF with code 0"))
+    on_window = window_tone(time, output, schedule.IF_HZ, start, stop, harmonics=3,
+                            others=IF_OTHERS, label="IF with code 0")
+    on = abs(on_window.amplitude)
 
     # take the larger half when off, so an unsettled residue reads pessimistic
     start, stop = schedule.leak_window(1)
@@ -115,7 +131,7 @@ def if_leakage(waves):
     if off <= 0:
         raise MeasureError("IF with every tail off reads exactly zero")
     return [("suppression_db", 20 * np.log10(on / off)),
-            ("if_on_mv", 1e3 * on), ("if_off_uv", 1e6 * off)]
+            ("if_on_mv", 1e3 * on), ("if_off_uv", 1e6 * off)] + settling([on_window])
 
 
 def two_tone(waves):
@@ -125,9 +141,9 @@ def two_tone(waves):
     im_lower, im_upper = 2 * lower - upper, 2 * upper - lower
     products = [im_lower, lower, upper, im_upper]
     others = [schedule.LO_HZ, schedule.RF_HZ, schedule.RF2_HZ]
-    for freq in (lower, upper):
-        settled_tone(time, output, freq, start, stop, harmonics=1,
-                     others=[f for f in products + others if f != freq], label=f"IF at {freq / 1e6:.0f} MHz")
+    windows = [window_tone(time, output, freq, start, stop, harmonics=1,
+                           others=[f for f in products + others if f != freq], label=f"IF at {freq / 1e6:.0f} MHz")
+               for freq in (lower, upper)]
     amplitudes = {f: abs(a) for f, a in fit(time, output, start, stop, products + others).items()}
     rf = abs(fit(time, vector(waves, "v(rf_in)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ])[schedule.RF_HZ])
     if min(amplitudes[f] for f in products) <= 0 or rf <= 0:
@@ -138,7 +154,7 @@ def two_tone(waves):
     return [("iip3_dbm", min(lower_iip3, upper_iip3)),
             ("iip3_lower_dbm", lower_iip3), ("iip3_upper_dbm", upper_iip3),
             ("conversion_gain_db", 20 * np.log10(amplitudes[lower] / rf)),
-            ("if_50mhz_mv", 1e3 * amplitudes[lower]), ("rf_in_mv", 1e3 * rf)]
+            ("if_50mhz_mv", 1e3 * amplitudes[lower]), ("rf_in_mv", 1e3 * rf)] + settling(windows)
 
 
 BENCHES = {

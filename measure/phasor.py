@@ -1,17 +1,26 @@
 """Phasors of sampled waveforms against absolute-time references"""
 
+from typing import NamedTuple
+
 import numpy as np
 
 SETTLE_PHASE_DEG = 0.1
 SETTLE_AMPLITUDE_DB = 0.05
+NO_SIGNAL_V = 1e-9
 
 
 class MeasureError(Exception):
     pass
 
 
-class NotSettled(MeasureError):
-    pass
+class Window(NamedTuple):
+    amplitude: complex
+    phase_step_deg: float
+    amplitude_step_db: float
+
+    @property
+    def settled(self):
+        return self.phase_step_deg <= SETTLE_PHASE_DEG and self.amplitude_step_db <= SETTLE_AMPLITUDE_DB
 
 
 def fit(time, values, start, stop, freqs, step=1e-12):
@@ -53,8 +62,8 @@ def tone(time, values, freq, start, stop, harmonics=5, others=()):
     return fit(time, values, start, stop, tone_set(freq, harmonics, others))[freq]
 
 
-def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label="window"):
-    """Complex amplitude over the window, failing unless its two halves agree.
+def window_tone(time, values, freq, start, stop, harmonics=5, others=(), label="window"):
+    """Complex amplitude over the window, with the phase and amplitude steps between its halves.
 
     Harmonics and other tones are fitted over the whole window, where they are orthogonal, and taken
     out first. Each half then only has to find the one tone, so a half window too short to separate
@@ -71,18 +80,24 @@ def settled_tone(time, values, freq, start, stop, harmonics=5, others=(), label=
         if other != freq:
             rest -= np.real(amplitude * np.exp(2j * np.pi * other * time))
 
+    # compare the halves
     middle = 0.5 * (start + stop)
     first = fit(time, rest, start, middle, [freq])[freq]
     second = fit(time, rest, middle, stop, [freq])[freq]
-    if abs(first) == 0 or abs(second) == 0:
-        raise NotSettled(f"{label}: no signal at {freq:.6g} Hz")
-    phase_step = abs(wrap_deg(np.degrees(np.angle(second) - np.angle(first))))
-    amplitude_step = abs(20 * np.log10(abs(second) / abs(first)))
-    if phase_step > SETTLE_PHASE_DEG or amplitude_step > SETTLE_AMPLITUDE_DB:
-        raise NotSettled(
-            f"{label}: halves differ by {phase_step:.3f} deg and {amplitude_step:.3f} dB "
-            f"(limits {SETTLE_PHASE_DEG} deg, {SETTLE_AMPLITUDE_DB} dB)")
-    return whole[freq]
+    if min(abs(first), abs(second)) < NO_SIGNAL_V:
+        raise MeasureError(f"{label}: no signal at {freq:.6g} Hz")
+    phase_step = abs(float(wrap_deg(np.degrees(np.angle(second) - np.angle(first)))))
+    amplitude_step = abs(float(20 * np.log10(abs(second) / abs(first))))
+    return Window(whole[freq], phase_step, amplitude_step)
+
+
+def settling(windows):
+    """Figures of the settling check over a bench's windows."""
+    if not windows:
+        raise MeasureError("no windows to check for settling")
+    return [("unsettled_windows", sum(not window.settled for window in windows)),
+            ("settle_step_max_deg", max(window.phase_step_deg for window in windows)),
+            ("settle_step_max_db", max(window.amplitude_step_db for window in windows))]
 
 
 def wrap_deg(angle):

@@ -30,9 +30,10 @@ def sequence(slots):
 def sweeps():
     lead = schedule.LEAD
     return {
-        "phase_codes": ("32 codes, 3 ns each after a 1 ns lead",
+        "phase_codes": (f"32 codes, {schedule.PHASE_SLOT * 1e9:g} ns each after a {lead * 1e9:g} ns lead",
                         [(0.0, 0)] + [(lead + code * schedule.PHASE_SLOT, code) for code in range(1, schedule.CODES)]),
-        "if_codes": ("32 codes, 2 ns settling and one IF period each after a 1 ns lead",
+        "if_codes": (f"32 codes, {schedule.IF_SETTLE * 1e9:g} ns settling and one IF period each after a "
+                     f"{lead * 1e9:g} ns lead",
                      [(0.0, 0)] + [(lead + code * schedule.IF_SLOT, code) for code in range(1, schedule.CODES)]),
         "leakage_codes": ("code 0, then every tail off",
                           [(0.0, 0), (schedule.LEAK_SLOT, None)]),

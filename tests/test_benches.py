@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from measure import benches, schedule
-from measure.phasor import NotSettled
 
 
 def if_waves(step_deg, bump=None):
@@ -54,9 +53,14 @@ def test_iip3_takes_worse_side_in_both_orders(lower, upper):
     assert figures["conversion_gain_db"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_two_tone_fails_on_unsettled_fundamental():
-    with pytest.raises(NotSettled, match="50 MHz"):
-        benches.two_tone(two_tone_waves(1e-4, 1e-4, decay=20e-9))
+def test_two_tone_counts_unsettled_fundamental():
+    figures = dict(benches.two_tone(two_tone_waves(1e-4, 1e-4, decay=20e-9)))
+
+    # the 60 MHz halves cannot tell the 50 MHz residue apart, so both windows count
+    assert figures["unsettled_windows"] == 2
+    assert figures["settle_step_max_db"] > 0.05
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.5)
+    assert figures["conversion_gain_db"] == pytest.approx(0.13, abs=0.05)
 
 
 def phase_waves(errors, amplitudes=None, decay_code=None):
@@ -66,7 +70,7 @@ def phase_waves(errors, amplitudes=None, decay_code=None):
         start, stop = schedule.phase_window(code)
         inside = (time >= stop - schedule.PHASE_SLOT + 50e-12) & (time <= stop + 50e-12)
         amplitude = 0.3 if amplitudes is None else amplitudes[code]
-        envelope = np.exp(-(time[inside] - start) / 1e-9) if code == decay_code else 1.0
+        envelope = np.exp(-(time[inside] - start) / 20e-9) if code == decay_code else 1.0
         phase = np.radians(schedule.STEP_DEG * code + errors[code])
         output[inside] = amplitude * envelope * np.cos(2 * np.pi * schedule.LO_HZ * time[inside] + phase)
     waves = {"time": time, "v(x1.lo_p)": 1.3 + output / 2, "v(x1.lo_n)": 1.3 - output / 2,
@@ -98,9 +102,23 @@ def test_phase_sweep_amplitude_spread():
     assert figures["amplitude_spread_db"] == pytest.approx(20 * np.log10(2), abs=1e-3)
 
 
-def test_phase_sweep_fails_on_unsettled_code():
-    with pytest.raises(NotSettled, match="code 7"):
-        benches.phase_sweep(phase_waves(np.zeros(32), decay_code=7))
+def test_phase_sweep_counts_unsettled_code():
+    errors = np.zeros(32)
+    errors[7] = 2.0
+    figures = dict(benches.phase_sweep(phase_waves(errors, decay_code=7)))
+    assert figures["unsettled_windows"] == 1
+    assert figures["settle_step_max_db"] > 0.05
+    assert figures["phase_error_worst_code"] == 7
+    assert figures["phase_error_max_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.15)
+
+
+def test_settled_sweeps_count_no_unsettled_window():
+    phase = dict(benches.phase_sweep(phase_waves(np.zeros(32))))
+    sample = dict(benches.mismatch(phase_waves(np.zeros(32))))
+    through_mixer = dict(benches.if_sweep(if_waves(-schedule.STEP_DEG)))
+    for figures in (phase, sample, through_mixer):
+        assert figures["unsettled_windows"] == 0
+        assert figures["settle_step_max_deg"] < 0.01
 
 
 def test_mismatch_reports_the_four_codes():
@@ -110,4 +128,5 @@ def test_mismatch_reports_the_four_codes():
     assert figures["error_code10_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.01)
     assert figures["error_code1_deg"] == pytest.approx(-2.0 / 32, abs=0.01)
     assert set(figures) == {"error_code1_deg", "error_code10_deg", "error_code19_deg", "error_code28_deg",
-                            "sample_error_max_deg"}
+                            "sample_error_max_deg", "unsettled_windows", "settle_step_max_deg",
+                            "settle_step_max_db"}

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import schedule
-from measure.phasor import (NotSettled, code_errors, peak_to_peak_deg, phase_deg, settled_tone,
-                            spread_db, tone, worst)
+from measure.phasor import (MeasureError, code_errors, peak_to_peak_deg, phase_deg, settling, spread_db,
+                            tone, window_tone, worst)
 from measure.raw import read_raw
 
 LO = schedule.LO_HZ
@@ -11,17 +11,33 @@ LO = schedule.LO_HZ
 
 def test_known_tone_phase_and_amplitude(run_case):
     waves = read_raw(run_case("tone.sp", "tone.raw"))
-    amplitude = settled_tone(waves["time"], waves["v(a)"], LO, 2e-9, 2e-9 + 5 / LO)
+    window = window_tone(waves["time"], waves["v(a)"], LO, 2e-9, 2e-9 + 5 / LO)
 
     # sin at +30 deg is cos at -60 deg; a sign flip reads +60, a doubled phase -120
-    assert phase_deg(amplitude) == pytest.approx(-60.0, abs=0.05)
-    assert abs(amplitude) == pytest.approx(0.2, rel=2e-3)
+    assert phase_deg(window.amplitude) == pytest.approx(-60.0, abs=0.05)
+    assert abs(window.amplitude) == pytest.approx(0.2, rel=2e-3)
+    assert dict(settling([window]))["unsettled_windows"] == 0
 
 
-def test_decaying_tone_fails_settling(run_case):
+def test_decaying_tone_counts_one_unsettled_window(run_case):
+    waves = read_raw(run_case("tone.sp", "tone.raw"))
+    settled = window_tone(waves["time"], waves["v(a)"], LO, 2e-9, 2e-9 + 5 / LO)
     waves = read_raw(run_case("decay.sp", "decay.raw"))
-    with pytest.raises(NotSettled):
-        settled_tone(waves["time"], waves["v(a)"], LO, 2e-9, 2e-9 + 5 / LO)
+    decaying = window_tone(waves["time"], waves["v(a)"], LO, 2e-9, 2e-9 + 5 / LO)
+    figures = dict(settling([settled, decaying]))
+    assert figures["unsettled_windows"] == 1
+
+    # a damping of 1e8 per second loses about 0.9 dB between the halves
+    assert figures["settle_step_max_db"] == pytest.approx(0.9, abs=0.05)
+
+    # sin at 0 deg is cos at -90 deg
+    assert phase_deg(decaying.amplitude) == pytest.approx(-90.0, abs=0.2)
+
+
+def test_silent_window_fails():
+    time = np.linspace(0, 4e-9, 801)
+    with pytest.raises(MeasureError, match="no signal"):
+        window_tone(time, np.full_like(time, 0.9), LO, 1e-9, 1e-9 + 5 / LO)
 
 
 def test_phase_is_absolute_time():
