@@ -101,7 +101,14 @@ Half windows too short to separate the tones
    the IF from its harmonics, so the fit amplified small residues into a false step. The check now fits every
    other tone and harmonic over the whole window, where they are orthogonal, takes them out, and fits only
    the one tone and DC in each half. The same runs then gave 0.022 deg (two_tone) and 0.026 deg (if_sweep)
-   between halves, and a decaying tone still fails in the tests.
+   between halves, and a decaying tone is still caught in the tests.
+
+Unsettled window stopped the measurement
+   The settling check used to raise an error, so a slip that leaves a code unsettled (a ninth pair wired like
+   pair 0, say) would make its row error rather than fail, and a sign-off counts only a failed row as a catch.
+   Every bench now prints ``unsettled_windows``, the count of windows whose halves differ by more than 0.1 deg
+   or 0.05 dB, and ``settle_step_max_deg`` and ``settle_step_max_db``, the worst half-window steps, beside
+   its phase and amplitude figures. A missing raw file, a garbled one or a window with no signal still fails.
 
 CPU time against the budget
 ---------------------------
@@ -152,3 +159,225 @@ run-to-run spread of this machine.
      - 16.76
      - 8.0
      - 141,194
+
+Bench step and code slot
+------------------------
+
+The time step of ``phase_sweep``, ``mismatch`` and ``if_sweep`` and the length of their code slots come from
+convergence runs against a reference of a 5 ps step with 3 ns code slots (``if_sweep``: 2 ns of settling
+before each 20 ns IF period). A setting is kept only if each of its 32 per-code errors agrees with the
+reference within 0.01 deg at tt, and again at ss_cold, the slowest corner. Note that the tran line of a deck
+sets both the print step and the largest internal step, so ngspice steps at about that value through the whole
+run.
+
+Each run below is ``signoff sim`` of ``signoff/tandem_vane.toml`` at the named corner on commit 932f6f8 (the
+schematic), with the bench's tran line and the slot in ``measure/schedule.py`` (and so the stimulus) changed
+as the table gives, and measured by ``measure/benches.py`` with the same slot. The worst difference is the
+largest change of any code's error against the reference at the same corner, with its code in parentheses. A
+window is unsettled when its halves differ by more than 0.1 deg or 0.05 dB. CPU time is the total analysis
+time in the run's ``run.log``. Other simulations shared the machine during these runs, so like runs scatter by
+about 20 % in CPU time, and the timepoint count is the steadier measure.
+
+.. list-table:: ``phase_sweep``
+   :header-rows: 1
+
+   * - Step
+     - Slot
+     - Corner
+     - Worst difference (deg)
+     - Unsettled windows
+     - CPU time (s)
+     - Timepoints
+   * - 5 ps
+     - 3 ns
+     - tt
+     - reference
+     - 0
+     - 63.4
+     - 19,594
+   * - 10 ps
+     - 3 ns
+     - tt
+     - 0.0004 (26)
+     - 0
+     - 46.6
+     - 9,894
+   * - 15 ps
+     - 3 ns
+     - tt
+     - 0.0010 (0)
+     - 0
+     - 30.8
+     - 6,661
+   * - 20 ps
+     - 3 ns
+     - tt
+     - 0.0023 (0)
+     - 0
+     - 29.4
+     - 5,077
+   * - 25 ps
+     - 3 ns
+     - tt
+     - 0.0032 (26)
+     - 0
+     - 25.3
+     - 4,142
+   * - 30 ps
+     - 3 ns
+     - tt
+     - 0.0075 (28)
+     - 0
+     - 18.6
+     - 3,538
+   * - 40 ps
+     - 3 ns
+     - tt
+     - 0.0130 (23)
+     - 0
+     - 15.8
+     - 2,818
+   * - 25 ps
+     - 2.875 ns
+     - tt
+     - 0.0427 (16)
+     - 1
+     - 17.2
+     - 3,982
+   * - 5 ps
+     - 2.75 ns
+     - tt
+     - 0.0836 (30)
+     - 5
+     - 88.2
+     - 17,994
+   * - 5 ps
+     - 2.5 ns
+     - tt
+     - 0.6549 (16)
+     - 29
+     - 77.7
+     - 16,394
+   * - 5 ps
+     - 2.25 ns
+     - tt
+     - 0.8091 (17)
+     - 31
+     - 57.3
+     - 14,794
+   * - 5 ps
+     - 3 ns
+     - ss_cold
+     - reference
+     - 0
+     - 77.2
+     - 19,594
+   * - 20 ps
+     - 3 ns
+     - ss_cold
+     - 0.0039 (26)
+     - 0
+     - 36.1
+     - 5,047
+   * - 25 ps
+     - 3 ns
+     - ss_cold
+     - 0.0053 (26)
+     - 0
+     - 19.2
+     - 4,140
+   * - 30 ps
+     - 3 ns
+     - ss_cold
+     - 0.0103 (28)
+     - 0
+     - 24.0
+     - 3,482
+
+.. list-table:: ``if_sweep``
+   :header-rows: 1
+
+   * - Step
+     - Settling
+     - Corner
+     - Worst difference (deg)
+     - Unsettled windows
+     - CPU time (s)
+     - Timepoints
+   * - 5 ps
+     - 2 ns
+     - tt
+     - reference
+     - 0
+     - 534.8
+     - 141,194
+   * - 20 ps
+     - 2 ns
+     - tt
+     - 0.0079 (18)
+     - 0
+     - 139.9
+     - 35,478
+   * - 25 ps
+     - 2 ns
+     - tt
+     - 0.0126 (18)
+     - 0
+     - 126.6
+     - 28,462
+   * - 30 ps
+     - 2 ns
+     - tt
+     - 0.0206 (7)
+     - 0
+     - 123.1
+     - 23,781
+   * - 20 ps
+     - 1.75 ns
+     - tt
+     - 0.0241 (21)
+     - 0
+     - 163.2
+     - 35,093
+   * - 20 ps
+     - 1.5 ns
+     - tt
+     - 0.0384 (10)
+     - 0
+     - 136.1
+     - 34,677
+   * - 20 ps
+     - 1 ns
+     - tt
+     - 0.1534 (16)
+     - 13
+     - 123.3
+     - 33,878
+   * - 5 ps
+     - 2 ns
+     - ss_cold
+     - reference
+     - 0
+     - 391.8
+     - 141,194
+   * - 20 ps
+     - 2 ns
+     - ss_cold
+     - 0.0071 (0)
+     - 0
+     - 127.8
+     - 35,447
+
+``phase_sweep`` and ``mismatch`` step at 25 ps and keep 3 ns slots. A 30 ps step agreed at tt but missed at
+ss_cold. Every slot shorter than 3 ns missed, because the measured window then starts before the code step
+has settled, and the sign step at code 16 is the slowest. The 25 ps setting also agrees at ss_hot (0.0067 deg,
+19.1 s against 60.8 s) and at ff_hot (0.0037 deg, 15.2 s against 53.8 s), and in two ``mismatch`` samples at
+tt (``signoff sim`` of ``mismatch`` with ``--samples 2``, seeds 1 and 2), where the 32 errors moved by at most
+0.0058 deg and 0.0053 deg, and each sample took 21 s against 63 s to 70 s.
+
+``if_sweep`` steps at 20 ps and keeps 2 ns of settling. A 25 ps step missed at tt, and every shorter settling
+time missed, at 0.024 deg or more.
+
+Over a whole sign-off (``phase_sweep`` at four corners, 30 ``mismatch`` samples and one ``if_sweep``) these
+runs come to about 14 CPU-minutes against 47, a saving of about 32 CPU-minutes, most of it in ``mismatch``.
+``if_leakage`` (5 ps) and ``two_tone`` (2 ps) keep their steps, which no convergence run has tested.

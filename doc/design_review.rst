@@ -27,17 +27,20 @@ then fixed, and each fix is covered by the test or run named in the last column.
      - Every deck carries the bias bank, so the element holds about 290 to 350 MOSFETs. At a 2 ps step
        ``if_sweep`` alone was 27 CPU-minutes, and the sign-off did not fit its time.
      - high
-     - Phase benches step at most 5 ps, code windows are 3 ns, ``if_sweep`` settles for 2 ns a code, and the
-       budget is recomputed with the bias bank.
-     - CI prints the CPU time of each bench. The times are recorded against the architecture's budget in the design notes.
+     - Code windows are 3 ns, ``if_sweep`` settles for 2 ns a code, and the budget is recomputed with the
+       bias bank. The step of each phase bench (25 ps, and 20 ps in ``if_sweep``) and the slots come from
+       convergence runs against a 5 ps reference.
+     - CI prints the CPU time of each bench. The times are recorded against the architecture's budget in the
+       design notes, beside the convergence runs.
    * - R3
      - Gate-switched tails pull the shared mirror line down by 44 to 100 mV at each code step, and it
        recovers in about 5 ns against 0.83 ns of settling.
      - medium
      - One tail source for each slot, steered by series switches to the unit or to its dummy, so the
        mirror line never switches. A window counts only if its two halves agree within 0.1 deg and 0.05 dB.
-     - The settling check in ``measure/phasor.py``. ``tests/test_phasor.py`` and ``tests/test_benches.py``
-       feed a decaying tone that must fail.
+     - The settling check in ``measure/phasor.py``, which every bench prints as ``unsettled_windows`` and
+       ``settle_step_max_deg``. ``tests/test_phasor.py`` and ``tests/test_benches.py`` feed a decaying tone,
+       which must count as an unsettled window and still give its phase.
    * - R4
      - With units near 8 um wide the selector output pole sits near 0.75 GHz, about 80 mV a side remains at
        2.4 GHz, and the quad is only partly switched at ss_cold.
