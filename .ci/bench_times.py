@@ -1,4 +1,4 @@
-"""Prints the ngspice analysis time of each bench of a sign-off run"""
+"""Prints the ngspice analysis time of each bench and fault run of the sign-off configurations"""
 
 import pathlib
 import re
@@ -9,35 +9,47 @@ ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 POINTS = re.compile(r"Transient timepoints = (\d+)")
 
 
-def main(folder):
-    spec = pathlib.Path(folder) / "spec"
-    logs = sorted(spec.glob("*/**/run.log"))
-    if not logs:
-        print(f"bench_times: error: no run.log under {spec}", file=sys.stderr)
-        return 1
+def group_of(folder, log):
+    """The configuration, the part (benches or a fault) and the bench of one run.log."""
+    parts = log.relative_to(folder).parts
+    part = "benches" if parts[0] == "spec" else "/".join(parts[:2])
+    bench = parts[parts.index("spec") + 1] if "spec" in parts[:-1] else parts[-2]
+    return folder.name, part, bench
+
+
+def main(folders):
     totals = {}
-    for log in logs:
-        bench = log.relative_to(spec).parts[0]
-        text = log.read_text(errors="replace")
-        seconds = [float(value) for value in ANALYSIS.findall(text)]
-        points = [int(value) for value in POINTS.findall(text)]
-        entry = totals.setdefault(bench, [0, 0.0, 0, 0])
-        entry[0] += 1
-        if seconds:
-            entry[1] += seconds[-1]
-            entry[2] += points[-1] if points else 0
-        else:
-            entry[3] += 1
-    print("bench CPU time (ngspice analysis), against the budget of tandem-vane architecture, Measurement")
-    print(f"  {'bench':12s} {'runs':>5s} {'CPU-min':>8s} {'a run':>7s} {'budget':>6s} {'points':>9s}")
-    for bench, (runs, seconds, points, missing) in sorted(totals.items()):
+    for folder in map(pathlib.Path, folders):
+        logs = sorted(folder.glob("**/run.log"))
+        if not logs:
+            print(f"bench_times: error: no run.log under {folder}", file=sys.stderr)
+            return 1
+
+        # add up the runs of each group
+        for log in logs:
+            text = log.read_text(errors="replace")
+            seconds = [float(value) for value in ANALYSIS.findall(text)]
+            points = [int(value) for value in POINTS.findall(text)]
+            entry = totals.setdefault(group_of(folder, log), [0, 0.0, 0, 0])
+            entry[0] += 1
+            if seconds:
+                entry[1] += seconds[-1]
+                entry[2] += points[-1] if points else 0
+            else:
+                entry[3] += 1
+
+    print("CPU time of each run (ngspice analysis), against the budget of tandem-vane architecture, Measurement")
+    print(f"  {'configuration':14s} {'part':32s} {'bench':12s} {'runs':>5s} {'CPU-min':>8s} {'a run':>7s} "
+          f"{'budget':>6s} {'points':>9s}")
+    for (config, part, bench), (runs, seconds, points, missing) in sorted(totals.items()):
         timed = runs - missing
         each = seconds / 60 / timed if timed else float("nan")
         budget = BUDGET_MINUTES.get(bench, float("nan"))
         note = f"  ({missing} runs without a time)" if missing else ""
-        print(f"  {bench:12s} {runs:5d} {seconds / 60:8.1f} {each:7.2f} {budget:6.1f} {points:9d}{note}")
+        print(f"  {config:14s} {part:32s} {bench:12s} {runs:5d} {seconds / 60:8.1f} {each:7.2f} {budget:6.1f} "
+              f"{points:9d}{note}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tandem_vane"))
+    sys.exit(main(sys.argv[1:] or ["build/signoff/tandem_vane"]))
