@@ -1,0 +1,77 @@
+# Extracted capacitance of the selector core
+
+import os
+import subprocess
+import sys
+from collections import defaultdict
+
+CONFIG = os.path.join("signoff", "selector_core.toml")
+NETLIST = os.path.join("build", "extracted", "selector_core.spice")
+LINES = [f"lo{index}" for index in range(16)]
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    text = text.lower().rstrip("f").rstrip("farad") if text.lower().endswith("farad") else text.lower()
+    if text[-1] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+def read_capacitors(path):
+    """Capacitors of the extracted netlist as {(net, net): farads}, continuation lines joined."""
+    lines = []
+    with open(path) as netlist:
+        for raw in netlist:
+            raw = raw.rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw and not raw.startswith("*"):
+                lines.append(raw)
+    capacitors = defaultdict(float)
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "cC" and len(words) >= 4:
+            first, second = sorted(words[1:3])
+            capacitors[(first, second)] += value(words[3])
+    if not capacitors:
+        raise SystemExit(f"{path}: no capacitors")
+    return capacitors
+
+
+def total(capacitors, net):
+    return sum(farads for pair, farads in capacitors.items() if net in pair and pair[0] != pair[1])
+
+
+def main():
+    # extract first unless told to read the last netlist
+    if "--no-extract" not in sys.argv:
+        print(f"extracting selector_core with {CONFIG}")
+        subprocess.run(["signoff", "extract", CONFIG, "selector_core"], check=True)
+    if not os.path.exists(NETLIST):
+        raise SystemExit(f"{NETLIST} is missing")
+    capacitors = read_capacitors(NETLIST)
+
+    # LO lines
+    loads = {line: total(capacitors, line) * 1e15 for line in LINES}
+    print(f"LO line capacitance from {NETLIST}")
+    print("line   total fF   to other LO lines fF")
+    for line in LINES:
+        others = sum(farads for pair, farads in capacitors.items()
+                     if line in pair and (set(pair) - {line}) & set(LINES)) * 1e15
+        print(f"{line:<6} {loads[line]:8.2f}   {others:8.3f}")
+    spread = max(loads.values()) - min(loads.values())
+    print(f"lo_min_fF = {min(loads.values()):.2f}")
+    print(f"lo_max_fF = {max(loads.values()):.2f}")
+    print(f"lo_spread_fF = {spread:.2f}")
+
+    # selector outputs, with their mutual capacitance counted twice
+    mutual = capacitors.get(("sel_n", "sel_p"), 0.0)
+    for net in ("sel_p", "sel_n"):
+        wiring = (total(capacitors, net) + mutual) * 1e15
+        print(f"{net}_wiring_fF = {wiring:.2f}")
+    print(f"sel_mutual_fF = {mutual * 1e15:.2f}")
+
+
+if __name__ == "__main__":
+    main()
