@@ -5,8 +5,9 @@ VENV := build/venv
 SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+PYTHON_EXE ?= python3
 
-.PHONY: check test signoff sweep stimulus headroom lock clean
+.PHONY: check test signoff sweep stimulus headroom layout extract layout-image lock clean
 
 check: test signoff
 
@@ -31,6 +32,15 @@ headroom: $(VENV)/.ready
 	  signoff sim benches/headroom.toml headroom --corner $$corner --schematic || exit 1; \
 	  cat build/signoff/headroom.sim.headroom/spec/headroom/$$corner/post.log || exit 1; \
 	done
+
+layout:
+	$(PYTHON_EXE) layout/selector_core.py
+
+extract: layout
+	python3 layout/capacitance.py
+
+layout-image: layout
+	$(PYTHON_EXE) layout/plot.py
 
 stimulus: $(VENV)/.ready
 	python3 -m measure.stimulus

@@ -12,7 +12,7 @@ SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def value(text):
-    text = text.lower().rstrip("f").rstrip("farad") if text.lower().endswith("farad") else text.lower()
+    text = text.lower()
     if text[-1] in SUFFIXES:
         return float(text[:-1]) * SUFFIXES[text[-1]]
     return float(text)
@@ -55,11 +55,13 @@ def main():
     # LO lines
     loads = {line: total(capacitors, line) * 1e15 for line in LINES}
     print(f"LO line capacitance from {NETLIST}")
-    print("line   total fF   to other LO lines fF")
-    for line in LINES:
+    print("line   total fF   to its pair line fF   to other LO lines fF")
+    for index, line in enumerate(LINES):
+        partner = f"lo{(index + 8) % 16}"
+        paired = capacitors.get(tuple(sorted((line, partner))), 0.0) * 1e15
         others = sum(farads for pair, farads in capacitors.items()
-                     if line in pair and (set(pair) - {line}) & set(LINES)) * 1e15
-        print(f"{line:<6} {loads[line]:8.2f}   {others:8.3f}")
+                     if line in pair and (set(pair) - {line, partner}) & set(LINES)) * 1e15
+        print(f"{line:<6} {loads[line]:8.2f}   {paired:8.3f}   {others:8.3f}")
     spread = max(loads.values()) - min(loads.values())
     print(f"lo_min_fF = {min(loads.values()):.2f}")
     print(f"lo_max_fF = {max(loads.values()):.2f}")

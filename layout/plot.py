@@ -1,0 +1,44 @@
+# Generates doc/selector_core_layout.png from build/gds/selector_core.gds
+
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYOUT = os.path.join("build", "gds", "selector_core.gds")
+IMAGE = os.path.join("doc", "selector_core_layout.png")
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech",
+                          "sky130A.lyp")
+SHOWN = {(65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
+
+
+def main():
+    if not os.path.exists(LAYOUT):
+        raise SystemExit(f"{LAYOUT} is missing: run make layout first")
+    print(f"drawing {LAYOUT} into {IMAGE}")
+    view = lay.LayoutView()
+    view.load_layout(LAYOUT, True)
+    if os.path.exists(PROPERTIES):
+        view.load_layer_props(PROPERTIES)
+    else:
+        print(f"{PROPERTIES} not found, using default colours", file=sys.stderr)
+
+    # show devices and wiring only, not implants and markers
+    layout = view.cellview(0).layout()
+    iterator = view.begin_layers()
+    while not iterator.at_end():
+        node = iterator.current()
+        info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
+        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        iterator.next()
+
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(IMAGE, 900, 1200)
+    print(f"wrote {IMAGE}, {os.path.getsize(IMAGE) // 1024} kB")
+
+
+if __name__ == "__main__":
+    main()
