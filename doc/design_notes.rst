@@ -103,6 +103,32 @@ Half windows too short to separate the tones
    the one tone and DC in each half. The same runs then gave 0.022 deg (two_tone) and 0.026 deg (if_sweep)
    between halves, and a decaying tone still fails in the tests.
 
+Selector core layout
+--------------------
+
+Capacitances in this section come from ``make extract``, which runs ``signoff extract
+signoff/selector_core.toml selector_core`` and reads the extracted netlist with ``layout/capacitance.py``.
+
+Selector outputs far over their wiring budget
+   The first cut of ``layout/selector_core.py`` (never committed) ran a sel_p and a sel_n line on met4 over
+   every unit row, 1.8 um apart, and strapped every drain with met1 over its whole width. Its extraction
+   gave 86.2 fF on sel_p and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout),
+   with 14.6 fF of mutual capacitance, 27.3 fF to vss and 18.2 fF to the tails. The lines now lie on the
+   row boundaries, one line for the units on both sides, alternating sel_p and sel_n, so five lines replace
+   eight. Each drain is strapped with met1 only around its via, the substrate tap under a line is cut back
+   to islands under the shields, and the two p loads are tied above the resistor row instead of across the
+   n heads. At commit 3faf81e the outputs carry 64.2 fF (sel_p) and 56.8 fF (sel_n), with 5.7 fF of mutual
+   capacitance counted twice. Of sel_p's figure, 11.9 fF goes to the tails and 2.2 fF to the dummy poly,
+   all of it inside the unit cells, and 8.0 fF to the LO lines, inside the cells and where the lines cross.
+   The budget is still missed by about a factor of two, and the miss stands.
+
+Off-grid drain contacts
+   Clamping the short drain straps to the ends of the li1 strip put their mcons 2.5 nm off the grid and let
+   two of them overlap. ``signoff run signoff/selector_core.toml --only drc,lvs,pex`` on that script (not
+   committed) failed in the KLayout deck (ct.1_b, ct.2, m1.5 and off-grid mcon and met1 vertices) and in
+   Magic (mcon.2, met1.5). The via taps now sit 0.6 um and 3.4 um up each drain, so that a 0.9 um strap
+   always lies inside the li1 strip, and both decks are clean.
+
 CPU time against the budget
 ---------------------------
 

@@ -39,6 +39,18 @@ def read_capacitors(path):
     return capacitors
 
 
+def group(net):
+    if net in ("vss", "vdd"):
+        return net
+    if net in ("sel_p", "sel_n"):
+        return "sel"
+    if net in LINES:
+        return "lo"
+    if net.startswith(("tail_", "tdum_")):
+        return "tail"
+    return "floating"
+
+
 def total(capacitors, net):
     return sum(farads for pair, farads in capacitors.items() if net in pair and pair[0] != pair[1])
 
@@ -73,6 +85,17 @@ def main():
         wiring = (total(capacitors, net) + mutual) * 1e15
         print(f"{net}_wiring_fF = {wiring:.2f}")
     print(f"sel_mutual_fF = {mutual * 1e15:.2f}")
+
+    # split each output by what it couples to
+    print("output  vss fF  other output fF  LO lines fF  tails fF  dummy poly fF  vdd fF")
+    for net in ("sel_p", "sel_n"):
+        parts = defaultdict(float)
+        for pair, farads in capacitors.items():
+            if net in pair and pair[0] != pair[1]:
+                other = pair[1] if pair[0] == net else pair[0]
+                parts[group(other)] += farads * 1e15
+        print(f"{net:<7} {parts['vss']:6.2f}  {parts['sel'] * 2:15.2f}  {parts['lo']:11.2f}  {parts['tail']:8.2f}"
+              f"  {parts['floating']:13.2f}  {parts['vdd']:6.2f}")
 
 
 if __name__ == "__main__":

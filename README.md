@@ -89,6 +89,9 @@ that failed is listed in `signoff/pending` with its reason.
 | `make sweep` | runs the 32-code phase sweep at tt and writes `doc/phase_sweep_tt.png` (phase error and amplitude against code) |
 | `make check` | runs the tests and the whole sign-off, `signoff run signoff/tandem_vane.toml` |
 | `make headroom` | prints every transistor's Vds − Vdsat at ss_cold and ss_hot, worst first |
+| `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
+| `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
+| `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
 
 Both `make sweep` and `make check` set up their own Python environment in `build/venv` from
 `requirements.txt`. CI runs `.ci/run`, which calls `make check`.
@@ -98,6 +101,7 @@ Both `make sweep` and `make check` set up their own Python environment in `build
 | `circuits/` | the blocks and the element netlist with its estimated wire loads |
 | `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
 | `measure/` | the phase measurement, read from ngspice raw files, and the stimulus generator |
+| `layout/` | the klayout.db script of the selector core, its capacitance report and its picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
 | `doc/` | design review, design notes and plots |
