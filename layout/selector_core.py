@@ -39,6 +39,7 @@ RIGHT_GATE = DRAIN + GATE + SOURCE
 DIFF_LENGTH = 2 * DRAIN + 2 * GATE + SOURCE
 MIDDLE = DIFF_LENGTH / 2
 ENDCAP = 0.13
+DUMMY_GAP = 0.2
 GATE_CONTACT_Y = 4.295
 
 # Column, x from the same origin: shields and lines mirror about the pair's middle
@@ -59,7 +60,7 @@ VDD_Y = 2.0
 RES_WIDTH = 1.41
 RES_LENGTH = 7.48
 RES_HEAD = 2.08
-RES_GAP = 0.6
+RES_GAP = 1.0
 RES_TOP = -3.0
 RES_ORDER = ["dummy", "p", "n", "n", "p", "dummy"]
 
@@ -141,14 +142,14 @@ def pair(drawing, x0, y0, drains, tail, below=None):
                 x0 + RIGHT_GATE + GATE / 2 + 0.185, y0 + GATE_CONTACT_Y + 0.185)
 
     # dummy poly
-    for x in (x0 - 0.075 - GATE, x0 + DIFF_LENGTH + 0.075):
+    for x in (x0 - DUMMY_GAP - GATE, x0 + DIFF_LENGTH + DUMMY_GAP):
         drawing.box("poly", x, y0 - ENDCAP, x + GATE, y0 + WIDTH + ENDCAP)
 
     # source and drains
     left_drain = x0 + DRAIN / 2
     right_drain = x0 + DIFF_LENGTH - DRAIN / 2
     source = x0 + MIDDLE
-    contact_column(drawing, source, y0 + 0.06, y0 + WIDTH - 0.06)
+    contact_column(drawing, source, y0 + 0.06, y0 + WIDTH - 0.06, (y0 + 1.55, y0 + 2.45))
     drawing.label("met1", tail, source, y0 + WIDTH / 2)
 
     # drains to vdd on met2, or down or up to the sel_p and sel_n lines between rows
@@ -162,10 +163,15 @@ def pair(drawing, x0, y0, drains, tail, below=None):
         if net == "vdd":
             drawing.square("via", x, y, 0.15)
             continue
-        via_up(drawing, x, y, "met3")
-        line = y0 + BOUNDARY_Y - ROW_PITCH if net == below else y0 + BOUNDARY_Y
-        drawing.box("met3", x - 0.2, min(y, line) - 0.3, x + 0.2, max(y, line) + 0.3)
-        drawing.square("via3", x, line, 0.2)
+        if net == below:
+            line = y0 + BOUNDARY_Y - ROW_PITCH
+            drawing.box("met1", x - 0.13, line - 0.2, x + 0.13, y)
+            via_up(drawing, x, line, "met4")
+        else:
+            line = y0 + BOUNDARY_Y
+            via_up(drawing, x, y, "met3")
+            drawing.box("met3", x - 0.2, y - 0.3, x + 0.2, line + 0.3)
+            drawing.square("via3", x, line, 0.2)
 
 
 def gate_taps(drawing, x0, y0):
