@@ -186,6 +186,11 @@ def gate_taps(drawing, x0, y0):
     for x in (left_line, right_line):
         drawing.square("via2", x, y, 0.2)
 
+    # vss between the taps of neighbouring columns, tied to the outer shields
+    for x in (x0 + sum(OUTER_SHIELD) / 2, x0 + 2 * MIDDLE - sum(OUTER_SHIELD) / 2):
+        drawing.box("met2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
+        drawing.square("via2", x, y, 0.2)
+
 
 def tap_strip(drawing, x1, x2, y0, shields, islands=False):
     """Substrate tap along a whole row, or only under the shields, tied up to the met3 shields."""
