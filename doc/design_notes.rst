@@ -115,12 +115,24 @@ Selector outputs far over their wiring budget
    gave 86.2 fF on sel_p and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout),
    with 14.6 fF of mutual capacitance, 27.3 fF to vss and 18.2 fF to the tails. The lines now lie on the
    row boundaries, one line for the units on both sides, alternating sel_p and sel_n, so five lines replace
-   eight. Each drain is strapped with met1 only around its via, the substrate tap under a line is cut back
-   to islands under the shields, and the two p loads are tied above the resistor row instead of across the
-   n heads. At commit 3faf81e the outputs carry 64.2 fF (sel_p) and 56.8 fF (sel_n), with 5.7 fF of mutual
-   capacitance counted twice. Of sel_p's figure, 11.9 fF goes to the tails and 2.2 fF to the dummy poly,
-   all of it inside the unit cells, and 8.0 fF to the LO lines, inside the cells and where the lines cross.
-   The budget is still missed by about a factor of two, and the miss stands.
+   eight. A drain reaches a line below it on met1, and a line above it through a met3 jog. Drains and
+   sources are strapped with met1 only around their vias and labels, the substrate tap under a line is cut
+   back to islands under the shields, the dummy poly stands 0.2 um off the diffusion, and the two p loads
+   are tied above the resistor row instead of across the n heads. At commit 10466cc the outputs carry
+   60.1 fF (sel_p) and 52.9 fF (sel_n), with 5.8 fF of mutual capacitance counted twice. Of sel_p's figure,
+   8.3 fF goes to the tails and 1.8 fF to the dummy poly, all of it inside the unit cells, and 8.3 fF to the
+   LO lines, inside the cells and where the lines cross. sel_p carries three of the five lines, which is
+   most of its 7 fF over sel_n. The budget is still missed by about a factor of two, and the miss stands.
+   With this core extracted, ``benches/two_tone.sp`` gives a conversion gain of 3.64 dB at tt and -0.53 dB
+   at ff_hot (quad gates at 149.3 mV a side in ``phase_sweep`` at ff_hot), so function_corners fails at
+   ff_hot. These two_tone runs used a configuration of the selector core's own with that deck, which is not
+   committed.
+
+LO lines coupled across a shared shield
+   Neighbouring columns share the vss shield between their lines, but the met2 gate taps of the two
+   columns faced each other under it, 0.93 um apart. At commit 3faf81e each inner line coupled 0.17 fF to
+   its neighbour, 157.5 deg away. A vss piece of met2 under the shield, tied to it, now stands between the
+   taps, and at commit 10466cc the coupling is 0.08 fF.
 
 Off-grid drain contacts
    Clamping the short drain straps to the ends of the li1 strip put their mcons 2.5 nm off the grid and let

@@ -24,15 +24,17 @@ pair and the next.
 
 Line lo{k} runs on met3 at the left of column k and lo{k+8} at its right, each between vss shields, and the
 two halves of a column are mirror images. Every gate reaches its line through a met2 tap of its own, the left
-gate to the left line and the right gate to the right line, all of the same length. Every line therefore has
-the same length, the same eight taps and vias, and the same crossings (five sel lines on met4, four vdd lines
-on met2 and nine tap rows). The positive and negative line of each pair come from one table,
+gate to the left line and the right gate to the right line, all of the same length. A vss piece of met2
+under each shared shield stands between the taps of neighbouring columns. Every line therefore has the same
+length, the same eight taps and vias, and the same crossings (five sel lines on met4, four vdd lines on met2
+and nine tap rows). The positive and negative line of each pair come from one table,
 ``PAIR_LINES``, and the drain of the device on the positive line goes to sel_n, as in the netlist.
 
 The four unit rows drive sel_p and sel_n on met4 lines that lie on the row boundaries, in the order sel_p,
-sel_n, sel_p, sel_n, sel_p from the bottom up. Each line serves the units on both sides of it, and each drain
-reaches its line through a via stack and a short met3 jog. A sel_p spine at the left and a sel_n spine at the
-right take the lines down to the load. Dummy drains reach vdd through met2 lines across the dummy rows.
+sel_n, sel_p, sel_n, sel_p from the bottom up. Each line serves the units on both sides of it. A drain
+reaches a line below it on met1 and a line above it through a met3 jog, and a via stack takes it up to met4.
+Under a sel line the substrate tap is cut back to islands under the shields. A sel_p spine at the left and a
+sel_n spine at the right take the lines down to the load. Dummy drains reach vdd through met2 lines across the dummy rows.
 
 The load is four res_high_po (w = 1.41 um, l = 7.48 um) below the array, in the order dummy, p, n, n, p,
 dummy. Both heads of each dummy resistor are on vss.
@@ -67,8 +69,8 @@ Every port is labelled in the top cell.
 Results
 -------
 
-The layout figures come from the layout script at commit 3faf81e. ``phase_sweep`` ran at commit 3442696,
-whose layout script is the same.
+Every figure below comes from the layout script at commit 10466cc. The phase_sweep runs simulate the whole
+element with the extracted core and the schematic of every other block.
 
 .. list-table::
    :header-rows: 1
@@ -86,37 +88,43 @@ whose layout script is the same.
      - match, 132 devices and 84 ports
      - same
    * - Extracted wiring, whole cell
-     - 489.2 fF (selector_core.wiring_fF)
+     - 469.2 fF (selector_core.wiring_fF)
      - same
    * - LO line capacitance
-     - 16.30 fF to 16.36 fF, spread 0.07 fF
+     - 16.27 fF to 16.36 fF, spread 0.08 fF
      - ``make extract``
    * - LO line to its pair line (lo{k} to lo{k+8})
      - 0.91 fF
      - same
    * - LO line to any other LO line
-     - 0.17 fF at most
+     - 0.08 fF at most
      - same
    * - sel_p wiring, mutual capacitance counted twice
-     - 64.2 fF, against a budget of 30 fF (missed)
+     - 60.1 fF, against a budget of 30 fF (missed)
      - same
    * - sel_n wiring, mutual capacitance counted twice
-     - 56.8 fF, against a budget of 30 fF (missed)
+     - 52.9 fF, against a budget of 30 fF (missed)
      - same
-   * - Phase error over 32 codes, extracted core
-     - 0.055 deg (code 19)
+   * - Phase error over 32 codes, tt
+     - 0.051 deg (code 19)
      - ``signoff sim signoff/selector_core.toml phase_sweep --corner tt``
-   * - Amplitude spread over 32 codes, extracted core
+   * - Amplitude spread over 32 codes, tt
      - 0.180 dB
      - same
-   * - LO disturbance, extracted core
+   * - LO disturbance, tt
      - 0.0098 deg (lo7), limit 0.5 deg
      - same
-   * - Supply power
+   * - Supply power, tt
      - 20.2 mW
      - same
-   * - Least swing at sel_p and at the quad gates
-     - 84.9 mV and 188.3 mV
+   * - Least swing at sel_p and at the quad gates, tt
+     - 86.4 mV and 191.5 mV
+     - same
+   * - Phase error, amplitude spread and LO disturbance, ff_hot
+     - 0.038 deg, 0.182 dB, 0.0108 deg
+     - same, ``--corner ff_hot``
+   * - Least swing at sel_p and at the quad gates, ff_hot
+     - 87.4 mV and 149.3 mV
      - same
 
 Magic names each load sky130_fd_pr__res_high_po_1p41 with l = 7.48 um, which is the marked body from contact
@@ -145,7 +153,8 @@ Run ``make extract`` after every change to the layout script. It takes a few sec
 Planted faults
 --------------
 
-Each fault is a patch for ``patch -p1`` and rebuilds the layout in its copy with ``make layout``.
+Each fault is a patch for ``patch -p1``, and its copy must rebuild the layout with ``make layout`` before it
+is checked.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +167,14 @@ Each fault is a patch for ``patch -p1`` and rebuilds the layout in its copy with
      - LVS (lo3 lacks one gate, which is left on a net of its own)
    * - ``tests/faults/ninth_pair_not_inverted.patch``
      - the ninth pair is wired like pair 0 in the selector netlist and in ``PAIR_LINES``
-     - phase_error; LVS still matches
+     - phase_error, while LVS still matches (see Open items)
 
 Open items
 ----------
 
 - sel_p and sel_n carry about twice their 30 fF wiring budget (see *Design notes*, Selector core layout).
+  With this load the conversion gain at ff_hot is -0.53 dB, below the specification's 0 dB.
+- With ``ninth_pair_not_inverted`` applied, ``phase_sweep`` at tt stops at code 15, whose two halves differ
+  by 0.106 deg and 0.096 dB, so phase_error gives no figure instead of a failing one. The fault counts as
+  caught only once the measurement reports unsettled windows as a figure (*design review*, R16).
 - The tails are labelled on the source straps of their pairs and are not brought to the edge of the cell.
