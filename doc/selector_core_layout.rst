@@ -172,9 +172,9 @@ is checked.
 Open items
 ----------
 
-- sel_p and sel_n carry about twice their 30 fF wiring budget (see *Design notes*, Selector core layout).
+- sel_p and sel_n carry about twice their 30 fF wiring budget (*Design notes*, Selector core layout).
   With this load the conversion gain at ff_hot is -0.53 dB, below the specification's 0 dB.
 - With ``ninth_pair_not_inverted`` applied, ``phase_sweep`` at tt stops at code 15, whose two halves differ
   by 0.106 deg and 0.096 dB, so phase_error gives no figure instead of a failing one. The fault counts as
-  caught only once the measurement reports unsettled windows as a figure (*design review*, R16).
+  caught only once the measurement reports unsettled windows as a figure (*Design review*, R16).
 - The tails are labelled on the source straps of their pairs and are not brought to the edge of the cell.

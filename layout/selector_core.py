@@ -169,8 +169,9 @@ def pair(drawing, x0, y0, drains, tail, below=None):
             via_up(drawing, x, line, "met4")
         else:
             line = y0 + BOUNDARY_Y
-            via_up(drawing, x, y, "met3")
-            drawing.box("met3", x - 0.2, y - 0.3, x + 0.2, line + 0.3)
+            via_up(drawing, x, y, "met2")
+            drawing.square("via2", x, y, 0.2)
+            drawing.box("met3", x - 0.19, y - 0.19, x + 0.19, line + 0.19)
             drawing.square("via3", x, line, 0.2)
 
 
