@@ -118,13 +118,13 @@ Selector outputs far over their wiring budget
    eight. A drain reaches a line below it on met1, and a line above it through a met3 jog. Drains and
    sources are strapped with met1 only around their vias and labels, the substrate tap under a line is cut
    back to islands under the shields, the dummy poly stands 0.2 um off the diffusion, and the two p loads
-   are tied above the resistor row instead of across the n heads. At commit 10466cc the outputs carry
-   60.1 fF (sel_p) and 52.9 fF (sel_n), with 5.8 fF of mutual capacitance counted twice. Of sel_p's figure,
+   are tied above the resistor row instead of across the n heads. At commit 1bd6f3a the outputs carry
+   59.5 fF (sel_p) and 52.3 fF (sel_n), with 5.8 fF of mutual capacitance counted twice. Of sel_p's figure,
    8.3 fF goes to the tails and 1.8 fF to the dummy poly, all of it inside the unit cells, and 8.3 fF to the
    LO lines, inside the cells and where the lines cross. sel_p carries three of the five lines, which is
    most of its 7 fF over sel_n. The budget is still missed by about a factor of two, and the miss stands.
-   With this core extracted, ``benches/two_tone.sp`` gives a conversion gain of 3.64 dB at tt and -0.53 dB
-   at ff_hot (quad gates at 149.3 mV a side in ``phase_sweep`` at ff_hot), so function_corners fails at
+   With this core extracted, ``benches/two_tone.sp`` gives a conversion gain of 3.65 dB at tt and -0.51 dB
+   at ff_hot (quad gates at 149.7 mV a side in ``phase_sweep`` at ff_hot), so function_corners fails at
    ff_hot. These two_tone runs used a configuration of the selector core's own with that deck, which is not
    committed.
 

@@ -69,7 +69,7 @@ Every port is labelled in the top cell.
 Results
 -------
 
-Every figure below comes from the layout script at commit 10466cc. The phase_sweep runs simulate the whole
+Every figure below comes from the layout script at commit 1bd6f3a. The phase_sweep runs simulate the whole
 element with the extracted core and the schematic of every other block.
 
 .. list-table::
@@ -88,10 +88,10 @@ element with the extracted core and the schematic of every other block.
      - match, 132 devices and 84 ports
      - same
    * - Extracted wiring, whole cell
-     - 469.2 fF (selector_core.wiring_fF)
+     - 468.2 fF (selector_core.wiring_fF)
      - same
    * - LO line capacitance
-     - 16.27 fF to 16.36 fF, spread 0.08 fF
+     - 16.27 fF to 16.35 fF, spread 0.08 fF
      - ``make extract``
    * - LO line to its pair line (lo{k} to lo{k+8})
      - 0.91 fF
@@ -100,16 +100,16 @@ element with the extracted core and the schematic of every other block.
      - 0.08 fF at most
      - same
    * - sel_p wiring, mutual capacitance counted twice
-     - 60.1 fF, against a budget of 30 fF (missed)
+     - 59.5 fF, against a budget of 30 fF (missed)
      - same
    * - sel_n wiring, mutual capacitance counted twice
-     - 52.9 fF, against a budget of 30 fF (missed)
+     - 52.3 fF, against a budget of 30 fF (missed)
      - same
    * - Phase error over 32 codes, tt
-     - 0.051 deg (code 19)
+     - 0.051 deg (code 18)
      - ``signoff sim signoff/selector_core.toml phase_sweep --corner tt``
    * - Amplitude spread over 32 codes, tt
-     - 0.180 dB
+     - 0.179 dB
      - same
    * - LO disturbance, tt
      - 0.0098 deg (lo7), limit 0.5 deg
@@ -118,13 +118,13 @@ element with the extracted core and the schematic of every other block.
      - 20.2 mW
      - same
    * - Least swing at sel_p and at the quad gates, tt
-     - 86.4 mV and 191.5 mV
+     - 86.6 mV and 192.1 mV
      - same
    * - Phase error, amplitude spread and LO disturbance, ff_hot
-     - 0.038 deg, 0.182 dB, 0.0108 deg
+     - 0.035 deg, 0.180 dB, 0.0107 deg
      - same, ``--corner ff_hot``
    * - Least swing at sel_p and at the quad gates, ff_hot
-     - 87.4 mV and 149.3 mV
+     - 87.7 mV and 149.7 mV
      - same
 
 Magic names each load sky130_fd_pr__res_high_po_1p41 with l = 7.48 um, which is the marked body from contact
@@ -173,8 +173,8 @@ Open items
 ----------
 
 - sel_p and sel_n carry about twice their 30 fF wiring budget (*Design notes*, Selector core layout).
-  With this load the conversion gain at ff_hot is -0.53 dB, below the specification's 0 dB.
-- With ``ninth_pair_not_inverted`` applied, ``phase_sweep`` at tt stops at code 15, whose two halves differ
-  by 0.106 deg and 0.096 dB, so phase_error gives no figure instead of a failing one. The fault counts as
+  With this load the conversion gain at ff_hot is -0.51 dB, below the specification's 0 dB.
+- With ``ninth_pair_not_inverted`` applied to commit 1bd6f3a, ``phase_sweep`` at tt stops at code 15, whose two
+  halves differ by 0.105 deg and 0.096 dB, so phase_error gives no figure instead of a failing one. The fault counts as
   caught only once the measurement reports unsettled windows as a figure (*Design review*, R16).
 - The tails are labelled on the source straps of their pairs and are not brought to the edge of the cell.
