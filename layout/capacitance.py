@@ -13,13 +13,18 @@ SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 def value(text):
     text = text.lower()
-    if text[-1] in SUFFIXES:
-        return float(text[:-1]) * SUFFIXES[text[-1]]
-    return float(text)
+    try:
+        if text[-1] in SUFFIXES:
+            return float(text[:-1]) * SUFFIXES[text[-1]]
+        return float(text)
+    except ValueError:
+        raise SystemExit(f"unreadable capacitance {text!r}") from None
 
 
 def read_capacitors(path):
     """Capacitors of the extracted netlist as {(net, net): farads}, continuation lines joined."""
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} is missing")
     lines = []
     with open(path) as netlist:
         for raw in netlist:
@@ -55,17 +60,30 @@ def total(capacitors, net):
     return sum(farads for pair, farads in capacitors.items() if net in pair and pair[0] != pair[1])
 
 
+def line_loads(capacitors):
+    """Total capacitance of each LO line in fF; every line must carry some."""
+    loads = {line: total(capacitors, line) * 1e15 for line in LINES}
+    empty = [line for line, load in loads.items() if load <= 0]
+    if empty:
+        raise SystemExit(f"no capacitance on {', '.join(empty)}")
+    return loads
+
+
+def output_wiring(capacitors):
+    """Capacitance of sel_p and sel_n in fF, their mutual capacitance counted twice."""
+    mutual = capacitors.get(("sel_n", "sel_p"), 0.0)
+    return {net: (total(capacitors, net) + mutual) * 1e15 for net in ("sel_p", "sel_n")}, mutual * 1e15
+
+
 def main():
     # extract first unless told to read the last netlist
     if "--no-extract" not in sys.argv:
         print(f"extracting selector_core with {CONFIG}")
         subprocess.run(["signoff", "extract", CONFIG, "selector_core"], check=True)
-    if not os.path.exists(NETLIST):
-        raise SystemExit(f"{NETLIST} is missing")
     capacitors = read_capacitors(NETLIST)
 
     # LO lines
-    loads = {line: total(capacitors, line) * 1e15 for line in LINES}
+    loads = line_loads(capacitors)
     print(f"LO line capacitance from {NETLIST}")
     print("line   total fF   to its pair line fF   to other LO lines fF")
     for index, line in enumerate(LINES):
@@ -74,17 +92,15 @@ def main():
         others = sum(farads for pair, farads in capacitors.items()
                      if line in pair and (set(pair) - {line, partner}) & set(LINES)) * 1e15
         print(f"{line:<6} {loads[line]:8.2f}   {paired:8.3f}   {others:8.3f}")
-    spread = max(loads.values()) - min(loads.values())
     print(f"lo_min_fF = {min(loads.values()):.2f}")
     print(f"lo_max_fF = {max(loads.values()):.2f}")
-    print(f"lo_spread_fF = {spread:.2f}")
+    print(f"lo_spread_fF = {max(loads.values()) - min(loads.values()):.2f}")
 
-    # selector outputs, with their mutual capacitance counted twice
-    mutual = capacitors.get(("sel_n", "sel_p"), 0.0)
-    for net in ("sel_p", "sel_n"):
-        wiring = (total(capacitors, net) + mutual) * 1e15
-        print(f"{net}_wiring_fF = {wiring:.2f}")
-    print(f"sel_mutual_fF = {mutual * 1e15:.2f}")
+    # selector outputs
+    wiring, mutual = output_wiring(capacitors)
+    for net, farads in wiring.items():
+        print(f"{net}_wiring_fF = {farads:.2f}")
+    print(f"sel_mutual_fF = {mutual:.2f}")
 
     # split each output by what it couples to
     print("output  vss fF  other output fF  LO lines fF  tails fF  dummy poly fF  vdd fF")
@@ -94,8 +110,8 @@ def main():
             if net in pair and pair[0] != pair[1]:
                 other = pair[1] if pair[0] == net else pair[0]
                 parts[group(other)] += farads * 1e15
-        print(f"{net:<7} {parts['vss']:6.2f}  {parts['sel'] * 2:15.2f}  {parts['lo']:11.2f}  {parts['tail']:8.2f}"
-              f"  {parts['floating']:13.2f}  {parts['vdd']:6.2f}")
+        print(f"{net:<7} {parts['vss']:6.2f}  {parts['sel'] * 2:15.2f}  {parts['lo']:11.2f}"
+              f"  {parts['tail']:8.2f}  {parts['floating']:13.2f}  {parts['vdd']:6.2f}")
 
 
 if __name__ == "__main__":

@@ -122,7 +122,7 @@ def contact_column(drawing, x, y1, y2, strap=None):
 def gate_contact(drawing, x, y):
     """Poly pad, licon, li1, mcon and met1 at the top of one gate, with the via to met2."""
     drawing.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-    drawing.square("licon", x, y - 0.0, 0.17)
+    drawing.square("licon", x, y, 0.17)
     drawing.box("li1", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
     drawing.square("mcon", x, y, 0.17)
     drawing.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
@@ -253,7 +253,8 @@ def main():
     # sel_p and sel_n lines alternate on the row boundaries of the units
     active = [row for row, (dummy, _unit, _offset) in enumerate(ROWS) if not dummy]
     idle = [row for row, (dummy, _unit, _offset) in enumerate(ROWS) if dummy]
-    boundaries = {row: ("sel_p", "sel_n")[index % 2] for index, row in enumerate(range(min(active), max(active) + 2))}
+    boundaries = {row: ("sel_p", "sel_n")[index % 2]
+                  for index, row in enumerate(range(min(active), max(active) + 2))}
 
     # pairs, column k on lines k and k + 8
     print(f"drawing {columns * rows} pairs in {columns} columns of {rows}")
@@ -292,9 +293,8 @@ def main():
             drawing.box("met3", x0 + x1, bottom, x0 + x2, top)
             drawing.label("met3", f"lo{line}", x0 + (x1 + x2) / 2, top - 0.3)
 
-    # substrate taps below every row and above the last. Where a sel line runs, the tap
-    # is cut back to islands under the shields, because a whole strip below the line
-    # doubles its capacitance.
+    # substrate taps below every row and above the last. Under a sel line the tap is cut
+    # back to islands under the shields, to keep vss away from the line.
     print("drawing substrate taps and shield ties")
     for row in range(rows + 1):
         tap_strip(drawing, left_edge - 0.6, right_edge + 0.6, row * ROW_PITCH,
@@ -320,7 +320,7 @@ def main():
     span = len(RES_ORDER) * RES_WIDTH + (len(RES_ORDER) - 1) * RES_GAP
     res_x = (left_edge + right_edge) / 2 - span / 2
     heads = {}
-    for index, role in enumerate(RES_ORDER):
+    for index in range(len(RES_ORDER)):
         x0 = res_x + index * (RES_WIDTH + RES_GAP)
         heads[index] = (x0, *resistor(drawing, x0, RES_TOP))
     res_bottom = RES_TOP - 2 * RES_HEAD - RES_LENGTH
@@ -329,7 +329,7 @@ def main():
     drawing.box("npc", res_x - 0.095, res_bottom - 0.095, res_x + span + 0.095, RES_TOP + 0.095)
 
     # tie the load heads: n on met1, p on met2 above the row, vdd on met2
-    (x_p1, top_p1, bottom_p1), (x_n1, top_n1, _), (x_n2, _, _), (x_p2, _, _) = (heads[index] for index in (1, 2, 3, 4))
+    (x_p1, _, bottom), (x_n1, _, _), (x_n2, _, _), (x_p2, _, _) = (heads[index] for index in (1, 2, 3, 4))
     drawing.box("met1", x_n1, RES_TOP - 1.6, x_n2 + RES_WIDTH, RES_TOP)
     for x in (x_p1, x_p2):
         drawing.box("met1", x + RES_WIDTH / 2 - 0.2, RES_TOP - 0.2, x + RES_WIDTH / 2 + 0.2, RES_TOP + 0.9)
@@ -344,8 +344,8 @@ def main():
     via_up(drawing, sel_n_stub, RES_TOP - 1.4, "met4")
     drawing.box("met4", sel_n_stub - 0.2, RES_TOP - 1.6, sel_n_spine[1], RES_TOP - 1.2)
     for x in (x_p1, x_n1, x_n2, x_p2):
-        drawing.square("via", x + RES_WIDTH / 2, bottom_p1, 0.15)
-    drawing.box("met2", vdd_spine[0], bottom_p1 - 0.2, x_p2 + RES_WIDTH / 2 + 0.2, bottom_p1 + 0.2)
+        drawing.square("via", x + RES_WIDTH / 2, bottom, 0.15)
+    drawing.box("met2", vdd_spine[0], bottom - 0.2, x_p2 + RES_WIDTH / 2 + 0.2, bottom + 0.2)
 
     # shorted dummy resistors on vss
     for index, side in ((0, -1), (len(RES_ORDER) - 1, 1)):
@@ -354,11 +354,11 @@ def main():
         drawing.box("met1", edge, res_bottom, edge + side * 0.6, TAP_STRIP[1])
 
     # spines and port labels
-    top = {net: max(row for row, name in boundaries.items() if name == net) * ROW_PITCH + BOUNDARY_Y - ROW_PITCH
-           for net in ("sel_p", "sel_n")}
+    top = {net: max(row for row, name in boundaries.items() if name == net) * ROW_PITCH
+           + BOUNDARY_Y - ROW_PITCH for net in ("sel_p", "sel_n")}
     drawing.box("met4", sel_p_spine[0], RES_TOP + 0.5, sel_p_spine[1], top["sel_p"] + SEL_WIDTH / 2)
     drawing.box("met4", sel_n_spine[0], RES_TOP - 1.6, sel_n_spine[1], top["sel_n"] + SEL_WIDTH / 2)
-    drawing.box("met2", vdd_spine[0], bottom_p1 - 0.2, vdd_spine[1], max(idle) * ROW_PITCH + VDD_Y + 0.2)
+    drawing.box("met2", vdd_spine[0], bottom - 0.2, vdd_spine[1], max(idle) * ROW_PITCH + VDD_Y + 0.2)
     drawing.label("met4", "sel_p", sum(sel_p_spine) / 2, top["sel_p"])
     drawing.label("met4", "sel_n", sum(sel_n_spine) / 2, top["sel_n"])
     drawing.label("met2", "vdd", sum(vdd_spine) / 2, max(idle) * ROW_PITCH + VDD_Y)
