@@ -7,10 +7,11 @@ SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
 HEADROOM_OUT := build/headroom/runs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+PYTHON_EXE ?= python3
 
-.PHONY: check test signoff sweep stimulus headroom crossings lock clean
+.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image lock clean
 
-check: test signoff
+check: test layout signoff
 
 $(VENV)/.ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -46,6 +47,15 @@ headroom: $(VENV)/.ready
 crossings: $(VENV)/.ready
 	python3 -m measure.crossings run -j 3
 	python3 -m measure.crossings table
+
+layout:
+	$(PYTHON_EXE) layout/selector_core.py
+
+extract: layout
+	python3 layout/capacitance.py
+
+layout-image: layout
+	$(PYTHON_EXE) layout/plot.py
 
 stimulus: $(VENV)/.ready
 	python3 -m measure.stimulus

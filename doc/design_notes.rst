@@ -145,6 +145,44 @@ Quad headroom read before the quad gates settled
    before the classes and prints the largest change of an active device's least margin between the two
    halves of a steady class (0.3 mV at both corners). The quad then reads 157 mV at ss_hot.
 
+Selector core layout
+--------------------
+
+Capacitances in this section come from ``make extract``, which runs ``signoff extract
+signoff/selector_core.toml selector_core`` and reads the extracted netlist with ``layout/capacitance.py``.
+
+Selector outputs far over their wiring budget
+   The first cut of ``layout/selector_core.py`` (never committed) ran a sel_p and a sel_n line on met4 over
+   every unit row, 1.8 um apart, and strapped every drain with met1 over its whole width. Its extraction
+   gave 86.2 fF on sel_p and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout),
+   with 14.6 fF of mutual capacitance, 27.3 fF to vss and 18.2 fF to the tails. The lines now lie on the
+   row boundaries, one line for the units on both sides, alternating sel_p and sel_n, so five lines replace
+   eight. A drain reaches a line below it on met1, and a line above it through a met3 jog. Drains and
+   sources are strapped with met1 only around their vias and labels, the substrate tap under a line is cut
+   back to islands under the shields, the dummy poly stands 0.2 um off the diffusion, and the two p loads
+   are tied above the resistor row instead of across the n heads. At commit 1bd6f3a the outputs carry
+   59.5 fF (sel_p) and 52.3 fF (sel_n), with 5.8 fF of mutual capacitance counted twice. Of sel_p's figure,
+   8.3 fF goes to the tails and 1.8 fF to the dummy poly, all of it inside the unit cells, and 8.3 fF to the
+   LO lines, inside the cells and where the lines cross. sel_p carries three of the five lines, which is
+   most of its 7 fF over sel_n. The budget is still missed by about a factor of two, and the miss stands.
+   With this core extracted, ``benches/two_tone.sp`` gives a conversion gain of 3.65 dB at tt and -0.51 dB
+   at ff_hot (quad gates at 149.7 mV a side in ``phase_sweep`` at ff_hot), so function_corners fails at
+   ff_hot. These two_tone runs used a configuration of the selector core's own with that deck, which is not
+   committed.
+
+LO lines coupled across a shared shield
+   Neighbouring columns share the vss shield between their lines, but the met2 gate taps of the two
+   columns faced each other under it, 0.93 um apart. At commit 3faf81e each inner line coupled 0.17 fF to
+   its neighbour, 157.5 deg away. A vss piece of met2 under the shield, tied to it, now stands between the
+   taps, and at commit 10466cc the coupling is 0.08 fF.
+
+Off-grid drain contacts
+   Clamping the short drain straps to the ends of the li1 strip put their mcons 2.5 nm off the grid and let
+   two of them overlap. ``signoff run signoff/selector_core.toml --only drc,lvs,pex`` on that script (not
+   committed) failed in the KLayout deck (ct.1_b, ct.2, m1.5 and off-grid mcon and met1 vertices) and in
+   Magic (mcon.2, met1.5). The via taps now sit 0.6 um and 3.4 um up each drain, so that a 0.9 um strap
+   always lies inside the li1 strip, and both decks are clean.
+
 CPU time against the budget
 ---------------------------
 
