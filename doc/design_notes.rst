@@ -126,7 +126,12 @@ Selector outputs far over their wiring budget
    With this core extracted, ``benches/two_tone.sp`` gives a conversion gain of 3.65 dB at tt and -0.51 dB
    at ff_hot (quad gates at 149.7 mV a side in ``phase_sweep`` at ff_hot), so function_corners fails at
    ff_hot. These two_tone runs used a configuration of the selector core's own with that deck, which is not
-   committed.
+   committed. The load also slows the settling of the even codes. In ``signoff run
+   signoff/selector_core.toml`` at commit 176de59, code 2 fails the settling check at ss_cold and ss_hot
+   (halves 0.103 deg and 0.134 deg apart, against 0.1 deg), so lo_disturbance gets no figure at those
+   corners. The same ss_hot deck with every capacitor on sel_p and sel_n taken out of the extracted
+   netlist gives 0.057 deg, and with 54 fF from each output to vss in their place 0.133 deg, so the
+   output load alone accounts for it.
 
 LO lines coupled across a shared shield
    Neighbouring columns share the vss shield between their lines, but the met2 gate taps of the two

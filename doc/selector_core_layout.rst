@@ -173,7 +173,9 @@ Open items
 ----------
 
 - sel_p and sel_n carry about twice their 30 fF wiring budget (*Design notes*, Selector core layout).
-  With this load the conversion gain at ff_hot is -0.51 dB, below the specification's 0 dB.
+  With this load the conversion gain at ff_hot is -0.51 dB, below the specification's 0 dB, and code 2
+  fails the settling check of ``phase_sweep`` at ss_cold and ss_hot, so the whole ``signoff run
+  signoff/selector_core.toml`` fails at commit 176de59.
 - With ``ninth_pair_not_inverted`` applied to commit 1bd6f3a, ``phase_sweep`` at tt stops at code 15, whose two
   halves differ by 0.105 deg and 0.096 dB, so phase_error gives no figure instead of a failing one. The fault counts as
   caught only once the measurement reports unsettled windows as a figure (*Design review*, R16).
