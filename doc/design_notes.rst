@@ -130,8 +130,9 @@ Selector outputs far over their wiring budget
    signoff/selector_core.toml`` at commit 176de59, code 2 fails the settling check at ss_cold and ss_hot
    (halves 0.103 deg and 0.134 deg apart, against 0.1 deg), so lo_disturbance gets no figure at those
    corners. The same ss_hot deck with every capacitor on sel_p and sel_n taken out of the extracted
-   netlist gives 0.057 deg, and with 54 fF from each output to vss in their place 0.133 deg, so the
-   output load alone accounts for it.
+   netlist gives 0.057 deg, with 30 fF from each output to vss in their place 0.099 deg, and with 54 fF
+   0.133 deg, so the output load alone accounts for it, and 30 fF a side is also the most that settles
+   at ss_hot.
 
 LO lines coupled across a shared shield
    Neighbouring columns share the vss shield between their lines, but the met2 gate taps of the two
