@@ -11,7 +11,7 @@ vrf rf_drive vss sin(0 20m 2.45g)
 .control
 set num_threads=1
 set filetype=binary
-tran 20p 705n 0 20p
+tran 20p 833n 0 20p
 write if_sweep.raw
 rusage time tranpoints traniter
 .endc

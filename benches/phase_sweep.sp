@@ -12,7 +12,7 @@ vrf rf_drive vss 0
 .control
 set num_threads=1
 set filetype=binary
-tran 25p 97n 0 25p
+tran 25p 129n 0 25p
 write phase_sweep.raw
 rusage time tranpoints traniter
 .endc

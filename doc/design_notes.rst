@@ -457,6 +457,18 @@ tt (``signoff sim`` of ``mismatch`` with ``--samples 2``, seeds 1 and 2), where 
 ``if_sweep`` steps at 20 ps and keeps 2 ns of settling. A 25 ps step missed at tt, and every shorter settling
 time missed, at 0.024 deg or more.
 
+Slots lengthened for the extracted core
+   The runs above used the schematic with the estimated wire loads. The first whole sign-off on the extracted
+   core (``.ci/run`` on a clean clone of commit 5481959) failed the settling rows. ``phase_sweep`` left 2
+   windows unsettled at ss_cold and 9 at ss_hot, every one of them a code that moves unit a (halves up to
+   0.140 deg apart), and ``if_sweep`` left 2 at tt (0.112 deg). The drawn core carries about 55 fF of wiring
+   on each selector output against the 15 fF estimate, which slows the selector output after a step, and the
+   bleed on the quad sources slows the IF. With 4 ns slots (``phase_sweep`` and ``mismatch``) and 6 ns of IF
+   settling (``if_sweep``), the worst half-window step fell to 0.005 deg at ss_hot and to 0.006 deg at tt,
+   and the phase error at ss_hot from 0.090 deg to 0.030 deg (``signoff sim`` of each bench at that corner, on
+   the same extraction). The runs cost 34 s and 214 s of CPU against about 25 s and 140 s. The step stays as
+   the convergence runs above set it.
+
 Over a whole sign-off (``phase_sweep`` at four corners, 30 ``mismatch`` samples and one ``if_sweep``) these
 runs come to about 14 CPU-minutes against 47, a saving of about 32 CPU-minutes, most of it in ``mismatch``.
 ``if_leakage`` (5 ps) and ``two_tone`` (2 ps) keep their steps, which no convergence run has tested.

@@ -27,7 +27,7 @@ then fixed, and each fix is covered by the test or run named in the last column.
      - Every deck carries the bias bank, so the element holds about 290 to 350 MOSFETs. At a 2 ps step
        ``if_sweep`` alone was 27 CPU-minutes, and the sign-off did not fit its time.
      - high
-     - Code windows are 3 ns, ``if_sweep`` settles for 2 ns a code, and the budget is recomputed with the
+     - Code windows are 4 ns, ``if_sweep`` settles for 6 ns a code, and the budget is recomputed with the
        bias bank. The step of each phase bench (25 ps, and 20 ps in ``if_sweep``) and the slots come from
        convergence runs against a 5 ps reference.
      - CI prints the CPU time of each bench. The times are recorded against the architecture's budget in the

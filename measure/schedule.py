@@ -10,11 +10,11 @@ EDGE = 100e-12
 LEAD = 1e-9
 
 # phase_sweep and mismatch
-PHASE_SLOT = 3e-9
+PHASE_SLOT = 4e-9
 PHASE_PERIODS = 5
 
 # if_sweep
-IF_SETTLE = 2e-9
+IF_SETTLE = 6e-9
 IF_WINDOW = 1 / IF_HZ
 IF_SLOT = IF_SETTLE + IF_WINDOW
 
