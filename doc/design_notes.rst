@@ -462,8 +462,9 @@ Slots lengthened for the extracted core
    core (``.ci/run`` on a clean clone of commit 5481959) failed the settling rows. ``phase_sweep`` left 2
    windows unsettled at ss_cold and 9 at ss_hot, every one of them a code that moves unit a (halves up to
    0.140 deg apart), and ``if_sweep`` left 2 at tt (0.112 deg). The drawn core carries about 55 fF of wiring
-   on each selector output against the 15 fF estimate, which slows the selector output after a step, and the
-   bleed on the quad sources slows the IF. With 4 ns slots (``phase_sweep`` and ``mismatch``) and 6 ns of IF
+   on each selector output against the 15 fF estimate, which slows the selector output after a step.
+   ``if_sweep`` had settled at tt with 2 ns on the schematic before the quad bleed and the 750 ohm IF load,
+   so the cause of its slower IF settling was not separated further. With 4 ns slots (``phase_sweep`` and ``mismatch``) and 6 ns of IF
    settling (``if_sweep``), the worst half-window step fell to 0.005 deg at ss_hot and to 0.006 deg at tt,
    and the phase error at ss_hot from 0.090 deg to 0.030 deg (``signoff sim`` of each bench at that corner, on
    the same extraction). The runs cost 34 s and 214 s of CPU against about 25 s and 140 s. The step stays as
