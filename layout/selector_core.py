@@ -54,6 +54,7 @@ HIGH_TAP_Y = 3.4
 BOUNDARY_Y = 4.8
 SEL_WIDTH = 0.34
 DRAIN_STRAP = 0.9
+VIA_INSET = 0.16
 VDD_Y = 2.0
 
 # Load resistors, res_high_po 1.41 um wide; the marked body is the schematic length
@@ -61,7 +62,6 @@ RES_WIDTH = 1.41
 RES_LENGTH = 7.48
 RES_HEAD = 2.08
 RES_GAP = 1.0
-RES_TOP = -3.0
 RES_ORDER = ["dummy", "p", "n", "n", "p", "dummy"]
 
 
@@ -163,16 +163,16 @@ def pair(drawing, x0, y0, drains, tail, below=None):
         if net == "vdd":
             drawing.square("via", x, y, 0.15)
             continue
+
+        # stack up at the end of the strap nearest the line, then drop or climb on met4
         if net == below:
             line = y0 + BOUNDARY_Y - ROW_PITCH
-            drawing.box("met1", x - 0.13, line - 0.2, x + 0.13, y)
-            via_up(drawing, x, line, "met4")
+            stack = strap[0] + VIA_INSET
         else:
             line = y0 + BOUNDARY_Y
-            via_up(drawing, x, y, "met2")
-            drawing.square("via2", x, y, 0.2)
-            drawing.box("met3", x - 0.19, y - 0.19, x + 0.19, line + 0.19)
-            drawing.square("via3", x, line, 0.2)
+            stack = strap[1] - VIA_INSET
+        via_up(drawing, x, stack, "met4")
+        drawing.box("met4", x - 0.165, min(line, stack - 0.165), x + 0.165, max(line, stack + 0.165))
 
 
 def gate_taps(drawing, x0, y0):
@@ -302,65 +302,80 @@ def main():
     drawing.label("met1", "vss", left_edge, TAP_STRIP[0] / 2 + TAP_STRIP[1] / 2)
 
     # sel_p, sel_n and vdd across the rows
-    sel_p_spine = (left_edge - 1.5, left_edge - 1.0)
+    sel_p_spine = (left_edge - 2.0, left_edge - 1.5)
     sel_n_spine = (right_edge + 1.0, right_edge + 1.5)
-    vdd_spine = (left_edge - 2.5, left_edge - 2.1)
+    sel_n_start = left_edge - 1.0
+    line_y = {row: row * ROW_PITCH + BOUNDARY_Y - ROW_PITCH for row in boundaries}
     for row, net in boundaries.items():
-        y = row * ROW_PITCH + BOUNDARY_Y - ROW_PITCH
+        y = line_y[row]
         if net == "sel_p":
             drawing.box("met4", sel_p_spine[0], y - SEL_WIDTH / 2, right_edge + 0.5, y + SEL_WIDTH / 2)
         else:
-            drawing.box("met4", left_edge - 0.5, y - SEL_WIDTH / 2, sel_n_spine[1], y + SEL_WIDTH / 2)
-    for row in idle:
-        y0 = row * ROW_PITCH
-        drawing.box("met2", vdd_spine[0], y0 + VDD_Y - 0.2, right_edge + 0.5, y0 + VDD_Y + 0.2)
+            drawing.box("met4", sel_n_start, y - SEL_WIDTH / 2, sel_n_spine[1], y + SEL_WIDTH / 2)
+    for row in active:
+        y = row * ROW_PITCH + VDD_Y
+        drawing.box("met4", sel_p_spine[1] + 0.3, y - SEL_WIDTH / 2, sel_n_spine[0] - 0.3, y + SEL_WIDTH / 2)
+        for x1, x2 in shields:
+            drawing.square("via3", (x1 + x2) / 2, y, 0.2)
+    ends = {net: [y for row, y in line_y.items() if boundaries[row] == net] for net in ("sel_p", "sel_n")}
+    drawing.box("met4", sel_p_spine[0], min(ends["sel_p"]) - SEL_WIDTH / 2,
+                sel_p_spine[1], max(ends["sel_p"]) + SEL_WIDTH / 2)
+    drawing.box("met4", sel_n_spine[0], min(ends["sel_n"]) - SEL_WIDTH / 2,
+                sel_n_spine[1], max(ends["sel_n"]) + SEL_WIDTH / 2)
 
-    # load resistors p n n p between dummies
+    # load resistors p n n p between dummies, left of the sel_p spine and level with the
+    # upper sel_n line, so that neither output needs a run down to a load row
     print("drawing the load resistors")
     span = len(RES_ORDER) * RES_WIDTH + (len(RES_ORDER) - 1) * RES_GAP
-    res_x = (left_edge + right_edge) / 2 - span / 2
+    res_x = sel_p_spine[0] - 1.5 - span
+    res_top = max(ends["sel_n"]) + 0.8
     heads = {}
     for index in range(len(RES_ORDER)):
         x0 = res_x + index * (RES_WIDTH + RES_GAP)
-        heads[index] = (x0, *resistor(drawing, x0, RES_TOP))
-    res_bottom = RES_TOP - 2 * RES_HEAD - RES_LENGTH
-    drawing.box("rpm", res_x - 0.2, res_bottom - 0.2, res_x + span + 0.2, RES_TOP + 0.2)
-    drawing.box("psdm", res_x - 0.11, res_bottom - 0.11, res_x + span + 0.11, RES_TOP + 0.11)
-    drawing.box("npc", res_x - 0.095, res_bottom - 0.095, res_x + span + 0.095, RES_TOP + 0.095)
+        heads[index] = (x0, *resistor(drawing, x0, res_top))
+    res_bottom = res_top - 2 * RES_HEAD - RES_LENGTH
+    drawing.box("rpm", res_x - 0.2, res_bottom - 0.2, res_x + span + 0.2, res_top + 0.2)
+    drawing.box("psdm", res_x - 0.11, res_bottom - 0.11, res_x + span + 0.11, res_top + 0.11)
+    drawing.box("npc", res_x - 0.095, res_bottom - 0.095, res_x + span + 0.095, res_top + 0.095)
 
-    # tie the load heads: n on met1, p on met2 above the row, vdd on met2
+    # n heads on met1, then met3 under the sel_p spine into the upper sel_n line
     (x_p1, _, bottom), (x_n1, _, _), (x_n2, _, _), (x_p2, _, _) = (heads[index] for index in (1, 2, 3, 4))
-    drawing.box("met1", x_n1, RES_TOP - 1.6, x_n2 + RES_WIDTH, RES_TOP)
-    for x in (x_p1, x_p2):
-        drawing.box("met1", x + RES_WIDTH / 2 - 0.2, RES_TOP - 0.2, x + RES_WIDTH / 2 + 0.2, RES_TOP + 0.9)
-        drawing.square("via", x + RES_WIDTH / 2, RES_TOP + 0.7, 0.15)
-    drawing.box("met2", x_p1 + RES_WIDTH / 2 - 0.2, RES_TOP + 0.5, x_p2 + RES_WIDTH / 2 + 0.2, RES_TOP + 0.9)
-    sel_p_stub = x_p1 + RES_WIDTH / 2
-    drawing.square("via2", sel_p_stub, RES_TOP + 0.7, 0.2)
-    drawing.box("met3", sel_p_stub - 0.3, RES_TOP + 0.4, sel_p_stub + 0.3, RES_TOP + 1.0)
-    drawing.square("via3", sel_p_stub, RES_TOP + 0.7, 0.2)
-    drawing.box("met4", sel_p_spine[0], RES_TOP + 0.5, sel_p_stub + 0.2, RES_TOP + 0.9)
+    drawing.box("met1", x_n1, res_top - 1.6, x_n2 + RES_WIDTH, res_top)
     sel_n_stub = (x_n1 + x_n2 + RES_WIDTH) / 2
-    via_up(drawing, sel_n_stub, RES_TOP - 1.4, "met4")
-    drawing.box("met4", sel_n_stub - 0.2, RES_TOP - 1.6, sel_n_spine[1], RES_TOP - 1.2)
-    for x in (x_p1, x_n1, x_n2, x_p2):
-        drawing.square("via", x + RES_WIDTH / 2, bottom, 0.15)
-    drawing.box("met2", vdd_spine[0], bottom - 0.2, x_p2 + RES_WIDTH / 2 + 0.2, bottom + 0.2)
+    sel_n_y = max(ends["sel_n"])
+    via_up(drawing, sel_n_stub, sel_n_y, "met3")
+    drawing.box("met3", sel_n_stub - 0.2, sel_n_y - 0.2, sel_n_start + 0.4, sel_n_y + 0.2)
+    drawing.square("via3", sel_n_start + 0.2, sel_n_y, 0.2)
 
-    # shorted dummy resistors on vss
+    # p heads on met2 above the row, then up to the sel_p spine
+    for x in (x_p1, x_p2):
+        drawing.box("met1", x + RES_WIDTH / 2 - 0.2, res_top - 0.2, x + RES_WIDTH / 2 + 0.2, res_top + 0.9)
+        drawing.square("via", x + RES_WIDTH / 2, res_top + 0.7, 0.15)
+    sel_p_stub = sum(sel_p_spine) / 2
+    drawing.box("met2", x_p1 + RES_WIDTH / 2 - 0.2, res_top + 0.5, sel_p_stub + 0.2, res_top + 0.9)
+    drawing.square("via2", sel_p_stub, res_top + 0.7, 0.2)
+    drawing.box("met3", sel_p_stub - 0.2, res_top + 0.4, sel_p_stub + 0.2, res_top + 1.0)
+    drawing.square("via3", sel_p_stub, res_top + 0.7, 0.2)
+
+    # vdd heads, and both heads of each dummy, on a met2 bar to the vdd spine
+    vdd_spine = (res_x - 1.6, res_x - 1.2)
+    for index, (x0, _, _) in heads.items():
+        drawing.square("via", x0 + RES_WIDTH / 2, bottom, 0.15)
+    drawing.box("met2", vdd_spine[0], bottom - 0.2, heads[len(RES_ORDER) - 1][0] + RES_WIDTH / 2 + 0.2,
+                bottom + 0.2)
     for index, side in ((0, -1), (len(RES_ORDER) - 1, 1)):
         x0 = heads[index][0]
         edge = x0 if side < 0 else x0 + RES_WIDTH
-        drawing.box("met1", edge, res_bottom, edge + side * 0.6, TAP_STRIP[1])
+        drawing.box("met1", edge, res_bottom, edge + side * 0.6, res_top)
+    for row in idle:
+        y0 = row * ROW_PITCH
+        drawing.box("met2", vdd_spine[0], y0 + VDD_Y - 0.2, right_edge + 0.5, y0 + VDD_Y + 0.2)
+    drawing.box("met2", vdd_spine[0], min(idle) * ROW_PITCH + VDD_Y - 0.2, vdd_spine[1],
+                max(idle) * ROW_PITCH + VDD_Y + 0.2)
 
-    # spines and port labels
-    top = {net: max(row for row, name in boundaries.items() if name == net) * ROW_PITCH
-           + BOUNDARY_Y - ROW_PITCH for net in ("sel_p", "sel_n")}
-    drawing.box("met4", sel_p_spine[0], RES_TOP + 0.5, sel_p_spine[1], top["sel_p"] + SEL_WIDTH / 2)
-    drawing.box("met4", sel_n_spine[0], RES_TOP - 1.6, sel_n_spine[1], top["sel_n"] + SEL_WIDTH / 2)
-    drawing.box("met2", vdd_spine[0], bottom - 0.2, vdd_spine[1], max(idle) * ROW_PITCH + VDD_Y + 0.2)
-    drawing.label("met4", "sel_p", sum(sel_p_spine) / 2, top["sel_p"])
-    drawing.label("met4", "sel_n", sum(sel_n_spine) / 2, top["sel_n"])
+    # port labels
+    drawing.label("met4", "sel_p", sum(sel_p_spine) / 2, max(ends["sel_p"]))
+    drawing.label("met4", "sel_n", sum(sel_n_spine) / 2, max(ends["sel_n"]))
     drawing.label("met2", "vdd", sum(vdd_spine) / 2, max(idle) * ROW_PITCH + VDD_Y)
 
     drawing.write(OUTPUT)
