@@ -154,21 +154,62 @@ signoff/selector_core.toml selector_core`` and reads the extracted netlist with 
 Selector outputs far over their wiring budget
    The first cut of ``layout/selector_core.py`` (never committed) ran a sel_p and a sel_n line on met4 over
    every unit row, 1.8 um apart, and strapped every drain with met1 over its whole width. Its extraction
-   gave 86.2 fF on sel_p and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout),
-   with 14.6 fF of mutual capacitance, 27.3 fF to vss and 18.2 fF to the tails. The lines now lie on the
-   row boundaries, one line for the units on both sides, alternating sel_p and sel_n, so five lines replace
-   eight. A drain reaches a line below it on met1, and a line above it through a met3 jog. Drains and
-   sources are strapped with met1 only around their vias and labels, the substrate tap under a line is cut
-   back to islands under the shields, the dummy poly stands 0.2 um off the diffusion, and the two p loads
-   are tied above the resistor row instead of across the n heads. At commit 1bd6f3a the outputs carry
-   59.5 fF (sel_p) and 52.3 fF (sel_n), with 5.8 fF of mutual capacitance counted twice. Of sel_p's figure,
-   8.3 fF goes to the tails and 1.8 fF to the dummy poly, all of it inside the unit cells, and 8.3 fF to the
-   LO lines, inside the cells and where the lines cross. sel_p carries three of the five lines, which is
-   most of its 7 fF over sel_n. The budget is still missed by about a factor of two, and the miss stands.
-   With this core extracted, ``benches/two_tone.sp`` gives a conversion gain of 3.65 dB at tt and -0.51 dB
-   at ff_hot (quad gates at 149.7 mV a side in ``phase_sweep`` at ff_hot), so function_corners fails at
-   ff_hot. These two_tone runs used a configuration of the selector core's own with that deck, which is not
-   committed.
+   gave 86.2 fF on sel_p and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout).
+   Moving the lines onto the row boundaries, one line for the units on both sides, cut that to 59.5 fF and
+   52.3 fF at commit 1bd6f3a. Trial copies of that script in ``make extract`` (not committed) showed that a
+   sel line across the array costs about 3.2 fF and the spines and stubs down to the load row about 4.4 fF,
+   so the drain connections held most of the rest.
+
+   The load now sits beside the unit rows, left of the sel_p spine, so that both spines stop at their outer
+   lines and the stubs along the load row are gone. Every drain climbs to met4 at the end of its strap nearest
+   its line and joins the line with a short met4 jog, in place of the met1 drops and the met3 jogs that ran
+   0.3 um from the inner shields. A met4 vss line along the middle of each unit row stands between each sel_p
+   line and the sel_n line next to it. In the same trials it cut the mutual capacitance from 6.2 fF to
+   3.3 fF, and it adds about 0.25 fF to every LO line. At commit 26e8931 the outputs carry 54.0 fF (sel_p)
+   and 46.9 fF (sel_n).
+
+   .. list-table:: Wiring capacitance at commit 26e8931 (fF), ``make extract``
+      :header-rows: 1
+
+      * - Output
+        - vss
+        - Other output, counted twice
+        - LO lines
+        - Tails
+        - Dummy poly
+        - vdd
+        - Total
+      * - sel_p
+        - 28.5
+        - 6.6
+        - 7.5
+        - 8.3
+        - 1.8
+        - 1.3
+        - 54.0
+      * - sel_n
+        - 23.8
+        - 6.6
+        - 6.2
+        - 8.2
+        - 1.7
+        - 0.3
+        - 46.9
+
+   The budget is still missed, and the miss stands. About 10 fF of each figure (to the tails and the dummy
+   poly) sits inside the unit cells, beside the drain contacts, and does not move with the wiring.
+   The 32 drains of each output, spread over a 40 um by 22 um block between LO lines, need their own via
+   stacks, and the five sel lines each cross all 16 LO lines and 25 shields. The other ideas tried (sel_n
+   on met5 with one via4 per column, inner shields cut back beside the jogs, narrower lines) each saved at
+   most 1.4 fF or moved capacitance onto the LO lines. Reaching 30 fF needs a unit cell and placement
+   with fewer and shorter drain connections, not a change of routing alone.
+
+   At commit 1bd6f3a, ``benches/two_tone.sp`` gave a conversion gain of 3.65 dB at tt and -0.51 dB at ff_hot,
+   so function_corners failed at ff_hot. With the benches and circuits of commit 26e8931 the same deck on
+   the extracted core gives 7.17 dB at tt and 3.95 dB at ff_hot, and 7.09 dB and 3.78 dB with the layout of
+   commit e11ce99, so the wiring cut is worth about 0.1 dB to 0.2 dB and most of the change since 1bd6f3a
+   lies outside the layout. These two_tone runs used a configuration of the selector core's own with that
+   deck (``signoff sim`` of its two_tone bench at tt and ff_hot), which is not committed.
 
 LO lines coupled across a shared shield
    Neighbouring columns share the vss shield between their lines, but the met2 gate taps of the two
@@ -182,6 +223,16 @@ Off-grid drain contacts
    committed) failed in the KLayout deck (ct.1_b, ct.2, m1.5 and off-grid mcon and met1 vertices) and in
    Magic (mcon.2, met1.5). The via taps now sit 0.6 um and 3.4 um up each drain, so that a 0.9 um strap
    always lies inside the li1 strip, and both decks are clean.
+
+Selector output wiring
+----------------------
+
+Drain jogs too narrow for via3
+   The first version of the met4 drain jogs was 0.3 um wide, the least met4 width. A via3 of 0.2 um then
+   had 0.05 um of met4 on each side, under the 0.065 um that the kit asks for.
+   ``signoff run signoff/selector_core.toml --only drc,lvs,pex`` on that script (not committed) failed with
+   192 m4.3 faults in the KLayout deck and 448 met4.3 faults in Magic. The jogs are now 0.33 um wide, and
+   both decks are clean at commit 26e8931.
 
 CPU time against the budget
 ---------------------------

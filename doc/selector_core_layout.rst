@@ -26,18 +26,23 @@ Line lo{k} runs on met3 at the left of column k and lo{k+8} at its right, each b
 two halves of a column are mirror images. Every gate reaches its line through a met2 tap of its own, the left
 gate to the left line and the right gate to the right line, all of the same length. A vss piece of met2
 under each shared shield stands between the taps of neighbouring columns. Every line therefore has the same
-length, the same eight taps and vias, and the same crossings (five sel lines on met4, four vdd lines on met2
-and nine tap rows). The positive and negative line of each pair come from one table,
+length, the same eight taps and vias, and the same crossings (five sel lines and four vss lines on met4, four
+vdd lines on met2 and nine tap rows). The positive and negative line of each pair come from one table,
 ``PAIR_LINES``, and the drain of the device on the positive line goes to sel_n, as in the netlist.
 
 The four unit rows drive sel_p and sel_n on met4 lines that lie on the row boundaries, in the order sel_p,
-sel_n, sel_p, sel_n, sel_p from the bottom up. Each line serves the units on both sides of it. A drain
-reaches a line below it on met1 and a line above it through a met3 jog, and a via stack takes it up to met4.
-Under a sel line the substrate tap is cut back to islands under the shields. A sel_p spine at the left and a
-sel_n spine at the right take the lines down to the load. Dummy drains reach vdd through met2 lines across the dummy rows.
+sel_n, sel_p, sel_n, sel_p from the bottom up. Each line serves the units on both sides of it. A drain is
+strapped on met1 at the end nearest its line, a via stack takes it up to met4 there, and a short met4 jog
+joins the line. Under a sel line the substrate tap is cut back to islands under the shields. A vss line on
+met4 runs along the middle of each unit row, tied to every shield it crosses, so that no sel_p line faces a
+sel_n line directly. A sel_p spine at the left joins the three sel_p lines and a sel_n spine at the right
+joins the two sel_n lines. Dummy drains reach vdd through met2 lines across the dummy rows.
 
-The load is four res_high_po (w = 1.41 um, l = 7.48 um) below the array, in the order dummy, p, n, n, p,
-dummy. Both heads of each dummy resistor are on vss.
+The load is four res_high_po (w = 1.41 um, l = 7.48 um) in a row left of the sel_p spine, level with the
+unit rows, in the order dummy, p, n, n, p, dummy. The p heads are tied on met2 above the row and climb into
+the sel_p spine. The n heads are tied on met1 and reach the upper sel_n line on met3, which passes under the
+sel_p spine. The vdd heads and both heads of each dummy resistor sit on a met2 bar to the vdd spine at the
+far left.
 
 Ports
 -----
@@ -69,7 +74,7 @@ Every port is labelled in the top cell.
 Results
 -------
 
-Every figure below comes from the layout script at commit 1bd6f3a. The phase_sweep runs simulate the whole
+Every figure below comes from the layout script at commit 26e8931. The phase_sweep runs simulate the whole
 element with the extracted core and the schematic of every other block.
 
 .. list-table::
@@ -79,7 +84,7 @@ element with the extracted core and the schematic of every other block.
      - Value
      - Run
    * - Size
-     - 44.02 um by 60.84 um, 2,678.2 um² (selector_core.area_um2)
+     - 60.08 um by 47.20 um, 2,835.8 um² (selector_core.area_um2)
      - ``signoff run signoff/selector_core.toml --only drc,lvs,pex``
    * - DRC
      - no violation in the KLayout deck or in Magic's full rules
@@ -88,10 +93,10 @@ element with the extracted core and the schematic of every other block.
      - match, 132 devices and 84 ports
      - same
    * - Extracted wiring, whole cell
-     - 468.2 fF (selector_core.wiring_fF)
+     - 475.6 fF (selector_core.wiring_fF)
      - same
    * - LO line capacitance
-     - 16.27 fF to 16.35 fF, spread 0.08 fF
+     - 16.45 fF to 16.51 fF, spread 0.06 fF
      - ``make extract``
    * - LO line to its pair line (lo{k} to lo{k+8})
      - 0.91 fF
@@ -100,36 +105,36 @@ element with the extracted core and the schematic of every other block.
      - 0.08 fF at most
      - same
    * - sel_p wiring, mutual capacitance counted twice
-     - 59.5 fF, against a budget of 30 fF (missed)
+     - 54.0 fF, against a budget of 30 fF (missed)
      - same
    * - sel_n wiring, mutual capacitance counted twice
-     - 52.3 fF, against a budget of 30 fF (missed)
+     - 46.9 fF, against a budget of 30 fF (missed)
      - same
    * - Phase error over 32 codes, tt
-     - 0.051 deg (code 18)
+     - 0.047 deg (code 18)
      - ``signoff sim signoff/selector_core.toml phase_sweep --corner tt``
    * - Amplitude spread over 32 codes, tt
-     - 0.179 dB
+     - 0.177 dB
      - same
    * - LO disturbance, tt
-     - 0.0098 deg (lo7), limit 0.5 deg
+     - 0.0116 deg (lo6), limit 0.5 deg
      - same
    * - Supply power, tt
-     - 20.2 mW
+     - 20.3 mW
      - same
    * - Least swing at sel_p and at the quad gates, tt
-     - 86.6 mV and 192.1 mV
+     - 87.5 mV and 194.4 mV
      - same
    * - Phase error, amplitude spread and LO disturbance, ff_hot
-     - 0.035 deg, 0.180 dB, 0.0107 deg
+     - 0.032 deg, 0.177 dB, 0.0128 deg
      - same, ``--corner ff_hot``
    * - Least swing at sel_p and at the quad gates, ff_hot
-     - 87.7 mV and 149.7 mV
+     - 88.6 mV and 151.6 mV
      - same
 
 Magic names each load sky130_fd_pr__res_high_po_1p41 with l = 7.48 um, which is the marked body from contact
 edge to contact edge, and LVS matches it against the schematic's sky130_fd_pr__res_high_po. LVS drops the two
-shorted dummy resistors, which stay in the simulated netlist between vss and vss.
+shorted dummy resistors, which stay in the simulated netlist between vdd and vdd.
 
 Using it
 --------
@@ -172,8 +177,9 @@ is checked.
 Open items
 ----------
 
-- sel_p and sel_n carry about twice their 30 fF wiring budget (*Design notes*, Selector core layout).
-  With this load the conversion gain at ff_hot is -0.51 dB, below the specification's 0 dB.
+- sel_p and sel_n carry 54.0 fF and 46.9 fF against their 30 fF wiring budget (*Design notes*, Selector core
+  layout). The conversion gain with this load is 7.17 dB at tt and 3.95 dB at ff_hot (``benches/two_tone.sp``
+  on the extracted core, from a configuration that is not committed).
 - With ``ninth_pair_not_inverted`` applied to commit 1bd6f3a, ``phase_sweep`` at tt stops at code 15, whose two
   halves differ by 0.105 deg and 0.096 dB, so phase_error gives no figure instead of a failing one. The fault counts as
   caught only once the measurement reports unsettled windows as a figure (*Design review*, R16).

@@ -36,7 +36,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(IMAGE, 900, 1200)
+    view.save_image(IMAGE, 1200, 950)
     print(f"wrote {IMAGE}, {os.path.getsize(IMAGE) // 1024} kB")
 
 
