@@ -114,7 +114,9 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - high
      - The locked rows list the longest benches first, and a convergence run sets the step and the code slot
        of ``phase_sweep``, ``mismatch`` and ``if_sweep``.
-     - CONVERGENCE
+     - The convergence runs and the slot lengths for the extracted core in the design notes (Bench step and
+       code slot). ``.ci/bench_times.py`` prints the CPU time of every run, and the Makefile prints the wall
+       time of each configuration.
    * - R12
      - With the layout key set, a slip in ``circuits/selector.spice`` alone fails only LVS, and
        ``phase_error`` never sees it.
@@ -149,7 +151,9 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - high
      - An unsettled window is counted, not fatal. Each bench prints ``unsettled_windows`` and
        ``settle_step_max_deg``, and rows of the project's own hold the count at zero.
-     - SETTLE
+     - ``tests/test_phasor.py`` and ``tests/test_benches.py`` (a decaying tone reads one unsettled window and
+       still gives its phase). The rows ``settled_*`` of ``signoff/tandem_vane.toml``. The planted
+       ``ninth_pair_not_inverted`` read 89.1 deg of phase error at tt on a patched copy instead of stopping.
    * - R17
      - Faults and the second configuration run after the benches, so the whole CI run came to 35 to 42
        minutes on 8 cores.
