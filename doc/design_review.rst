@@ -74,8 +74,8 @@ then fixed, and each fix is covered by the test or run named in the last column.
      - medium
      - ``tail_double_width`` is aimed at ``amplitude_spread`` and a model figure of the same spread.
        ``dummy_follows_unit`` is replaced by ``ninth_pair_not_inverted``.
-     - Not covered yet. The planted faults come with the model and the layout, and are listed in
-       ``signoff/pending``.
+     - The ``ninth_pair_not_inverted`` entry of ``signoff/tandem_vane.toml`` fails ``phase_error``.
+       ``tail_double_width`` comes with the model and is listed in ``signoff/pending``.
    * - R9
      - Enable low turns the dummies off too, so each LO line loses about 6 fF, near 0.5 deg for the other
        elements on the same LO.
