@@ -10,17 +10,16 @@ POINTS = re.compile(r"Transient timepoints = (\d+)")
 
 
 def group_of(folder, log):
-    """The configuration, the part (benches or a fault) and the bench of one run.log."""
+    """The configuration, the part (benches or a fault) and the bench of one simulation's run.log."""
     parts = log.relative_to(folder).parts
     part = "benches" if parts[0] == "spec" else "/".join(parts[:2])
-    bench = parts[parts.index("spec") + 1] if "spec" in parts[:-1] else parts[-2]
-    return folder.name, part, bench
+    return folder.name, part, parts[parts.index("spec") + 1]
 
 
 def main(folders):
     totals = {}
     for folder in map(pathlib.Path, folders):
-        logs = sorted(folder.glob("**/run.log"))
+        logs = sorted(log for log in folder.glob("**/run.log") if "spec" in log.relative_to(folder).parts[:-1])
         if not logs:
             print(f"bench_times: error: no run.log under {folder}", file=sys.stderr)
             return 1

@@ -243,52 +243,85 @@ Drain jogs too narrow for via3
 CPU time against the budget
 ---------------------------
 
-The table gives the ngspice analysis time of each bench in the whole sign-off run that ``.ci/run`` made on a
-clean clone of commit 4ed2b95, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
-sample budgeted in *tandem-vane architecture* (Measurement). The whole CI run took 1,814 s on 8 cores, 14 s over its 30-minute aim, because the sign-off
-starts ``if_sweep`` last, about 13 minutes in, and it then runs for 17 minutes alone. The next run, of commit
-f2fd864 with the same circuits, took 1,780 s and gave the same figures, so the margin to the aim is within the
-run-to-run spread of this machine.
+The table gives the ngspice analysis time of each run in the whole CI run that ``.ci/run`` made on a clean
+clone of commit 289b42d, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
+sample budgeted in *tandem-vane architecture* (Measurement). Every element bench simulates the extracted
+selector core. The whole CI run took 516 s on 8 cores: the tests and the layout, then
+``signoff/selector_core.toml`` in 47 s (DRC, LVS, extraction, ``phase_sweep`` at four corners and the
+``lo_via_missing`` fault, whose check took 3 s and runs no simulation), then ``signoff/tandem_vane.toml`` in
+438 s, of which its faults check (``ninth_pair_not_inverted``, ``phase_sweep`` at four corners on a patched
+copy with its layout rebuilt) took 38 s. The first whole sign-off, on the schematic, took 1,814 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration
+     - Part
+     - Bench
      - Runs
      - CPU-minutes
      - A run
      - Budget, a run
      - Timepoints
-   * - phase_sweep
+   * - selector_core
+     - benches
+     - phase_sweep
      - 4
-     - 10.1
-     - 2.53
+     - 2.1
+     - 0.53
      - 1.2
-     - 78,376
-   * - mismatch
-     - 30
-     - 81.1
-     - 2.70
-     - 1.2
-     - 587,820
-   * - if_leakage
+     - 21,585
+   * - tandem_vane
+     - benches
+     - if_leakage
      - 4
-     - 7.2
-     - 1.79
+     - 3.9
+     - 0.98
      - 0.8
      - 48,056
-   * - two_tone
+   * - tandem_vane
+     - benches
+     - if_sweep
+     - 1
+     - 4.7
+     - 4.71
+     - 8.0
+     - 41,877
+   * - tandem_vane
+     - benches
+     - mismatch
+     - 30
+     - 18.0
+     - 0.60
+     - 1.2
+     - 162,735
+   * - tandem_vane
+     - benches
+     - phase_sweep
      - 4
-     - 31.6
-     - 7.91
+     - 2.3
+     - 0.57
+     - 1.2
+     - 21,585
+   * - tandem_vane
+     - benches
+     - two_tone
+     - 4
+     - 21.0
+     - 5.25
      - 3.5
      - 240,032
-   * - if_sweep
-     - 1
-     - 16.8
-     - 16.76
-     - 8.0
-     - 141,194
+   * - tandem_vane
+     - fault ninth_pair_not_inverted
+     - phase_sweep
+     - 4
+     - 2.0
+     - 0.50
+     - 1.2
+     - 21,585
+
+``two_tone`` (2 ps) and ``if_leakage`` (5 ps) are over their budget for each run, because no convergence run
+has set their step yet. They still fit, because every other bench now runs well under its budget.
 
 Bench step and code slot
 ------------------------

@@ -15,7 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plot")
     parser.add_argument("raw")
     parser.add_argument("png")
-    parser.add_argument("--title", default="phase_sweep, schematic, tt")
+    parser.add_argument("--title", default="phase_sweep, extracted selector core, tt")
     args = parser.parse_args(argv)
 
     import matplotlib
