@@ -10,7 +10,7 @@ The circuit uses the PDK's nfet_01v8 and pfet_01v8 at 1.8 V, res_high_po loads a
 hand-written SPICE, one block a file, in `circuits/`.
 
 ```
-lo0..lo15 ────►┌──────────── selector_core ────────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
+lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
 16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer ├──► if_p, if_n
 via 100 ohm    │ dummy_array: a dummy beside each unit, │         └─────▲──────┘        └─▲───▲─┘
                │ seven balance pairs                    │               │ sign tails      │   │ rf_in (50 ohm)
@@ -22,27 +22,48 @@ sign           └────────────────────�
 
 ## Results
 
-These figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit 4ed2b95
-(2026-12-20, `SIGNOFF OPEN`, 1,814 s on 8 cores). Every figure is from the schematic netlists with the estimated
-wire loads, because no block is drawn yet. Worst means the worst of the four corners (tt; ss at 1.71 V and
+These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 289b42d (2026-12-20,
+516 s on 8 cores). `signoff/selector_core.toml` ended `SIGNOFF PASS` and `signoff/tandem_vane.toml` ended
+`SIGNOFF OPEN`, with only the model's row open. Every element bench simulates the drawn selector core as
+extracted by Magic (capacitance only), with the bias bank, the sign stage and the mixer as schematics. The
+sign-off's own table labels every row of the element "on the schematic", although its notes list only those
+three blocks as simulated from their netlists. Worst means the worst of the four corners (tt; ss at 1.71 V and
 -40 °C or 85 °C with res and cap high; ff at 1.89 V and 85 °C with res and cap low).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.072° | ss_hot | met, schematic |
-| Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.050° (code 1) | tt | met, schematic |
-| Output amplitude spread over 32 codes | at most 1.0 dB | 0.176 dB | ff_hot | met, schematic |
-| Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.0075° | ff_hot | met, schematic |
-| IF leakage with all tails off, below the on level | at least 30 dB | 64.4 dB | ss_cold | met, schematic |
-| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | 2.6 dBm | ss_cold | met, schematic |
-| Supply power | at most 36 mW | 20.3 mW | tt only | met, schematic |
-| IF phase over 32 codes through the mixer | at most 4° | 0.107° | tt only | met, schematic |
-| Conversion gain, RF port to differential IF | at least 0 dB | 1.4 dB | ff_hot | met, schematic |
-| Model against transistors, phase per code | at most 1.5° | not measured | | open, no model yet |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.039° | ss_cold | extracted core | met |
+| Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.042° (code 1) | tt | extracted core | met |
+| Output amplitude spread over 32 codes | at most 1.0 dB | 0.177 dB | ff_hot | extracted core | met |
+| Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.013° | ff_hot | extracted core, both configurations | met |
+| IF leakage with all tails off, below the on level | at least 30 dB | 65.7 dB | ss_cold | extracted core | met |
+| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -0.70 dBm | ss_cold | extracted core | met |
+| Supply power | at most 36 mW | 20.3 mW | tt only | extracted core | met |
+| IF phase over 32 codes through the mixer | at most 4° | 0.183° | tt only | extracted core | met |
+| Conversion gain, RF port to differential IF | at least 0 dB | 3.94 dB | ff_hot | extracted core | met |
+| Model against transistors, phase per code | at most 1.5° | not measured | | | open, no model yet |
+| Windows unsettled between their halves, every bench | 0 | 0 | every corner | extracted core | met |
 
-The rows of the extracted selector core, the Verilog-A model and the planted faults are open and listed in
-`signoff/pending`. The phase error and amplitude of each code at tt are plotted in `doc/phase_sweep_tt.png`,
-made by `python3 -m measure.plot` from the same run's `phase_sweep` raw file.
+The mismatch rows are specified on the schematic transistors. They run here on the extracted core, whose
+devices carry the same mismatch.
+
+| Drawn core | Figure | Source |
+|---|---|---|
+| Area (`selector_core.area_um2`) | 2,835.8 µm² (60.08 µm × 47.20 µm) | the same CI run |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, match | the same CI run |
+| LO line capacitance | 16.45 fF to 16.51 fF, spread 0.06 fF | `make extract` at commit 26e8931 |
+| Wiring on sel_p and sel_n, mutual counted twice | 54.0 fF and 46.9 fF against 30 fF | `make extract` at commit 26e8931, unmet |
+
+Both planted faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error`, and
+`lo_via_missing` fails LVS of the core. The crossed corners of process, supply, temperature and passives, and
+the edges of the LO port's tolerances, meet every limit on the extracted core (`doc/crossings.rst`, `make
+crossings` at commit 6a52018). The least conversion gain there is 3.31 dB, at ff, 1.71 V, 85 °C with res and
+cap low and a 225 mV LO.
+
+The wiring on sel_p and sel_n, the Verilog-A model, its planted fault and the datasheet are open and listed
+in `signoff/pending`. The phase error and amplitude of each code at tt are plotted in
+`doc/phase_sweep_tt.png`, made by `python3 -m measure.plot` from the same run's `phase_sweep` raw file at tt.
+The layout is described in `doc/selector_core_layout.rst`.
 
 ## The constant-load interpolator
 
@@ -80,14 +101,16 @@ The ideal phase of code c is c × 11.25°. The benches drive this map until the 
 
 ## Using it
 
-You need the `signoff` command, the project's sign-off tool, with ngspice and the SKY130 PDK under
-`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is listed in `signoff/pending` with its reason.
+You need the `signoff` command, the project's sign-off tool, with ngspice, Magic, Netgen, KLayout and the
+SKY130 PDK under `$PDK_ROOT`. The layout script needs a Python with the klayout module, which you name in
+`$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending` with its reason. Each configuration in `signoff/` ends
+with its own verdict line.
 
 | Command | What it does |
 |---|---|
 | `make sweep` | runs the 32-code phase sweep at tt and writes `doc/phase_sweep_tt.png` (phase error and amplitude against code) |
-| `make check` | runs the tests and the whole sign-off, `signoff run signoff/tandem_vane.toml` |
+| `make check` | runs the tests, draws the layout and runs every configuration in `signoff/` whole (`signoff run`) |
 | `make headroom` | prints every transistor's least Vds − Vdsat over each code class of a transient at ss_cold and ss_hot, worst first |
 | `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
@@ -99,10 +122,10 @@ Both `make sweep` and `make check` set up their own Python environment in `build
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | the blocks and the element netlist with its estimated wire loads |
+| `circuits/` | the blocks and the element netlist with the estimated wire loads outside the drawn core |
 | `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
 | `measure/` | the phase measurement, read from ngspice raw files, and the stimulus generator |
 | `layout/` | the klayout.db script of the selector core, its capacitance report and its picture |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
 | `doc/` | design review, design notes and plots |
