@@ -31,7 +31,7 @@ signoff: $(VENV)/.ready
 	done; \
 	exit $$status
 
-sweep: $(VENV)/.ready
+sweep: $(VENV)/.ready layout
 	signoff sim $(CONFIG) phase_sweep --corner tt
 	python3 -m measure.plot $(SWEEP)/phase_sweep.raw doc/phase_sweep_tt.png
 
