@@ -22,40 +22,37 @@ PAIR_LINES = {
     15: (15, 7),
 }
 
-# Rows of a column, bottom up: (dummy, unit, which of the column's pairs). Units a and b of a
-# pair, and the dummies of each slot, sit symmetric about the middle of the column.
-ROWS = [
-    (True, "a", 0), (True, "a", 8), (False, "a", 0), (False, "a", 8),
-    (False, "b", 8), (False, "b", 0), (True, "b", 8), (True, "b", 0),
+# Pairs of a row, left to right: (dummy, unit, which of the row's pairs). Units a and b of a
+# pair, and the dummies of each slot, sit symmetric about the middle of the row.
+BLOCKS = [
+    [(True, "a", 0), (True, "a", 8)],
+    [(False, "a", 0), (False, "a", 8), (False, "b", 8), (False, "b", 0)],
+    [(True, "b", 8), (True, "b", 0)],
 ]
 
-# Pair cell, x from the left edge of its diffusion
+# Pair cell, x from the left edge of its diffusion; neighbouring pairs share a drain
 WIDTH = 4.0
 DRAIN = 0.36
 GATE = 0.15
 SOURCE = 0.36
-LEFT_GATE = DRAIN
-RIGHT_GATE = DRAIN + GATE + SOURCE
-DIFF_LENGTH = 2 * DRAIN + 2 * GATE + SOURCE
-MIDDLE = DIFF_LENGTH / 2
+PAIR_PITCH = 2 * GATE + SOURCE + DRAIN
 ENDCAP = 0.13
 DUMMY_GAP = 0.2
-GATE_CONTACT_Y = 4.295
+GATE_CONTACT = 0.295
 
-# Column, x from the same origin: shields and lines mirror about the pair's middle
-INNER_SHIELD = (-0.66, -0.32)
-LINE = (-1.32, -0.96)
-OUTER_SHIELD = (-1.96, -1.62)
-COLUMN_PITCH = 2 * MIDDLE - OUTER_SHIELD[1] - OUTER_SHIELD[0]
-ROW_PITCH = 5.6
-TAP_STRIP = (-0.85, -0.44)
-LOW_TAP_Y = 0.6
-HIGH_TAP_Y = 3.4
-BOUNDARY_Y = 4.8
-SEL_WIDTH = 0.34
-DRAIN_STRAP = 0.9
-VIA_INSET = 0.16
-VDD_Y = 2.0
+# Rows, y from the bottom of the row's diffusion
+ROW_PITCH = 6.2
+SHIELD_Y = -1.1
+SHIELD = 0.34
+LINE = 0.36
+TAP_HEIGHT = 0.41
+BLOCK_GAP = 2.0
+SEL_WIDTH = 0.3
+DRAIN_STRAP = 0.55
+MIDDLE_Y = 2.0
+SEL_N_Y = 1.2
+SEL_P_Y = 2.8
+STRAP_Y = {"sel_n": SEL_N_Y, "sel_p": SEL_P_Y, "vdd": MIDDLE_Y}
 
 # Load resistors, res_high_po 1.41 um wide; the marked body is the schematic length
 RES_WIDTH = 1.41
@@ -89,19 +86,6 @@ class Drawing:
         self.layout.write(path)
 
 
-def via_up(drawing, x, y, top):
-    """Via stack from met1 at (x, y) up to met2, met3 or met4."""
-    drawing.square("via", x, y, 0.15)
-    drawing.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-    if top == "met2":
-        return
-    drawing.square("via2", x, y, 0.2)
-    drawing.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
-    if top == "met3":
-        return
-    drawing.square("via3", x, y, 0.2)
-
-
 def contact_column(drawing, x, y1, y2, strap=None):
     """Licons and li1 along one source or drain, with mcons and met1 over the strap range."""
     count = int((y2 - y1 - 0.17) / 0.34) + 1
@@ -120,7 +104,7 @@ def contact_column(drawing, x, y1, y2, strap=None):
 
 
 def gate_contact(drawing, x, y):
-    """Poly pad, licon, li1, mcon and met1 at the top of one gate, with the via to met2."""
+    """Poly pad, licon, li1, mcon and met1 at the end of one gate, with the via to met2."""
     drawing.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
     drawing.square("licon", x, y, 0.17)
     drawing.box("li1", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
@@ -129,96 +113,84 @@ def gate_contact(drawing, x, y):
     drawing.square("via", x, y, 0.15)
 
 
-def pair(drawing, x0, y0, drains, tail, below=None):
-    """One differential pair: drain, gate, shared source, gate, drain, dummy poly at both ends."""
-    drawing.box("diff", x0, y0, x0 + DIFF_LENGTH, y0 + WIDTH)
-    drawing.box("nsdm", x0 - 0.3, y0 - 0.22, x0 + DIFF_LENGTH + 0.3, y0 + WIDTH + 0.125)
+def stack(drawing, x, y, bottom, top):
+    """Via stack at (x, y) from met1 or met2 up to met2, met3 or met4."""
+    if bottom == "met1":
+        drawing.square("via", x, y, 0.15)
+    drawing.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    if top == "met2":
+        return
+    drawing.square("via2", x, y, 0.2)
+    drawing.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+    if top == "met3":
+        return
+    drawing.square("via3", x, y, 0.2)
+    drawing.box("met4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
 
-    # gates and their contacts
-    for gate in (LEFT_GATE, RIGHT_GATE):
-        drawing.box("poly", x0 + gate, y0 - ENDCAP, x0 + gate + GATE, y0 + GATE_CONTACT_Y)
-        gate_contact(drawing, x0 + gate + GATE / 2, y0 + GATE_CONTACT_Y)
-    drawing.box("npc", x0 + LEFT_GATE + GATE / 2 - 0.185, y0 + GATE_CONTACT_Y - 0.185,
-                x0 + RIGHT_GATE + GATE / 2 + 0.185, y0 + GATE_CONTACT_Y + 0.185)
 
-    # dummy poly
-    for x in (x0 - DUMMY_GAP - GATE, x0 + DIFF_LENGTH + DUMMY_GAP):
+def block(drawing, x0, y0, pairs, drains):
+    """Pairs in one diffusion, neighbours sharing a drain, dummy poly at both ends.
+
+    Each pair is (left gate side, right gate side, tail), with the side "top" or "bottom", and
+    drains holds the net of every drain, one more than the pairs."""
+    length = DRAIN + len(pairs) * PAIR_PITCH
+    drawing.box("diff", x0, y0, x0 + length, y0 + WIDTH)
+    drawing.box("nsdm", x0 - 0.3, y0 - 0.125, x0 + length + 0.3, y0 + WIDTH + 0.125)
+    for x in (x0 - DUMMY_GAP - GATE, x0 + length + DUMMY_GAP):
         drawing.box("poly", x, y0 - ENDCAP, x + GATE, y0 + WIDTH + ENDCAP)
 
-    # source and drains
-    left_drain = x0 + DRAIN / 2
-    right_drain = x0 + DIFF_LENGTH - DRAIN / 2
-    source = x0 + MIDDLE
-    contact_column(drawing, source, y0 + 0.06, y0 + WIDTH - 0.06, (y0 + 1.55, y0 + 2.45))
-    drawing.label("met1", tail, source, y0 + WIDTH / 2)
+    # gates, each contacted on the side of its line
+    contacts = {"top": [], "bottom": []}
+    for index, (left, right, tail) in enumerate(pairs):
+        base = x0 + DRAIN + index * PAIR_PITCH
+        for x, side in ((base, left), (base + GATE + SOURCE, right)):
+            if side == "top":
+                y = y0 + WIDTH + GATE_CONTACT
+                drawing.box("poly", x, y0 - ENDCAP, x + GATE, y)
+            else:
+                y = y0 - GATE_CONTACT
+                drawing.box("poly", x, y, x + GATE, y0 + WIDTH + ENDCAP)
+            gate_contact(drawing, x + GATE / 2, y)
+            drawing.box("met2", x + GATE / 2 - 0.14, y - 0.185, x + GATE / 2 + 0.14, y + 0.185)
+            drawing.square("via2", x + GATE / 2, y, 0.2)
+            contacts[side].append((x + GATE / 2, y))
 
-    # drains to vdd on met2, or down or up to the sel_p and sel_n lines between rows
-    for x, net in zip((left_drain, right_drain), drains):
-        if net == "vdd":
-            y = y0 + VDD_Y
-        else:
-            y = y0 + (LOW_TAP_Y if net == below else HIGH_TAP_Y)
-        strap = (y - DRAIN_STRAP / 2, y + DRAIN_STRAP / 2)
-        contact_column(drawing, x, y0 + 0.06, y0 + WIDTH - 0.06, strap)
-        if net == "vdd":
-            drawing.square("via", x, y, 0.15)
-            continue
+        # shared source
+        source = base + GATE + SOURCE / 2
+        middle = y0 + MIDDLE_Y
+        contact_column(drawing, source, y0 + 0.06, y0 + WIDTH - 0.06, (middle - 0.45, middle + 0.45))
+        drawing.label("met1", tail, source, middle)
+    for places in contacts.values():
+        if places:
+            xs = [x for x, _ in places]
+            y = places[0][1]
+            drawing.box("npc", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
 
-        # stack up at the end of the strap nearest the line, then drop or climb on met4
-        if net == below:
-            line = y0 + BOUNDARY_Y - ROW_PITCH
-            stack = strap[0] + VIA_INSET
-        else:
-            line = y0 + BOUNDARY_Y
-            stack = strap[1] - VIA_INSET
-        via_up(drawing, x, stack, "met4")
-        drawing.box("met4", x - 0.165, min(line, stack - 0.165), x + 0.165, max(line, stack + 0.165))
-
-
-def gate_taps(drawing, x0, y0):
-    """Equal met2 taps from the two gates to the line on each side of the column."""
-    y = y0 + GATE_CONTACT_Y
-    left_line = x0 + sum(LINE) / 2
-    right_line = x0 + 2 * MIDDLE - sum(LINE) / 2
-    left_gate = x0 + LEFT_GATE + GATE / 2
-    right_gate = x0 + RIGHT_GATE + GATE / 2
-    drawing.box("met2", left_line - 0.185, y - 0.14, left_gate + 0.16, y + 0.14)
-    drawing.box("met2", right_gate - 0.16, y - 0.14, right_line + 0.185, y + 0.14)
-    for x in (left_line, right_line):
-        drawing.square("via2", x, y, 0.2)
-
-    # vss between the taps of neighbouring columns, tied to the outer shields
-    for x in (x0 + sum(OUTER_SHIELD) / 2, x0 + 2 * MIDDLE - sum(OUTER_SHIELD) / 2):
-        drawing.box("met2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
-        drawing.square("via2", x, y, 0.2)
+    # drains strapped at the height of their bar
+    positions = []
+    for index, net in enumerate(drains):
+        x = x0 + DRAIN / 2 + index * PAIR_PITCH
+        y = y0 + STRAP_Y[net]
+        contact_column(drawing, x, y0 + 0.06, y0 + WIDTH - 0.06, (y - DRAIN_STRAP / 2, y + DRAIN_STRAP / 2))
+        drawing.square("via", x, y, 0.15)
+        positions.append(x)
+    return positions
 
 
-def tap_strip(drawing, x1, x2, y0, shields, islands=False):
-    """Substrate tap along a whole row, or only under the shields, tied up to the met3 shields."""
-    y1, y2 = y0 + TAP_STRIP[0], y0 + TAP_STRIP[1]
-    middle = (y1 + y2) / 2
-    if islands:
-        for x in shields:
-            drawing.box("tap", x - 0.3, y1, x + 0.3, y2)
-            drawing.box("psdm", x - 0.425, y1 - 0.125, x + 0.425, y0 - 0.22)
-            drawing.square("licon", x, middle, 0.17)
-            drawing.box("li1", x - 0.2, middle - 0.17, x + 0.2, middle + 0.17)
-            drawing.square("mcon", x, middle, 0.17)
-            drawing.box("met1", x - 0.2, y1 - 0.02, x + 0.2, y2 + 0.02)
-    else:
-        drawing.box("tap", x1, y1, x2, y2)
-        drawing.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y0 - 0.22)
-        count = int((x2 - x1 - 0.24) / 0.5)
-        for index in range(count):
-            x = x1 + 0.2 + index * 0.5
-            drawing.box("licon", x, middle - 0.085, x + 0.17, middle + 0.085)
-            drawing.box("mcon", x, middle - 0.085, x + 0.17, middle + 0.085)
-        drawing.box("li1", x1 + 0.12, middle - 0.17, x2 - 0.12, middle + 0.17)
-        drawing.box("met1", x1, y1 - 0.02, x2, y2 + 0.02)
-    for x in shields:
-        drawing.square("via", x, middle, 0.15)
-        drawing.box("met2", x - 0.185, middle - 0.14, x + 0.185, middle + 0.14)
-        drawing.square("via2", x, middle, 0.2)
+def tap_strip(drawing, x1, x2, y, ties):
+    """Substrate tap along a row, tied up to the met3 shield above it."""
+    y1, y2 = y - TAP_HEIGHT / 2, y + TAP_HEIGHT / 2
+    drawing.box("tap", x1, y1, x2, y2)
+    drawing.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    count = int((x2 - x1 - 0.24) / 0.5)
+    for index in range(count):
+        x = x1 + 0.2 + index * 0.5
+        drawing.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
+        drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
+    drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
+    drawing.box("met1", x1, y1 - 0.02, x2, y2 + 0.02)
+    for x in ties:
+        stack(drawing, x, y, "met1", "met3")
 
 
 def resistor(drawing, x0, top):
@@ -244,139 +216,137 @@ def resistor(drawing, x0, top):
 
 def main():
     drawing = Drawing()
-    columns = 8
-    origins = [index * COLUMN_PITCH for index in range(columns)]
-    left_edge = origins[0] + OUTER_SHIELD[0]
-    right_edge = origins[-1] + 2 * MIDDLE - OUTER_SHIELD[0]
-    rows = len(ROWS)
+    rows = 8
+    print(f"drawing {sum(len(pairs) for pairs in BLOCKS) * rows} pairs in {rows} rows")
 
-    # sel_p and sel_n lines alternate on the row boundaries of the units
-    active = [row for row, (dummy, _unit, _offset) in enumerate(ROWS) if not dummy]
-    idle = [row for row, (dummy, _unit, _offset) in enumerate(ROWS) if dummy]
-    boundaries = {row: ("sel_p", "sel_n")[index % 2]
-                  for index, row in enumerate(range(min(active), max(active) + 2))}
+    # blocks of a row, left to right, with the sel_n and sel_p lines in the gaps beside the units
+    starts = []
+    x = 0.0
+    for pairs in BLOCKS:
+        starts.append(x)
+        x += DRAIN + len(pairs) * PAIR_PITCH + BLOCK_GAP
+    row_end = x - BLOCK_GAP
+    sel_n_x = starts[1] - BLOCK_GAP / 2
+    sel_p_x = starts[2] - BLOCK_GAP / 2
+    vdd_x = (-1.2, row_end + 1.2)
 
-    # pairs, column k on lines k and k + 8
-    print(f"drawing {columns * rows} pairs in {columns} columns of {rows}")
-    for column, x0 in enumerate(origins):
-        for row, (dummy, unit, offset) in enumerate(ROWS):
-            y0 = row * ROW_PITCH
-            number = column + offset
-            positive, negative = PAIR_LINES[number]
-            if dummy:
-                drains = ("vdd", "vdd")
-                tail = f"tdum_{unit}{number}"
-            elif positive == column:
-                drains = ("sel_n", "sel_p")
-                tail = f"tail_{unit}{number}"
-            else:
-                drains = ("sel_p", "sel_n")
-                tail = f"tail_{unit}{number}"
-            if {positive, negative} != {column, column + 8}:
-                raise SystemExit(f"pair {number} is not on lines {column} and {column + 8}")
-            pair(drawing, x0, y0, drains, tail, boundaries.get(row))
-            gate_taps(drawing, x0, y0)
+    # pairs, row k on lines k (below) and k + 8 (above)
+    for row in range(rows):
+        y0 = row * ROW_PITCH
+        drains_of = {}
+        for place, pairs in enumerate(BLOCKS):
+            specs, nets = [], []
+            for index, (dummy, unit, offset) in enumerate(pairs):
+                number = row + offset
+                positive, negative = PAIR_LINES[number]
+                if {positive, negative} != {row, row + 8}:
+                    raise SystemExit(f"pair {number} is not on lines {row} and {row + 8}")
+                devices = {line: ("vdd" if dummy else "sel_n" if line == positive else "sel_p")
+                           for line in (positive, negative)}
 
-    # LO lines between vss shields on met3
-    bottom = TAP_STRIP[0] - 0.35
-    top = rows * ROW_PITCH + 1.2
-    shields = []
-    for x0 in origins:
-        for x1, x2 in (OUTER_SHIELD, INNER_SHIELD):
-            shields.append((x0 + x1, x0 + x2))
-            shields.append((x0 + 2 * MIDDLE - x2, x0 + 2 * MIDDLE - x1))
-    shields = sorted(set((round(x1, 3), round(x2, 3)) for x1, x2 in shields))
-    for x1, x2 in shields:
-        drawing.box("met3", x1, bottom, x2, top)
-    for column, x0 in enumerate(origins):
-        for line, (x1, x2) in ((column, LINE), (column + 8, (2 * MIDDLE - LINE[1], 2 * MIDDLE - LINE[0]))):
-            drawing.box("met3", x0 + x1, bottom, x0 + x2, top)
-            drawing.label("met3", f"lo{line}", x0 + (x1 + x2) / 2, top - 0.3)
+                # units alternate their drains n p n p n; the right dummies mirror the left
+                if dummy:
+                    left = row if place == 0 else row + 8
+                else:
+                    wanted = "sel_n" if index % 2 == 0 else "sel_p"
+                    left = next(line for line, net in devices.items() if net == wanted)
+                right = row + 8 if left == row else row
+                side = {row: "bottom", row + 8: "top"}
+                tail = f"{'tdum' if dummy else 'tail'}_{unit}{number}"
+                specs.append((side[left], side[right], tail))
+                if nets and nets[-1] != devices[left]:
+                    raise SystemExit(f"row {row}: pair {number} cannot share a drain")
+                if not nets:
+                    nets.append(devices[left])
+                nets.append(devices[right])
+            positions = block(drawing, starts[place], y0, specs, nets)
+            for x, net in zip(positions, nets):
+                drains_of.setdefault((place, net), []).append(x)
 
-    # substrate taps below every row and above the last. Under a sel line the tap is cut
-    # back to islands under the shields, to keep vss away from the line.
-    print("drawing substrate taps and shield ties")
-    for row in range(rows + 1):
-        tap_strip(drawing, left_edge - 0.6, right_edge + 0.6, row * ROW_PITCH,
-                  [(x1 + x2) / 2 for x1, x2 in shields], row in boundaries)
-    drawing.label("met1", "vss", left_edge, TAP_STRIP[0] / 2 + TAP_STRIP[1] / 2)
+        # drain bars on met2 out to the vertical lines
+        bars = [
+            ("sel_n", drains_of[(1, "sel_n")], sel_n_x),
+            ("sel_p", drains_of[(1, "sel_p")], sel_p_x),
+            ("vdd", drains_of[(0, "vdd")], vdd_x[0]),
+            ("vdd", drains_of[(2, "vdd")], vdd_x[1]),
+        ]
+        for net, xs, line_x in bars:
+            y = y0 + STRAP_Y[net]
+            drawing.box("met2", min(xs + [line_x]) - 0.17, y - 0.13, max(xs + [line_x]) + 0.17, y + 0.13)
+            stack(drawing, line_x, y, "met2", "met4")
 
-    # sel_p, sel_n and vdd across the rows
-    sel_p_spine = (left_edge - 2.0, left_edge - 1.5)
-    sel_n_spine = (right_edge + 1.0, right_edge + 1.5)
-    sel_n_start = left_edge - 1.0
-    line_y = {row: row * ROW_PITCH + BOUNDARY_Y - ROW_PITCH for row in boundaries}
-    for row, net in boundaries.items():
-        y = line_y[row]
-        if net == "sel_p":
-            drawing.box("met4", sel_p_spine[0], y - SEL_WIDTH / 2, right_edge + 0.5, y + SEL_WIDTH / 2)
-        else:
-            drawing.box("met4", sel_n_start, y - SEL_WIDTH / 2, sel_n_spine[1], y + SEL_WIDTH / 2)
-    for row in active:
-        y = row * ROW_PITCH + VDD_Y
-        drawing.box("met4", sel_p_spine[1] + 0.3, y - SEL_WIDTH / 2, sel_n_spine[0] - 0.3, y + SEL_WIDTH / 2)
-        for x1, x2 in shields:
-            drawing.square("via3", (x1 + x2) / 2, y, 0.2)
-    ends = {net: [y for row, y in line_y.items() if boundaries[row] == net] for net in ("sel_p", "sel_n")}
-    drawing.box("met4", sel_p_spine[0], min(ends["sel_p"]) - SEL_WIDTH / 2,
-                sel_p_spine[1], max(ends["sel_p"]) + SEL_WIDTH / 2)
-    drawing.box("met4", sel_n_spine[0], min(ends["sel_n"]) - SEL_WIDTH / 2,
-                sel_n_spine[1], max(ends["sel_n"]) + SEL_WIDTH / 2)
+    # LO lines on met3 between vss shields, each over the gate contacts of its side
+    print("drawing LO lines, shields and substrate taps")
+    lo_left, lo_right = vdd_x[0] - 0.8, vdd_x[1] + 1.0
+    shield_left = lo_left - 1.0
+    for row in range(rows):
+        y0 = row * ROW_PITCH
+        for line, y in ((row, y0 - GATE_CONTACT), (row + 8, y0 + WIDTH + GATE_CONTACT)):
+            drawing.box("met3", lo_left, y - LINE / 2, lo_right, y + LINE / 2)
+            drawing.label("met3", f"lo{line}", lo_right - 0.3, y)
+    ties = [vdd_x[0] + 0.8 + index * 1.6 for index in range(int((vdd_x[1] - vdd_x[0] - 1.6) / 1.6) + 1)]
+    for boundary in range(rows + 1):
+        y = boundary * ROW_PITCH + SHIELD_Y
+        drawing.box("met3", shield_left, y - SHIELD / 2, lo_right, y + SHIELD / 2)
+        tap_strip(drawing, -0.7, row_end + 0.7, y, ties)
+    drawing.box("met3", shield_left, SHIELD_Y - SHIELD / 2, shield_left + SHIELD,
+                rows * ROW_PITCH + SHIELD_Y + SHIELD / 2)
+    drawing.label("met1", "vss", -0.5, SHIELD_Y)
 
-    # load resistors p n n p between dummies, left of the sel_p spine and level with the
-    # upper sel_n line, so that neither output needs a run down to a load row
+    # load resistors p n n p between dummies, above the rows and centred on the units
     print("drawing the load resistors")
+    top_shield = rows * ROW_PITCH + SHIELD_Y + SHIELD / 2
+    jog_y = top_shield + 0.55
+    p_bar_y = jog_y + 0.7
+    res_bottom = p_bar_y + 0.7
     span = len(RES_ORDER) * RES_WIDTH + (len(RES_ORDER) - 1) * RES_GAP
-    res_x = sel_p_spine[0] - 1.5 - span
-    res_top = max(ends["sel_n"]) + 0.8
+    res_x = (sel_n_x + sel_p_x) / 2 - span / 2
+    res_top = res_bottom + 2 * RES_HEAD + RES_LENGTH
     heads = {}
     for index in range(len(RES_ORDER)):
         x0 = res_x + index * (RES_WIDTH + RES_GAP)
         heads[index] = (x0, *resistor(drawing, x0, res_top))
-    res_bottom = res_top - 2 * RES_HEAD - RES_LENGTH
     drawing.box("rpm", res_x - 0.2, res_bottom - 0.2, res_x + span + 0.2, res_top + 0.2)
     drawing.box("psdm", res_x - 0.11, res_bottom - 0.11, res_x + span + 0.11, res_top + 0.11)
     drawing.box("npc", res_x - 0.095, res_bottom - 0.095, res_x + span + 0.095, res_top + 0.095)
+    (x_p1, top, bottom), (x_n1, _, _), (x_n2, _, _), (x_p2, _, _) = (heads[index] for index in (1, 2, 3, 4))
 
-    # n heads on met1, then met3 under the sel_p spine into the upper sel_n line
-    (x_p1, _, bottom), (x_n1, _, _), (x_n2, _, _), (x_p2, _, _) = (heads[index] for index in (1, 2, 3, 4))
-    drawing.box("met1", x_n1, res_top - 1.6, x_n2 + RES_WIDTH, res_top)
-    sel_n_stub = (x_n1 + x_n2 + RES_WIDTH) / 2
-    sel_n_y = max(ends["sel_n"])
-    via_up(drawing, sel_n_stub, sel_n_y, "met3")
-    drawing.box("met3", sel_n_stub - 0.2, sel_n_y - 0.2, sel_n_start + 0.4, sel_n_y + 0.2)
-    drawing.square("via3", sel_n_start + 0.2, sel_n_y, 0.2)
+    # n heads tied on met1, reached from the sel_n line by a met4 jog below the resistors
+    drawing.box("met1", x_n1, res_bottom, x_n2 + RES_WIDTH, res_bottom + 1.6)
+    n_tie = (x_n1 + x_n2 + RES_WIDTH) / 2
+    stack(drawing, n_tie, bottom, "met1", "met4")
+    drawing.box("met4", sel_n_x - SEL_WIDTH / 2, jog_y - SEL_WIDTH / 2, n_tie + SEL_WIDTH / 2, jog_y + SEL_WIDTH / 2)
+    drawing.box("met4", n_tie - SEL_WIDTH / 2, jog_y - SEL_WIDTH / 2, n_tie + SEL_WIDTH / 2, bottom + 0.17)
 
-    # p heads on met2 above the row, then up to the sel_p spine
+    # p heads down to a met2 bar below the resistors, which meets the sel_p line
     for x in (x_p1, x_p2):
-        drawing.box("met1", x + RES_WIDTH / 2 - 0.2, res_top - 0.2, x + RES_WIDTH / 2 + 0.2, res_top + 0.9)
-        drawing.square("via", x + RES_WIDTH / 2, res_top + 0.7, 0.15)
-    sel_p_stub = sum(sel_p_spine) / 2
-    drawing.box("met2", x_p1 + RES_WIDTH / 2 - 0.2, res_top + 0.5, sel_p_stub + 0.2, res_top + 0.9)
-    drawing.square("via2", sel_p_stub, res_top + 0.7, 0.2)
-    drawing.box("met3", sel_p_stub - 0.2, res_top + 0.4, sel_p_stub + 0.2, res_top + 1.0)
-    drawing.square("via3", sel_p_stub, res_top + 0.7, 0.2)
+        middle = x + RES_WIDTH / 2
+        drawing.box("met1", middle - 0.2, p_bar_y - 0.2, middle + 0.2, res_bottom + 0.3)
+        drawing.square("via", middle, p_bar_y, 0.15)
+    drawing.box("met2", x_p1 + RES_WIDTH / 2 - 0.2, p_bar_y - 0.2, max(x_p2 + RES_WIDTH / 2, sel_p_x) + 0.2,
+                p_bar_y + 0.2)
+    stack(drawing, sel_p_x, p_bar_y, "met2", "met4")
 
-    # vdd heads, and both heads of each dummy, on a met2 bar to the vdd spine
-    vdd_spine = (res_x - 1.6, res_x - 1.2)
+    # sel_n and sel_p lines up the gaps beside the units
+    drawing.box("met4", sel_n_x - SEL_WIDTH / 2, STRAP_Y["sel_n"] - 0.17, sel_n_x + SEL_WIDTH / 2, jog_y + 0.17)
+    drawing.box("met4", sel_p_x - SEL_WIDTH / 2, STRAP_Y["sel_p"] - 0.17, sel_p_x + SEL_WIDTH / 2, p_bar_y + 0.17)
+
+    # vdd heads, and both heads of each dummy, on a met2 bar to the two vdd lines
     for index, (x0, _, _) in heads.items():
-        drawing.square("via", x0 + RES_WIDTH / 2, bottom, 0.15)
-    drawing.box("met2", vdd_spine[0], bottom - 0.2, heads[len(RES_ORDER) - 1][0] + RES_WIDTH / 2 + 0.2,
-                bottom + 0.2)
+        drawing.square("via", x0 + RES_WIDTH / 2, top, 0.15)
+    drawing.box("met2", vdd_x[0] - 0.2, top - 0.2, vdd_x[1] + 0.2, top + 0.2)
     for index, side in ((0, -1), (len(RES_ORDER) - 1, 1)):
         x0 = heads[index][0]
         edge = x0 if side < 0 else x0 + RES_WIDTH
         drawing.box("met1", edge, res_bottom, edge + side * 0.6, res_top)
-    for row in idle:
-        y0 = row * ROW_PITCH
-        drawing.box("met2", vdd_spine[0], y0 + VDD_Y - 0.2, right_edge + 0.5, y0 + VDD_Y + 0.2)
-    drawing.box("met2", vdd_spine[0], min(idle) * ROW_PITCH + VDD_Y - 0.2, vdd_spine[1],
-                max(idle) * ROW_PITCH + VDD_Y + 0.2)
+    for x in vdd_x:
+        stack(drawing, x, top, "met2", "met4")
+        drawing.box("met4", x - SEL_WIDTH / 2, STRAP_Y["vdd"] - 0.17, x + SEL_WIDTH / 2, top + 0.17)
 
     # port labels
-    drawing.label("met4", "sel_p", sum(sel_p_spine) / 2, max(ends["sel_p"]))
-    drawing.label("met4", "sel_n", sum(sel_n_spine) / 2, max(ends["sel_n"]))
-    drawing.label("met2", "vdd", sum(vdd_spine) / 2, max(idle) * ROW_PITCH + VDD_Y)
+    drawing.label("met4", "sel_p", sel_p_x, p_bar_y)
+    drawing.label("met4", "sel_n", sel_n_x, jog_y)
+    drawing.label("met4", "vdd", vdd_x[0], top)
 
     drawing.write(OUTPUT)
     box = drawing.cell.dbbox()
