@@ -152,23 +152,24 @@ Capacitances in this section come from ``make extract``, which runs ``signoff ex
 signoff/selector_core.toml selector_core`` and reads the extracted netlist with ``layout/capacitance.py``.
 
 Selector outputs far over their wiring budget
-   The first cut of ``layout/selector_core.py`` (never committed) ran a sel_p and a sel_n line on met4 over
-   every unit row, 1.8 um apart, and strapped every drain with met1 over its whole width. Its extraction
-   gave 86.2 fF on sel_p and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout).
-   Moving the lines onto the row boundaries, one line for the units on both sides, cut that to 59.5 fF and
-   52.3 fF at commit 1bd6f3a. Trial copies of that script in ``make extract`` (not committed) showed that a
-   sel line across the array costs about 3.2 fF and the spines and stubs down to the load row about 4.4 fF,
-   so the drain connections held most of the rest.
+   The first cut of ``layout/selector_core.py`` (never committed) drew the pairs in eight columns between
+   vertical met3 LO lines and ran sel_p and sel_n on met4 across every unit row. It gave 86.2 fF on sel_p
+   and 85.8 fF on sel_n against the 30 fF of *tandem-vane architecture* (Layout). Sel lines on the row
+   boundaries, the load beside the unit rows and met4 drain jogs brought this to 59.5 fF and 52.3 fF at
+   commit 1bd6f3a and to 54.0 fF and 46.9 fF at commit 26e8931. The five sel lines still crossed all 16 LO
+   lines and 25 shields, and each of the 64 unit drains needed a via stack of its own, so routing changes
+   alone (sel_n on met5, shields cut back, narrower lines) saved at most 1.4 fF each.
 
-   The load now sits beside the unit rows, left of the sel_p spine, so that both spines stop at their outer
-   lines and the stubs along the load row are gone. Every drain climbs to met4 at the end of its strap nearest
-   its line and joins the line with a short met4 jog, in place of the met1 drops and the met3 jogs that ran
-   0.3 um from the inner shields. A met4 vss line along the middle of each unit row stands between each sel_p
-   line and the sel_n line next to it. In the same trials it cut the mutual capacitance from 6.2 fF to
-   3.3 fF, and it adds about 0.25 fF to every LO line. At commit 26e8931 the outputs carry 54.0 fF (sel_p)
-   and 46.9 fF (sel_n).
+   The core is now drawn in rows (*Selector core layout*, Floorplan). Each row sits between its two LO lines,
+   which run over the gate contacts, so the gates need no taps. The four units of a row share their drains,
+   five strips instead of eight, which also takes the dummy poly away from all but two of them. One met2 bar
+   for each output in a row leads to one met4 line of that output, so each output crosses the 16 LO lines
+   once. Trial copies in ``make extract`` (not committed) showed that drain straps of 0.55 um in place of
+   0.9 um save 1.0 fF on sel_n, that bars on met3 add about 1.5 fF to each output, and that moving the
+   straps towards the ends of the drains adds capacitance to the LO lines. At commit a2385e0 the outputs
+   carry 26.4 fF (sel_p) and 29.7 fF (sel_n), within the budget.
 
-   .. list-table:: Wiring capacitance at commit 26e8931 (fF), ``make extract``
+   .. list-table:: Wiring capacitance at commit a2385e0 (fF), ``make extract``
       :header-rows: 1
 
       * - Output
@@ -180,29 +181,25 @@ Selector outputs far over their wiring budget
         - vdd
         - Total
       * - sel_p
-        - 28.5
-        - 6.6
-        - 7.5
-        - 8.3
-        - 1.8
-        - 1.3
-        - 54.0
-      * - sel_n
-        - 23.8
-        - 6.6
-        - 6.2
-        - 8.2
-        - 1.7
+        - 5.0
+        - 6.7
+        - 4.1
+        - 8.8
         - 0.3
-        - 46.9
+        - 1.6
+        - 26.4
+      * - sel_n
+        - 6.4
+        - 6.7
+        - 4.6
+        - 9.1
+        - 0.9
+        - 2.1
+        - 29.7
 
-   The budget is still missed, and the miss stands. About 10 fF of each figure (to the tails and the dummy
-   poly) sits inside the unit cells, beside the drain contacts, and does not move with the wiring.
-   The 32 drains of each output, spread over a 40 um by 22 um block between LO lines, need their own via
-   stacks, and the five sel lines each cross all 16 LO lines and 25 shields. The other ideas tried (sel_n
-   on met5 with one via4 per column, inner shields cut back beside the jogs, narrower lines) each saved at
-   most 1.4 fF or moved capacitance onto the LO lines. Reaching 30 fF needs a unit cell and placement
-   with fewer and shorter drain connections, not a change of routing alone.
+   About 10 fF of each figure (to the tails and the dummy poly) lies inside the diffusions, beside the drain
+   contacts. sel_n keeps only 0.3 fF of margin, because its two end drains face dummy poly and its met4 jog
+   passes below the load.
 
    At commit 1bd6f3a, ``benches/two_tone.sp`` gave a conversion gain of 3.65 dB at tt and -0.51 dB at ff_hot,
    so function_corners failed at ff_hot. With the benches and circuits of commit 26e8931 the same deck on
@@ -239,6 +236,17 @@ Drain jogs too narrow for via3
    ``signoff run signoff/selector_core.toml --only drc,lvs,pex`` on that script (not committed) failed with
    192 m4.3 faults in the KLayout deck and 448 met4.3 faults in Magic. The jogs are now 0.33 um wide, and
    both decks are clean at commit 26e8931.
+
+Selector core rows
+------------------
+
+Gate via pads wider than the LO line
+   The first row layout put a full via stack, with a met3 pad of 0.4 um by 0.6 um, on every gate contact,
+   and ended the met2 drain bars 0.15 um past their vias. ``signoff run signoff/selector_core.toml --only
+   drc,lvs`` on that script (not committed) failed with m3.2 (pads of neighbouring gates 0.11 um apart),
+   m2.5, via2.4 and via2.5 in the KLayout deck and the matching Magic rules. The gates now take only a via2
+   under their LO line, which encloses it, the bars end 0.17 um past their vias, and every via2 of a bar has
+   a met2 pad. Both decks are clean at commit a2385e0.
 
 CPU time against the budget
 ---------------------------

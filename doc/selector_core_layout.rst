@@ -11,38 +11,35 @@ from that file by ``layout/plot.py``.
 Floorplan
 ---------
 
-The 64 differential pairs stand in eight columns of eight. Column k holds every pair on lines lo{k} and
-lo{k+8}: both units of selector pair k, both units of pair k + 8 (the ninth pair for k = 0, a balance pair
-otherwise) and the four dummies of slots k and k + 8. Each pair is drain, gate, shared source, gate, drain,
-with nfet_01v8 W = 4 um and L = 0.15 um a device, dummy poly at both ends and a substrate tap row below it.
+The 64 differential pairs stand in eight rows of eight. Row k holds every pair on lines lo{k} and lo{k+8}:
+both units of selector pair k, both units of pair k + 8 (the ninth pair for k = 0, a balance pair otherwise)
+and the four dummies of slots k and k + 8. Each device is nfet_01v8 W = 4 um and L = 0.15 um, with its gate
+running up the diffusion.
 
-From the bottom up, a column holds dummy a of slot k, dummy a of slot k + 8, unit a of pair k, unit a of pair
-k + 8, unit b of pair k + 8, unit b of pair k, dummy b of slot k + 8 and dummy b of slot k. The two units of
-each pair therefore lie symmetric about the middle of the column, and so do the two dummies of each slot.
-Note that the centroid is that of the column, so a gradient across the array is not cancelled between one
-pair and the next.
+A row holds three diffusions, each with dummy poly at both ends. From the left they are dummy a of slot k and
+dummy a of slot k + 8, then unit a of pair k, unit a of pair k + 8, unit b of pair k + 8 and unit b of pair
+k, then dummy b of slot k + 8 and dummy b of slot k. The two units of each pair therefore lie symmetric about
+the middle of the row, and so do the two dummies of each slot. Neighbouring pairs in a diffusion share a
+drain. The units are turned so that their five drains alternate sel_n, sel_p, sel_n, sel_p, sel_n, and
+every dummy drain is on vdd. Note that the centroid is that of the row, so a gradient across the array is not
+cancelled between one pair and the next.
 
-Line lo{k} runs on met3 at the left of column k and lo{k+8} at its right, each between vss shields, and the
-two halves of a column are mirror images. Every gate reaches its line through a met2 tap of its own, the left
-gate to the left line and the right gate to the right line, all of the same length. A vss piece of met2
-under each shared shield stands between the taps of neighbouring columns. Every line therefore has the same
-length, the same eight taps and vias, and the same crossings (five sel lines and four vss lines on met4, four
-vdd lines on met2 and nine tap rows). The positive and negative line of each pair come from one table,
-``PAIR_LINES``, and the drain of the device on the positive line goes to sel_n, as in the netlist.
+Line lo{k} runs on met3 along the bottom of row k and lo{k+8} along its top, each straight over the gate
+contacts of its side, which reach it through a via and a via2 and need no tap. A vss shield on met3 lies
+between the rows and below and above the array, over a substrate tap strip tied up to it, and a met3 bar at
+the left joins the shields. Every line therefore has the same length, the same eight gate vias and the same
+crossings (the sel_n, sel_p and two vdd lines on met4). The positive and negative line of each pair come from
+one table, ``PAIR_LINES``, and the drain of the device on the positive line goes to sel_n, as in the netlist.
 
-The four unit rows drive sel_p and sel_n on met4 lines that lie on the row boundaries, in the order sel_p,
-sel_n, sel_p, sel_n, sel_p from the bottom up. Each line serves the units on both sides of it. A drain is
-strapped on met1 at the end nearest its line, a via stack takes it up to met4 there, and a short met4 jog
-joins the line. Under a sel line the substrate tap is cut back to islands under the shields. A vss line on
-met4 runs along the middle of each unit row, tied to every shield it crosses, so that no sel_p line faces a
-sel_n line directly. A sel_p spine at the left joins the three sel_p lines and a sel_n spine at the right
-joins the two sel_n lines. Dummy drains reach vdd through met2 lines across the dummy rows.
+In each row the sel_n drains are strapped on met1 low in the diffusion and the sel_p drains high, and a met2
+bar joins each group. The sel_n bar runs out left and the sel_p bar out right, to a met4 line of each output
+that climbs the gap between the unit and dummy diffusions, 6.4 um from the other. The dummy drains reach vdd
+through met2 bars at mid height and met4 lines at both outer edges.
 
-The load is four res_high_po (w = 1.41 um, l = 7.48 um) in a row left of the sel_p spine, level with the
-unit rows, in the order dummy, p, n, n, p, dummy. The p heads are tied on met2 above the row and climb into
-the sel_p spine. The n heads are tied on met1 and reach the upper sel_n line on met3, which passes under the
-sel_p spine. The vdd heads and both heads of each dummy resistor sit on a met2 bar to the vdd spine at the
-far left.
+The load is four res_high_po (w = 1.41 um, l = 7.48 um) in a row above the array, in the order dummy, p,
+n, n, p, dummy. The n heads at the bottom are tied on met1 and reached from the sel_n line by a met4 jog below
+the resistors. The p heads are taken down to a met2 bar that meets the top of the sel_p line. The vdd heads
+and both heads of each dummy resistor sit on a met2 bar between the two vdd lines.
 
 Ports
 -----
@@ -57,16 +54,16 @@ Every port is labelled in the top cell.
      - Place
    * - lo0 to lo15
      - met3
-     - top end of each line
+     - right end of each line
    * - sel_p, sel_n
      - met4
-     - top of the left (sel_p) and right (sel_n) spine
+     - top of the sel_p line and the sel_n jog below the resistors
    * - vdd
-     - met2
-     - top of the spine at the far left
+     - met4
+     - top of the left vdd line
    * - vss
      - met1
-     - left end of the bottom tap row
+     - left end of the bottom tap strip
    * - tail_a0 to tail_b15, tdum_a0 to tdum_b15
      - met1
      - source strap of the pair
@@ -74,8 +71,7 @@ Every port is labelled in the top cell.
 Results
 -------
 
-Every figure below comes from the layout script at commit 26e8931. The phase_sweep runs simulate the whole
-element with the extracted core and the schematic of every other block.
+Every figure below comes from the layout script at commit a2385e0.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +80,7 @@ element with the extracted core and the schematic of every other block.
      - Value
      - Run
    * - Size
-     - 60.08 um by 47.20 um, 2,835.8 um² (selector_core.area_um2)
+     - 18.44 um by 63.89 um, 1,178.1 um² (selector_core.area_um2)
      - ``signoff run signoff/selector_core.toml --only drc,lvs,pex``
    * - DRC
      - no violation in the KLayout deck or in Magic's full rules
@@ -93,48 +89,29 @@ element with the extracted core and the schematic of every other block.
      - match, 132 devices and 84 ports
      - same
    * - Extracted wiring, whole cell
-     - 475.6 fF (selector_core.wiring_fF)
+     - 191.9 fF (selector_core.wiring_fF)
      - same
    * - LO line capacitance
-     - 16.45 fF to 16.51 fF, spread 0.06 fF
+     - 5.04 fF to 5.33 fF, spread 0.29 fF
      - ``make extract``
    * - LO line to its pair line (lo{k} to lo{k+8})
-     - 0.91 fF
+     - 0.50 fF
      - same
    * - LO line to any other LO line
-     - 0.08 fF at most
+     - 0.063 fF at most
      - same
    * - sel_p wiring, mutual capacitance counted twice
-     - 54.0 fF, against a budget of 30 fF (missed)
+     - 26.4 fF, against a budget of 30 fF
      - same
    * - sel_n wiring, mutual capacitance counted twice
-     - 46.9 fF, against a budget of 30 fF (missed)
-     - same
-   * - Phase error over 32 codes, tt
-     - 0.047 deg (code 18)
-     - ``signoff sim signoff/selector_core.toml phase_sweep --corner tt``
-   * - Amplitude spread over 32 codes, tt
-     - 0.177 dB
-     - same
-   * - LO disturbance, tt
-     - 0.0116 deg (lo6), limit 0.5 deg
-     - same
-   * - Supply power, tt
-     - 20.3 mW
-     - same
-   * - Least swing at sel_p and at the quad gates, tt
-     - 87.5 mV and 194.4 mV
-     - same
-   * - Phase error, amplitude spread and LO disturbance, ff_hot
-     - 0.032 deg, 0.177 dB, 0.0128 deg
-     - same, ``--corner ff_hot``
-   * - Least swing at sel_p and at the quad gates, ff_hot
-     - 88.6 mV and 151.6 mV
+     - 29.7 fF, against a budget of 30 fF
      - same
 
-Magic names each load sky130_fd_pr__res_high_po_1p41 with l = 7.48 um, which is the marked body from contact
-edge to contact edge, and LVS matches it against the schematic's sky130_fd_pr__res_high_po. LVS drops the two
-shorted dummy resistors, which stay in the simulated netlist between vdd and vdd.
+The phase_sweep rows have not been run on this layout. Magic names each load sky130_fd_pr__res_high_po_1p41
+with l = 7.48 um, which is the marked body from contact edge to contact edge, and LVS matches it against the
+schematic's sky130_fd_pr__res_high_po. LVS drops the two shorted dummy resistors, which stay in the simulated
+netlist between vdd and vdd. Because neighbouring pairs share a drain, the extracted drain area of a unit is
+smaller than the ad of the schematic.
 
 Using it
 --------
@@ -168,7 +145,7 @@ is checked.
      - Slip
      - Fails
    * - ``tests/faults/lo_via_missing.patch``
-     - the via2 cut of the lo3 tap of unit b of balance pair 11 is left out
+     - the via2 cut of the lo3 gate of unit b of balance pair 11 is left out
      - LVS (lo3 lacks one gate, which is left on a net of its own)
    * - ``tests/faults/ninth_pair_not_inverted.patch``
      - the ninth pair is wired like pair 0 in the selector netlist and in ``PAIR_LINES``
@@ -178,7 +155,7 @@ is checked.
 Open items
 ----------
 
-- sel_p and sel_n carry 54.0 fF and 46.9 fF against their 30 fF wiring budget (*Design notes*, Selector core
-  layout). The conversion gain with this load is 7.17 dB at tt and 3.95 dB at ff_hot (``benches/two_tone.sp``
-  on the extracted core, from a configuration that is not committed).
+- sel_n carries 29.7 fF against its 30 fF budget, so any change near the unit diffusions must be measured
+  with ``make extract``.
+- The phase_sweep rows and the conversion gain have not yet been run on this layout.
 - The tails are labelled on the source straps of their pairs and are not brought to the edge of the cell.
