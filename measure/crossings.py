@@ -10,6 +10,7 @@ import tomllib
 
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/tandem_vane.limits.toml"
+OWN_ROWS = "signoff/tandem_vane.toml"
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"
 BENCHES = ("two_tone", "phase_sweep")
@@ -39,6 +40,8 @@ COLUMNS = [
     ("two_tone.conversion_gain_db", "Conversion gain (dB)"),
     ("phase_sweep.sel_swing_min_mv", "Selector swing, least (mV)"),
     ("phase_sweep.qg_swing_min_mv", "Quad-gate swing, least (mV)"),
+    ("phase_sweep.unsettled_windows", "Unsettled windows, phase_sweep"),
+    ("two_tone.unsettled_windows", "Unsettled windows, two_tone"),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
@@ -168,10 +171,12 @@ def last_error(entry, logs, default="no error message"):
     return lines[-1] if lines else default
 
 
-def limits(path=LIMITS):
-    """Binding bound of each figure as {figure: (kind, value, corners)}."""
-    with open(path, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+def limits(paths=(LIMITS, OWN_ROWS)):
+    """Binding bound of each figure as {figure: (kind, value, corners)}, the project's own rows included."""
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     bounds = {}
     for row in rows:
         if row.get("stretch") or row.get("samples"):
@@ -286,7 +291,10 @@ def table(out=OUT, doc=DOC):
             mark = judge(value, bounds[figure])[0] if figure in bounds else ""
             if mark:
                 misses.append(f"{'; '.join([label[0]] + label[2:])} {figure} = {value:.4g}")
-            lines.append(f"     - {value:.3f}{mark}" if abs(value) < 100 else f"     - {value:.1f}{mark}")
+            if figure.endswith("_windows"):
+                lines.append(f"     - {value:.0f}{mark}")
+            else:
+                lines.append(f"     - {value:.3f}{mark}" if abs(value) < 100 else f"     - {value:.1f}{mark}")
     lines += ["", "Misses and failures", "-------------------", ""]
     if not misses and not failures:
         lines.append("Every run finished, and every figure meets its limit.")

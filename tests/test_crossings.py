@@ -7,6 +7,7 @@ from measure import crossings
 
 TWO_TONE = """iip3_dbm = 4.2
 conversion_gain_db = -0.5
+unsettled_windows = 2
 """
 
 
@@ -37,6 +38,11 @@ def test_miss_is_marked(table):
     assert "- -0.500 (miss)" in table
     assert "- 4.200\n" in table
     assert "miss: ff_1v71_hot_low two_tone.conversion_gain_db = -0.5" in table
+
+
+def test_unsettled_windows_are_a_miss(table):
+    assert "- 2 (miss)" in table
+    assert "miss: ff_1v71_hot_low two_tone.unsettled_windows = 2" in table
 
 
 def test_failed_and_missing_runs_are_listed(table):
