@@ -252,13 +252,13 @@ CPU time against the budget
 ---------------------------
 
 The table gives the ngspice analysis time of each run in the whole CI run that ``.ci/run`` made on a clean
-clone of commit f32b6d4, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
+clone of commit 13f65ed, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
 sample budgeted in *tandem-vane architecture* (Measurement). Every element bench simulates the extracted
-selector core. The whole CI run took 411 s on 8 cores: the tests and the layout, then
+selector core. The whole CI run took 471 s on 8 cores: the tests and the layout, then
 ``signoff/selector_core.toml`` in 40 s (DRC, LVS, extraction, ``phase_sweep`` at four corners and the
-``lo_via_missing`` fault, whose check took 3 s and runs no simulation), then ``signoff/tandem_vane.toml`` in
-342 s, of which its faults check (``ninth_pair_not_inverted``, ``phase_sweep`` at four corners on a patched
-copy with its layout rebuilt) took 30 s. The first whole sign-off, on the schematic, took 1,814 s.
+``lo_via_missing`` fault, whose check took 2 s and runs no simulation), then ``signoff/tandem_vane.toml`` in
+404 s, of which its faults check (``ninth_pair_not_inverted``, ``phase_sweep`` at four corners on a patched
+copy with its layout rebuilt) took 38 s. The first whole sign-off, on the schematic, took 1,814 s.
 
 .. list-table::
    :header-rows: 1
@@ -275,58 +275,58 @@ copy with its layout rebuilt) took 30 s. The first whole sign-off, on the schema
      - benches
      - phase_sweep
      - 4
-     - 1.9
-     - 0.48
+     - 2.0
+     - 0.51
      - 1.2
-     - 21,585
+     - 21,591
    * - tandem_vane
      - benches
      - if_leakage
      - 4
      - 3.6
-     - 0.90
+     - 0.91
      - 0.8
      - 48,056
    * - tandem_vane
      - benches
      - if_sweep
      - 1
-     - 3.8
-     - 3.77
+     - 4.1
+     - 4.13
      - 8.0
      - 41,878
    * - tandem_vane
      - benches
      - mismatch
      - 30
-     - 13.9
-     - 0.46
+     - 16.9
+     - 0.56
      - 1.2
-     - 162,750
+     - 162,699
    * - tandem_vane
      - benches
      - phase_sweep
      - 4
-     - 1.6
-     - 0.40
+     - 2.3
+     - 0.57
      - 1.2
-     - 21,585
+     - 21,591
    * - tandem_vane
      - benches
      - two_tone
      - 4
-     - 16.1
-     - 4.02
+     - 18.5
+     - 4.62
      - 3.5
      - 240,032
    * - tandem_vane
      - fault ninth_pair_not_inverted
      - phase_sweep
      - 4
-     - 1.6
-     - 0.39
+     - 2.0
+     - 0.50
      - 1.2
-     - 21,585
+     - 21,591
 
 ``two_tone`` (2 ps) and ``if_leakage`` (5 ps) are over their budget for each run, because no convergence run
 has set their step yet. They still fit, because every other bench now runs well under its budget.

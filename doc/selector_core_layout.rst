@@ -107,8 +107,8 @@ Every figure below comes from the layout script at commit a2385e0.
      - 29.7 fF, against a budget of 30 fF
      - same
 
-In the whole CI run of commit f32b6d4, which simulates this layout's extraction in every element bench, the
-phase error over 32 codes reads 0.132 deg to 0.143 deg over the four corners, the amplitude spread 0.221 dB to
+In the whole CI run of commit 13f65ed, which simulates this layout's extraction in every element bench, the
+phase error over 32 codes reads 0.132 deg to 0.142 deg over the four corners, the amplitude spread 0.221 dB to
 0.240 dB and the LO disturbance 0.023 deg to 0.028 deg. The README gives every row of that run. Magic names each load sky130_fd_pr__res_high_po_1p41
 with l = 7.48 um, which is the marked body from contact edge to contact edge, and LVS matches it against the
 schematic's sky130_fd_pr__res_high_po. LVS drops the two shorted dummy resistors, which stay in the simulated
@@ -163,5 +163,5 @@ Open items
   than to sel_p, and lines lo8 to lo15 0.020 fF more to sel_p (the extraction of commit a2385e0). Each row's sel_n
   straps lie near its lower line and its sel_p straps near its upper line. With every tail off the IF
   leakage reads 42.6 dB below the on level at ss_cold, against 65.7 dB with the column layout (the CI runs of
-  commits f32b6d4 and 289b42d). That still meets the specification's 30 dB.
+  commits 13f65ed and 289b42d). That still meets the specification's 30 dB.
 - The tails are labelled on the source straps of their pairs and are not brought to the edge of the cell.

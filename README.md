@@ -22,8 +22,8 @@ sign           └────────────────────�
 
 ## Results
 
-These figures come from the whole CI run that `.ci/run` made on a clean clone of commit f32b6d4 (2026-12-20,
-411 s on 8 cores). `signoff/selector_core.toml` ended `SIGNOFF PASS` and `signoff/tandem_vane.toml` ended
+These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 13f65ed (2026-12-21,
+471 s on 8 cores). `signoff/selector_core.toml` ended `SIGNOFF PASS` and `signoff/tandem_vane.toml` ended
 `SIGNOFF OPEN`, with only the model's row open. Every element bench simulates the drawn selector core as
 extracted by Magic (capacitance only), with the bias bank, the sign stage and the mixer as schematics. The
 sign-off's own table labels every row of the element "on the schematic", although its notes list only those
@@ -32,15 +32,15 @@ three blocks as simulated from their netlists. Worst means the worst of the four
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.143° | ff_hot | extracted core | met |
+| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.142° | ff_hot | extracted core | met |
 | Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.045° (code 19) | tt | extracted core | met |
 | Output amplitude spread over 32 codes | at most 1.0 dB | 0.240 dB | ff_hot | extracted core | met |
 | Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.028° | ss_cold | extracted core, both configurations | met |
 | IF leakage with all tails off, below the on level | at least 30 dB | 42.6 dB | ss_cold | extracted core | met |
-| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -0.93 dBm | ss_cold | extracted core | met |
+| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -0.94 dBm | ss_cold | extracted core | met |
 | Supply power | at most 36 mW | 20.3 mW | tt only | extracted core | met |
-| IF phase over 32 codes through the mixer | at most 4° | 0.381° | tt only | extracted core | met |
-| Conversion gain, RF port to differential IF | at least 0 dB | 5.01 dB | ff_hot | extracted core | met |
+| IF phase over 32 codes through the mixer | at most 4° | 0.377° | tt only | extracted core | met |
+| Conversion gain, RF port to differential IF | at least 0 dB | 5.04 dB | ff_hot | extracted core | met |
 | Model against transistors, phase per code | at most 1.5° | not measured | | | open, no model yet |
 | Windows unsettled between their halves, every bench | 0 | 0 | every corner | extracted core | met |
 
@@ -57,8 +57,8 @@ devices carry the same mismatch.
 Both planted faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error`, and
 `lo_via_missing` fails LVS of the core. The crossed corners of process, supply, temperature and passives, and
 the edges of the LO port's tolerances, meet every limit on the extracted core (`doc/crossings.rst`, `make
-crossings` at commit 1eeda62). The least conversion gain there is 4.41 dB, at ff, 1.71 V, 85 °C with res and
-cap low and a 225 mV LO.
+crossings` at commit fa0adbd). The least conversion gain there is 4.44 dB, at ff, 1.71 V, 85 °C with res and
+cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C with res and cap high.
 
 The Verilog-A model, its planted fault and the datasheet are open and listed in `signoff/pending`. The phase
 error and amplitude of each code at tt are plotted in `doc/phase_sweep_tt.png`, made by `python3 -m
