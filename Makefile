@@ -9,9 +9,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image lock clean
+.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image model lock clean
 
-check: test layout signoff
+check: test layout model signoff
 
 $(VENV)/.ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -50,6 +50,12 @@ crossings: $(VENV)/.ready
 
 layout:
 	$(PYTHON_EXE) layout/selector_core.py
+
+model: build/model/tandem_vane.osdi
+
+build/model/tandem_vane.osdi: model/tandem_vane.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 extract: layout
 	python3 layout/capacitance.py

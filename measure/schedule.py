@@ -28,6 +28,11 @@ TONE_WINDOW = 100e-9
 TONE_DBM = -30.0
 SOURCE_OHM = 50.0
 
+# model unit runs: each selector unit alone, then code 0 with either sign, in phase_sweep slots
+UNITS = [(unit, pair) for unit in "ab" for pair in range(9)]
+SIGN_CODES = (0, 16)
+UNIT_SLOTS = len(UNITS) + len(SIGN_CODES)
+
 # headroom: code 1, code 0, then the sign step to code 16
 # Code 1 is held for 60 ns first, because the MIM-coupled quad gates settle through 21 kohm with a time
 # constant near 12 ns, and the quad's least Vds still moved by 80 mV over the first 10 ns at ss_hot.
@@ -40,6 +45,18 @@ HEADROOM_CODES = (1, 0, 16)
 def phase_window(code):
     stop = LEAD + (code + 1) * PHASE_SLOT
     return stop - PHASE_PERIODS / LO_HZ, stop
+
+
+def unit_pins(unit, pair):
+    """Levels of the code pins with one selector unit alone and sign low."""
+    levels = pins(None)
+    levels[f"en_{unit}{pair}"] = 1
+    return levels
+
+
+def unit_slot_levels():
+    """Pin levels of each model unit slot."""
+    return [unit_pins(unit, pair) for unit, pair in UNITS] + [pins(code) for code in SIGN_CODES]
 
 
 def if_window(code):

@@ -8,13 +8,17 @@ from . import schedule
 PIN_ORDER = [f"en_a{pair}" for pair in range(9)] + [f"en_b{pair}" for pair in range(9)] + ["sign", "enable"]
 
 
+def _levels(slot):
+    return slot if isinstance(slot, dict) else schedule.pins(slot)
+
+
 def sequence(slots):
-    """Rows of (start time, code or None) to PWL text for every code pin."""
+    """Rows of (start time, code, None or pin levels) to PWL text for every code pin."""
     lines = []
     for pin in PIN_ORDER:
-        points = [(0.0, schedule.pins(slots[0][1])[pin])]
-        for start, code in slots[1:]:
-            level = schedule.pins(code)[pin]
+        points = [(0.0, _levels(slots[0][1])[pin])]
+        for start, slot in slots[1:]:
+            level = _levels(slot)[pin]
             if level != points[-1][1]:
                 points.append((start, points[-1][1]))
                 points.append((start + schedule.EDGE, level))
@@ -35,6 +39,10 @@ def sweeps():
         "if_codes": (f"32 codes, {schedule.IF_SETTLE * 1e9:g} ns settling and one IF period each after a "
                      f"{lead * 1e9:g} ns lead",
                      [(0.0, 0)] + [(lead + code * schedule.IF_SLOT, code) for code in range(1, schedule.CODES)]),
+        "unit_slots": (f"each selector unit alone, then code 0 and code 16, {schedule.PHASE_SLOT * 1e9:g} ns each "
+                       f"after a {lead * 1e9:g} ns lead",
+                       [(0.0 if slot == 0 else lead + slot * schedule.PHASE_SLOT, levels)
+                        for slot, levels in enumerate(schedule.unit_slot_levels())]),
         "leakage_codes": ("code 0, then every tail off",
                           [(0.0, 0), (schedule.LEAK_SLOT, None)]),
         "code0": ("code 0 held", [(0.0, 0)]),
