@@ -3,13 +3,13 @@
 CONFIG := signoff/tandem_vane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
-SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
+RUN ?= build/signoff/tandem_vane
 HEADROOM_OUT := build/headroom/runs
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image lock clean
+.PHONY: check test signoff datasheet stimulus headroom crossings layout extract layout-image lock clean
 
 check: test layout signoff
 
@@ -31,9 +31,9 @@ signoff: $(VENV)/.ready
 	done; \
 	exit $$status
 
-sweep: $(VENV)/.ready layout
-	signoff sim $(CONFIG) phase_sweep --corner tt
-	python3 -m measure.plot $(SWEEP)/phase_sweep.raw doc/phase_sweep_tt.png
+# Write the datasheet's plots and tables from a whole sign-off run
+datasheet: $(VENV)/.ready
+	python3 -m measure.datasheet $(RUN)
 
 headroom: $(VENV)/.ready
 	python3 -m measure.headroom probes

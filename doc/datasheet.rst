@@ -1,0 +1,523 @@
+tandem-vane datasheet
+=====================
+
+tandem-vane is the LO path of one receive element in an eight-element 2.4 GHz beamforming receiver, with the
+element's downconversion mixer, on SKY130. You feed it sixteen LO phases 22.5° apart and a 5-bit phase code.
+A current-mode interpolator selects one phase, or the midpoint of two neighbouring phases, between 0° and
+180°. A sign stage adds 180° when asked, and the result drives a resistively degenerated Gilbert mixer that
+brings a 2.45 GHz RF signal down to a 50 MHz IF. The 32 codes give LO phases on an 11.25° grid, and no error
+is trimmed.
+
+The circuit uses the PDK's nfet_01v8 and pfet_01v8 at 1.8 V, res_high_po loads and MIM capacitors. The
+selector core (the selector, its dummy array and its load) is drawn, and the bias bank, the sign stage and the
+mixer are schematics.
+
+Block diagram
+-------------
+
+::
+
+   lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
+   16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer ├──► if_p, if_n
+   via 100 ohm    │ dummy_array: a dummy beside each unit, │         └─────▲──────┘        └─▲───▲─┘
+                  │ seven balance pairs                    │               │ sign tails      │   │ rf_in (50 ohm)
+                  └───────────────────▲────────────────────┘               │                 │   │
+   iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴─────────────────┘
+   en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer bias
+   sign           └──────────────────────────────────────────────────────────────────────────────
+
+Each of the 18 selector units has a dummy twin on the same two LO lines, and one tail source of 0.2 mA
+serves both. Series switches steer the current to the unit or to its twin, so every slot holds one
+conducting and one idle pair in every code, and the load on each LO line does not change as the code steps.
+Seven balance pairs, whose dummies always conduct, give every LO line the same two pair sides. Weights come
+from unit count, so an interpolated code is the phasor midpoint of two equal units.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V nominal
+   * - lo0 to lo15
+     - input
+     - LO phase k at k × 22.5°, 2.4 GHz, DC-coupled, driven from 100 Ω
+   * - rf_in
+     - input
+     - RF, single-ended, terminated on chip in 50 Ω and DC-blocked
+   * - if_p, if_n
+     - output
+     - IF, differential, 50 MHz
+   * - en_a0 to en_a8, en_b0 to en_b8
+     - input
+     - tail enables of unit a and unit b of pair k, 1.8 V CMOS levels
+   * - sign
+     - input
+     - high adds 180°, 1.8 V CMOS levels
+   * - enable
+     - input
+     - low turns every current off, 1.8 V CMOS levels
+   * - iref
+     - input
+     - reference current, sunk by a diode-connected nfet
+
+Code map
+--------
+
+The code c (0 to 31) sets ``sign`` from c[4] and the tail enables from k = c[3:0]. You must apply this map
+in your own logic, because the serial phase register with its decoder is not part of this release. Exactly
+two tail enables are high in every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code bits
+     - Pins asserted
+   * - c[4] = 1
+     - ``sign``
+   * - k = c[3:0] even
+     - ``en_a{k/2}`` and ``en_b{k/2}``
+   * - k = c[3:0] odd
+     - ``en_a{(k-1)/2}`` and ``en_b{(k+1)/2}``
+
+The ideal phase of code c is c × 11.25°. Pair p (0 to 7) takes lo{p} on its positive gate and lo{p+8} on its
+negative gate. The ninth pair (p = 8) takes lo8 on its positive gate and lo0 on its negative gate, which is
+the inverted 0° phase. The IF phase moves the other way, by −11.25° a code, because the IF is the RF less the
+LO.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.71 V to 1.89 V
+   * - Temperature
+     - −40 °C to 85 °C
+   * - LO frequency
+     - 2.4 GHz, sixteen phases 22.5° apart
+   * - LO common mode
+     - 1.4 V ± 0.05 V
+   * - LO amplitude
+     - 250 mV ± 25 mV peak on each line, from a 100 Ω source
+   * - RF input
+     - 2.45 GHz from a 50 Ω source
+   * - IF load
+     - 0.3 pF on each side (rated load)
+   * - Reference current into iref
+     - 50 µA
+   * - Code pins
+     - 1.8 V CMOS levels
+
+The sign-off runs every bench at the four corners below. The code pins are driven through 1 kΩ with 100 ps
+edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - −40 °C
+     - high
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 85 °C
+     - high
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 85 °C
+     - low
+
+Performance
+-----------
+
+Phase and amplitude are taken differentially at the sign-stage output, which is the mixer's LO port. For each
+code the last five LO periods of its slot are projected onto 2.4 GHz cosine and sine references. The error of
+code c is its phase less c × 11.25°, wrapped to ±180°, and the common offset (the circular mean of the 32
+errors) is removed. At the IF output the error of code c is its phase plus c × 11.25°. A window counts as
+settled only if its two halves agree within 0.1° and 0.05 dB, and the project's own rows hold the count of
+unsettled windows at zero.
+
+In the Source column, "extracted core" means that the selector core was simulated as extracted by Magic
+(capacitance only), with the bias bank, the sign stage and the mixer from their schematics. The column is
+read from the cells that each run simulated. Note that the sign-off's own ``table.md`` and ``values.csv``
+label every row "schematic". The specification states the mismatch rows on the schematic transistors. They
+run here on the extracted core, whose devices carry the same mismatch.
+
+.. generated rows: begin
+..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
+
+Every figure in this table comes from the whole sign-off of commit 13f65ed with configuration
+``signoff/tandem_vane.toml`` (``signoff run``), read from its ``spec/values.csv``. The least and greatest
+values are taken over the runs named in the Runs column, and the typical value is the one at tt. The status is
+the sign-off's own verdict on the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 8 8 6 10 10 10
+
+   * - Row
+     - Limit
+     - Least
+     - Typical (tt)
+     - Greatest
+     - Unit
+     - Runs
+     - Source
+     - Status
+   * - Whole element: IF phase over 32 codes, common offset removed
+     - at most 4
+     -
+     - 0.377
+     -
+     - deg
+     - tt
+     - extracted core
+     - met
+   * - Two-tone IIP3, available power, tones at 2.45 and 2.46 GHz
+     - at least -8
+     - -0.943
+     - 0.644
+     - 2.12
+     - dBm
+     - 4 corners
+     - extracted core
+     - met
+   * - Two-tone IIP3, stretch goal
+     - at least -3
+     - -0.943
+     - 0.644
+     - 2.12
+     - dBm
+     - 4 corners
+     - extracted core
+     - met (stretch)
+   * - Whole element: conversion gain, RF port to differential IF
+     - at least 0
+     - 5.04
+     - 7.65
+     - 9.13
+     - dB
+     - 4 corners
+     - extracted core
+     - met
+   * - Verilog-A model against the transistors, phase for each of 32 codes
+     - at most 1.5
+     -
+     -
+     -
+     - deg
+     - none
+     - model
+     - not measured, pending
+   * - Phase error over 32 codes, common offset removed (sign-stage output)
+     - at most 4
+     - 0.132
+     - 0.132
+     - 0.142
+     - deg
+     - 4 corners
+     - extracted core
+     - met
+   * - Phase error over 32 codes, stretch goal
+     - at most 2
+     - 0.132
+     - 0.132
+     - 0.142
+     - deg
+     - 4 corners
+     - extracted core
+     - met (stretch)
+   * - Output amplitude spread over 32 codes (sign-stage output)
+     - at most 1
+     - 0.221
+     - 0.230
+     - 0.240
+     - dB
+     - 4 corners
+     - extracted core
+     - met
+   * - Phase disturbance at the LO inputs over all code steps, worst input
+     - at most 0.5
+     - 0.0228
+     - 0.0275
+     - 0.0284
+     - deg
+     - 4 corners
+     - extracted core
+     - met
+   * - Supply power, worst code, typical
+     - at most 36
+     -
+     - 20.3
+     -
+     - mW
+     - tt
+     - extracted core
+     - met
+   * - IF output with all tails off, below the on level
+     - at least 30
+     - 42.6
+     - 45.0
+     - 47.5
+     - dB
+     - 4 corners
+     - extracted core
+     - met
+   * - Mismatch sigma of the phase error, code 1, offset over 32 codes
+     - at most 1.5
+     -
+     - 0.0377
+     -
+     - deg
+     - tt, sigma of 30 samples
+     - extracted core
+     - met
+   * - Mismatch sigma of the phase error, code 10, offset over 32 codes
+     - at most 1.5
+     -
+     - 0.0242
+     -
+     - deg
+     - tt, sigma of 30 samples
+     - extracted core
+     - met
+   * - Mismatch sigma of the phase error, code 19, offset over 32 codes
+     - at most 1.5
+     -
+     - 0.0452
+     -
+     - deg
+     - tt, sigma of 30 samples
+     - extracted core
+     - met
+   * - Mismatch sigma of the phase error, code 28, offset over 32 codes
+     - at most 1.5
+     -
+     - 0.0370
+     -
+     - deg
+     - tt, sigma of 30 samples
+     - extracted core
+     - met
+   * - IF sweep windows whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     -
+     - 0
+     -
+     - windows
+     - tt
+     - extracted core
+     - met
+   * - Two-tone windows whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - windows
+     - 4 corners
+     - extracted core
+     - met
+   * - Mismatch sample windows whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     - 0
+     -
+     - 0
+     - windows
+     - tt, 30 samples
+     - extracted core
+     - met
+   * - Phase sweep windows, output and LO pins, whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - windows
+     - 4 corners
+     - extracted core
+     - met
+   * - IF leakage window with code 0 whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - windows
+     - 4 corners
+     - extracted core
+     - met
+
+.. generated rows: end
+
+The figures below show the main curves of the same run.
+
+.. generated figures: begin
+..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
+
+.. figure:: datasheet_phase_sweep.png
+   :width: 80%
+
+   Phase error and amplitude of each code at the sign-stage output, with the common offset removed, at tt
+   (0.132 deg at most) and at ff_hot, the corner of largest phase error (0.142 deg at most). Source: extracted
+   core. Run: whole sign-off of commit 13f65ed, configuration ``signoff/tandem_vane.toml``, bench
+   ``phase_sweep``, corners tt and ff_hot.
+
+.. figure:: datasheet_if_sweep.png
+   :width: 80%
+
+   Phase error of each code at the IF output, with the common offset removed, at tt (0.377 deg at most).
+   Source: extracted core. Run: whole sign-off of commit 13f65ed, configuration ``signoff/tandem_vane.toml``,
+   bench ``if_sweep``, corner tt.
+
+.. generated figures: end
+
+Drawn core
+----------
+
+The selector core is drawn in eight rows of eight differential pairs, each row between its two LO lines, with
+the load of four interleaved res_high_po above the array (*Selector core layout*, Floorplan). Every port is
+labelled on metal in the top cell.
+
+.. generated core: begin
+..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
+
+These figures come from the whole sign-off of commit 13f65ed with configuration ``signoff/selector_core.toml``
+(``signoff run``), read from its ``report.json``. Its verdict was ``SIGNOFF PASS``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Detail
+   * - Area (``selector_core.area_um2``)
+     - 1,178.1 µm²
+     -
+   * - DRC
+     - pass
+     - no violation
+   * - LVS
+     - pass
+     - 132 devices and 84 ports match
+
+.. generated core: end
+
+Each LO line carries 5.04 fF to 5.33 fF of extracted capacitance, a spread of 0.29 fF, and sel_p and sel_n
+carry 26.4 fF and 29.7 fF of wiring against a budget of 30 fF (``make extract`` at commit a2385e0,
+*Selector core layout*, Results).
+
+.. figure:: selector_core_layout.png
+   :width: 50%
+
+   The selector core, drawn by ``layout/selector_core.py`` and pictured by ``make layout-image``.
+
+Crossed corners
+---------------
+
+Beyond the four sign-off corners, ``phase_sweep`` and ``two_tone`` were run at eight crossings of process,
+supply, temperature and passives and at the edges of the LO port's tolerances (*Crossed corners*). Every
+figure meets its limit there, and no window is left unsettled. The table gives the worst of each figure over
+those runs. They come from the extracted core with the bias bank, the sign stage and the mixer as
+schematics, made by ``make crossings`` at commit fa0adbd with configuration ``benches/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst over the crossings
+     - Crossing
+   * - Phase error
+     - at most 4°
+     - 0.146°
+     - ff, 1.71 V, 85 °C, res and cap high
+   * - Amplitude spread
+     - at most 1 dB
+     - 0.241 dB
+     - ff, 1.71 V, 85 °C, res and cap low
+   * - LO disturbance
+     - at most 0.5°
+     - 0.037°
+     - ff, 1.89 V, −40 °C, res and cap high
+   * - IIP3
+     - at least −8 dBm
+     - −1.723 dBm
+     - ff, 1.89 V, −40 °C, res and cap high
+   * - Conversion gain
+     - at least 0 dB
+     - 4.445 dB
+     - ff, 1.71 V, 85 °C, res and cap low, 225 mV LO
+
+The supply power reaches 21.4 mW at 1.89 V. The specification limits it at the typical corner only.
+
+Power-down and idle states
+--------------------------
+
+With ``enable`` low the bias bank grounds its mirror line, which is designed to stop every current of the
+element, the dummies' included. The dummies then no longer hold the load on the LO lines, so the lines that this element shares
+with the other elements of the array change their capacitance, and those elements see a step in their LO
+phase. No row of the specification binds this step, and you should allow for it when you power elements down
+one by one.
+
+PENDING: the supply current with ``enable`` low and the phase step of each LO line as ``enable`` falls and
+rises, from ``make enable-step`` (``doc/enable_step.rst``).
+
+With ``enable`` high and every tail enable low, each tail runs into its dummy, so the LO load stays the same
+and the IF output falls at least 30 dB below its level at code 0 (row "IF output with all tails off" above).
+
+Linearity
+---------
+
+The IIP3 row above is taken from two tones of −30 dBm each, at 2.45 GHz and 2.46 GHz, from the worse of the
+lower and upper third-order products. One input level cannot show that the third-order products rise 3 dB
+for each dB of input, so the IF tone and the products are also run against input level at tt.
+
+PENDING: the IF tone and the third-order products against input level at tt, with the slope of each, from
+``make linearity`` (``doc/linearity.rst``).
+
+Verilog-A model
+---------------
+
+The Verilog-A model (``model/tandem_vane.va``, compiled with OpenVAF) is a continuous-time phasor model of
+the element. It forms each unit's output from a weighted sum of its two LO lines, and takes its unit
+amplitudes, phase offsets and tail weights from block runs of the selector core, the bias bank and the sign
+stage at the corner being judged. Use it for array-level runs that are too long for the transistors. The
+specification asks that it agrees with the transistors on the phase of every code within 1.5°.
+
+PENDING: the model's largest phase difference from the transistors over the 32 codes at each corner, from the
+``model`` bench of ``signoff/tandem_vane.toml`` (row "Verilog-A model against the transistors" above).
+
+PENDING: the mismatch sigma of the phase error of each of the 32 codes, plotted from ``make model-mismatch``.
+
+PENDING: the pattern of an eight-element array steered by the 32 codes, plotted from ``make array``.
+
+Making this datasheet
+---------------------
+
+The tables marked as generated, and the plots ``datasheet_phase_sweep.png`` and ``datasheet_if_sweep.png``,
+are written by ``make datasheet`` from the folder of a whole sign-off run, which is
+``build/signoff/tandem_vane`` after ``make check``. The drawn core's figures are read from the sibling folder
+``build/signoff/selector_core``. To use another run, give its folder, for example ``make datasheet
+RUN=../clean/build/signoff/tandem_vane``. The command reads the raw files of ``phase_sweep`` at every corner
+and of ``if_sweep`` at tt, and fails if any of them is missing or unreadable.

@@ -1,0 +1,382 @@
+"""Datasheet plots and tables"""
+
+import argparse
+import csv
+import json
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+
+import numpy as np
+
+from . import schedule
+from .benches import if_sweep, phase_codes
+from .phasor import MeasureError, code_errors, phase_deg
+from .raw import RawFileError, read_raw
+
+RUN = os.path.join("build", "signoff", "tandem_vane")
+DOC = os.path.join("doc", "datasheet.rst")
+PHASE_PNG = "datasheet_phase_sweep.png"
+IF_PNG = "datasheet_if_sweep.png"
+TYPICAL = "tt"
+CORE = "selector_core"
+EXTRACTED = "extracted by Magic"
+SCRIPT = "python3 -m measure.datasheet"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def run_root(folder):
+    """Project root and configuration of a whole sign-off run in ROOT/build/signoff/NAME."""
+    name = os.path.basename(os.path.normpath(folder))
+    root = os.path.abspath(os.path.join(folder, os.pardir, os.pardir, os.pardir))
+    config = os.path.join("signoff", f"{name}.toml")
+    if not os.path.isdir(os.path.join(folder, "spec")):
+        raise DatasheetError(f"{folder}: no spec folder, so this is not a sign-off run")
+    if not os.path.isfile(os.path.join(root, config)):
+        raise DatasheetError(f"{folder}: no {config} in {root}, so the run's project is unknown")
+    return root, config
+
+
+def commit_of(root):
+    """Short commit of the run's project, marked when its tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "-C", root, "rev-parse", "--short=7", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"{root}: cannot read its git commit ({error})") from None
+    return f"{commit} with uncommitted changes" if changes else commit
+
+
+def load_config(root, config):
+    """Corners and [[spec]] rows of a configuration, locked rows first."""
+    with open(os.path.join(root, config), "rb") as handle:
+        own = tomllib.load(handle)
+    includes = own.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    corners, rows = [], []
+    for path in includes:
+        with open(os.path.join(root, path), "rb") as handle:
+            locked = tomllib.load(handle)
+        corners += [corner["name"] for corner in locked.get("corner", [])]
+        rows += locked.get("spec", [])
+    corners += [corner["name"] for corner in own.get("corner", [])]
+    rows += own.get("spec", [])
+    if TYPICAL not in corners:
+        raise DatasheetError(f"{config} has no corner named {TYPICAL}")
+    return corners, rows
+
+
+def read_values(folder):
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    values = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{path}: unreadable line {entry}") from None
+    return values
+
+
+def read_report(folder):
+    path = os.path.join(folder, "report.json")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def row_status(report, name, stretch, measured=True):
+    """The sign-off's own verdict on a row, in words."""
+    spec = report["checks"]["spec"]
+    if stretch:
+        for note in spec["notes"]:
+            found = re.match(rf"stretch row {re.escape(name)}, (.+?)(?: on the \w+)?:", note)
+            if found:
+                return f"{found.group(1)} (stretch)"
+        raise DatasheetError(f"the run's report has no verdict on the stretch row {name}")
+    for item in spec["items"]:
+        if item["name"] == name:
+            words = {"pass": "met", "fail": "missed" if measured else "not measured"}.get(item["status"],
+                                                                                       item["status"])
+            if item.get("pending"):
+                words += ", pending"
+            return words
+    raise DatasheetError(f"the run's report has no verdict on the row {name}")
+
+
+def bench_source(folder, bench):
+    """What a bench simulated: the extracted core or the schematic, from the cells of its runs."""
+    if bench == "model":
+        return "model"
+    runs = os.path.join(folder, "spec", bench)
+    cells = [os.path.join(runs, run, "cells.spice") for run in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
+    cells = [path for path in cells if os.path.isfile(path)]
+    if not cells:
+        return "not run"
+    marked = []
+    for path in cells:
+        with open(path) as handle:
+            marked.append(any(EXTRACTED in line and CORE in line for line in handle if line.startswith("*")))
+    if all(marked):
+        return "extracted core"
+    return "schematic" if not any(marked) else "extracted core in some runs"
+
+
+def worst_corner(figures):
+    """Corner whose figure is largest."""
+    if not figures:
+        raise DatasheetError("no corners to pick the worst from")
+    return max(figures, key=lambda corner: figures[corner])
+
+
+def summarise(entries, corners):
+    """Least, typical and greatest value of a row, and the runs that they come from."""
+    if not entries:
+        return None, None, None, ""
+    places = [where for where, _ in entries]
+    numbers = [value for _, value in entries]
+    if all(place in corners for place in places):
+        by_corner = dict(entries)
+        typical = by_corner.get(TYPICAL)
+        if len(entries) == 1:
+            return None, typical, None, places[0]
+        return min(numbers), typical, max(numbers), f"{len(entries)} corners"
+    if all(place.startswith(f"{TYPICAL} sample ") for place in places):
+        return min(numbers), None, max(numbers), f"{TYPICAL}, {len(entries)} samples"
+    if len(entries) == 1:
+        return None, numbers[0], None, places[0]
+    raise DatasheetError(f"cannot summarise values at {places}")
+
+
+def number(value):
+    """Three significant figures, keeping trailing zeros."""
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:,.0f}"
+    return f"{value:#.3g}".rstrip(".")
+
+
+def limit_text(row):
+    words = []
+    if "min" in row:
+        words.append(f"at least {row['min']:g}")
+    if "max" in row:
+        words.append(f"at most {row['max']:g}")
+    return ", ".join(words)
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=110, break_on_hyphens=False, break_long_words=False)
+
+
+def list_table(header, lines, widths=None):
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append("   :widths: " + " ".join(str(width) for width in widths))
+    text.append("")
+    for cells in [header] + lines:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" if cell != "" else "     -" for cell in cells[1:]]
+    return "\n".join(text)
+
+
+def rows_block(folder, config, commit, corners, rows, values, report):
+    lines = []
+    for row in rows:
+        entries = values.get(row["name"], [])
+        least, typical, greatest, runs = summarise(entries, corners)
+        bench = row["figure"].split(".")[0]
+        status = row_status(report, row["name"], row.get("stretch", False), measured=bool(entries))
+        lines.append([row.get("about", row["name"]), limit_text(row), number(least), number(typical),
+                      number(greatest), row.get("unit", ""), runs or "none", bench_source(folder, bench), status])
+    intro = paragraph(f"Every figure in this table comes from the whole sign-off of commit {commit} with "
+                      f"configuration ``{config}`` (``signoff run``), read from its ``spec/values.csv``. The "
+                      f"least and greatest values are taken over the runs named in the Runs column, and the "
+                      f"typical value is the one at {TYPICAL}. The status is the sign-off's own verdict on the row.")
+    header = ["Row", "Limit", "Least", f"Typical ({TYPICAL})", "Greatest", "Unit", "Runs", "Source", "Status"]
+    return intro + "\n\n" + list_table(header, lines, widths=[30, 10, 8, 8, 8, 6, 10, 10, 10])
+
+
+def core_block(folder, commit):
+    """Area, DRC and LVS of the drawn core, from the sign-off run of its own configuration."""
+    core_run = os.path.join(os.path.dirname(os.path.normpath(folder)), CORE)
+    report = read_report(core_run)
+    area = report["figures"].get(f"{CORE}.area_um2")
+    if area is None:
+        raise DatasheetError(f"{core_run}/report.json has no figure {CORE}.area_um2")
+    checks = report["checks"]
+    lines = [["Area (``selector_core.area_um2``)", f"{area:,.1f} µm²", ""]]
+    for check in ("drc", "lvs"):
+        if check not in checks:
+            raise DatasheetError(f"{core_run}/report.json has no {check} check")
+        texts = "; ".join(item["text"] for item in checks[check]["items"])
+        lines.append([check.upper(), checks[check]["status"], texts])
+    intro = paragraph(f"These figures come from the whole sign-off of commit {commit} with configuration "
+                      f"``signoff/{CORE}.toml`` (``signoff run``), read from its ``report.json``. Its verdict "
+                      f"was ``SIGNOFF {report['verdict']}``.")
+    return intro + "\n\n" + list_table(["Figure", "Value", "Detail"], lines)
+
+
+def phase_sweep_data(folder, corner):
+    """Phase error (deg) and amplitude (dB against the largest code) of each code at one corner."""
+    path = os.path.join(folder, "spec", "phase_sweep", corner, "phase_sweep.raw")
+    print(f"datasheet: reading {path}")
+    tones = phase_codes(read_raw(path))
+    errors = code_errors([phase_deg(tone) for tone in tones], schedule.STEP_DEG)
+    amplitudes = 20 * np.log10(np.abs(tones) / np.abs(tones).max())
+    return errors, amplitudes
+
+
+def if_sweep_data(folder):
+    path = os.path.join(folder, "spec", "if_sweep", TYPICAL, "if_sweep.raw")
+    print(f"datasheet: reading {path}")
+    figures = dict(if_sweep(read_raw(path)))
+    return np.array([figures[f"if_error_c{code:02d}_deg"] for code in range(schedule.CODES)])
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_phase_sweep(sweeps, title, path):
+    plt = pyplot()
+    codes = np.arange(schedule.CODES)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    for (label, (errors, amplitudes)), marker in zip(sweeps.items(), ("o", "s")):
+        top.plot(codes, errors, marker + "-", markersize=3, linewidth=1, label=label)
+        bottom.plot(codes, amplitudes, marker + "-", markersize=3, linewidth=1, label=label)
+    top.set_ylabel("phase error (deg)")
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=8)
+    bottom.set_ylabel("amplitude (dB re largest)")
+    bottom.set_xlabel("code")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_if_sweep(errors, title, path):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 2.8))
+    axis.plot(np.arange(schedule.CODES), errors, "o-", markersize=3, linewidth=1)
+    axis.set_ylabel("IF phase error (deg)")
+    axis.set_xlabel("code")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def figure(image, caption):
+    body = textwrap.fill(caption, width=107, break_on_hyphens=False, break_long_words=False)
+    return f".. figure:: {image}\n   :width: 80%\n\n" + textwrap.indent(body, "   ")
+
+
+def figures_block(config, commit, sources, worst, worst_error, typical_error, if_error):
+    run = f"whole sign-off of commit {commit}, configuration ``{config}``"
+    corners = f"corners {TYPICAL} and {worst}" if worst != TYPICAL else f"corner {TYPICAL}"
+    phase = (f"Phase error and amplitude of each code at the sign-stage output, with the common offset removed, "
+             f"at {TYPICAL} ({typical_error:.3f} deg at most)")
+    if worst != TYPICAL:
+        phase += f" and at {worst}, the corner of largest phase error ({worst_error:.3f} deg at most)"
+    phase += f". Source: {sources['phase_sweep']}. Run: {run}, bench ``phase_sweep``, {corners}."
+    output = (f"Phase error of each code at the IF output, with the common offset removed, at {TYPICAL} "
+              f"({if_error:.3f} deg at most). Source: {sources['if_sweep']}. Run: {run}, bench ``if_sweep``, "
+              f"corner {TYPICAL}.")
+    return figure(PHASE_PNG, phase) + "\n\n" + figure(IF_PNG, output)
+
+
+def replace_block(text, name, body):
+    """Put body between the datasheet's markers of one generated block."""
+    begin = f".. generated {name}: begin"
+    end = f".. generated {name}: end"
+    start = text.find(begin)
+    stop = text.find(end)
+    if start < 0 or stop < start:
+        raise DatasheetError(f"the datasheet has no '{begin}' ... '{end}' block")
+    start = text.index("\n", start) + 1
+    note = f"..   Written by {SCRIPT} from a sign-off run. Rerun it rather than editing this block.\n\n"
+    return text[:start] + note + body.rstrip("\n") + "\n\n" + text[stop:]
+
+
+def make(folder, doc=DOC):
+    root, config = run_root(folder)
+    commit = commit_of(root)
+    corners, rows = load_config(root, config)
+    values = read_values(folder)
+    report = read_report(folder)
+    print(f"datasheet: run {folder}, commit {commit}, configuration {config}, corners {', '.join(corners)}")
+
+    # measure every corner and pick the worst
+    sweeps = {corner: phase_sweep_data(folder, corner) for corner in corners}
+    largest = {corner: float(np.abs(errors).max()) for corner, (errors, _) in sweeps.items()}
+    listed = dict(values.get("phase_error", []))
+    for corner in corners:
+        print(f"datasheet: phase error at {corner}: {largest[corner]:.4f} deg (values.csv: "
+              f"{listed.get(corner, 'none')})")
+    worst = worst_corner(largest)
+    if worst == TYPICAL:
+        print(f"datasheet: {TYPICAL} is the worst corner, so the phase plot shows one corner")
+    if_errors = if_sweep_data(folder)
+
+    # draw the plots beside the datasheet
+    images = os.path.dirname(doc)
+    title = f"phase_sweep, extracted core, commit {commit}"
+    shown = {f"{TYPICAL}": sweeps[TYPICAL]}
+    if worst != TYPICAL:
+        shown[f"{worst} (largest error)"] = sweeps[worst]
+    plot_phase_sweep(shown, title, os.path.join(images, PHASE_PNG))
+    plot_if_sweep(if_errors, f"if_sweep, extracted core, {TYPICAL}, commit {commit}", os.path.join(images, IF_PNG))
+    for name in (PHASE_PNG, IF_PNG):
+        path = os.path.join(images, name)
+        print(f"datasheet: wrote {path} ({os.path.getsize(path) // 1024} kB)")
+
+    # rewrite the generated blocks
+    with open(doc) as handle:
+        text = handle.read()
+    text = replace_block(text, "rows", rows_block(folder, config, commit, corners, rows, values, report))
+    sources = {bench: bench_source(folder, bench) for bench in ("phase_sweep", "if_sweep")}
+    text = replace_block(text, "figures", figures_block(config, commit, sources, worst, largest[worst],
+                                                        largest[TYPICAL], float(np.abs(if_errors).max())))
+    text = replace_block(text, "core", core_block(folder, commit))
+    with open(doc, "w") as handle:
+        handle.write(text)
+    print(f"datasheet: wrote the rows, figures and core blocks of {doc}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=SCRIPT, description="datasheet plots and tables from a sign-off run")
+    parser.add_argument("run", nargs="?", default=RUN, help=f"folder of a whole sign-off run (default {RUN})")
+    parser.add_argument("--doc", default=DOC)
+    args = parser.parse_args(argv)
+    try:
+        make(args.run, args.doc)
+    except (DatasheetError, RawFileError, MeasureError, OSError, KeyError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+import json
+import re
+
+import numpy as np
+import pytest
+
+from measure import datasheet, schedule
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+LIMITS = """kind = "models"
+kit = "sky130"
+""" + "".join(f"""
+[[corner]]
+name = "{corner}"
+process = "{corner[:2]}"
+vdd = 1.8
+temp = 27
+""" for corner in CORNERS) + """
+[[spec]]
+name = "phase_error"
+figure = "phase_sweep.phase_error_max_deg"
+max = 4.0
+unit = "deg"
+about = "Phase error"
+
+[[spec]]
+name = "phase_error_stretch"
+figure = "phase_sweep.phase_error_max_deg"
+max = 2.0
+unit = "deg"
+stretch = true
+about = "Phase error, stretch"
+"""
+
+DOC = """Datasheet
+=========
+
+.. generated rows: begin
+.. generated rows: end
+
+.. generated figures: begin
+old figures
+.. generated figures: end
+
+.. generated core: begin
+.. generated core: end
+"""
+
+
+def write_raw(path, waves):
+    """Write waves as an ngspice binary raw file."""
+    names = list(waves)
+    points = len(waves["time"])
+    header = [f"Title: {path.name}", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack([waves[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+
+
+def phase_waves(bump_code, bump_deg):
+    time = np.arange(0, schedule.LEAD + schedule.CODES * schedule.PHASE_SLOT + 1e-10, 5e-12)
+    phase = np.zeros_like(time)
+    for code in range(schedule.CODES):
+        inside = time >= schedule.LEAD + code * schedule.PHASE_SLOT
+        phase[inside] = schedule.STEP_DEG * code + (bump_deg if code == bump_code else 0.0)
+    wave = 0.2 * np.cos(2 * np.pi * schedule.LO_HZ * time + np.radians(phase + 40))
+    return {"time": time, "v(x1.lo_p)": 1.3 + wave / 2, "v(x1.lo_n)": 1.3 - wave / 2}
+
+
+def if_waves():
+    time = np.arange(0, schedule.LEAD + schedule.CODES * schedule.IF_SLOT + 1e-9, 20e-12)
+    phase = np.zeros_like(time)
+    for code in range(schedule.CODES):
+        phase[time >= schedule.LEAD + code * schedule.IF_SLOT + 50e-12] = -schedule.STEP_DEG * code
+    wave = 0.01 * np.cos(2 * np.pi * schedule.IF_HZ * time + np.radians(phase + 25))
+    return {"time": time, "v(if_p)": 1 + wave / 2, "v(if_n)": 1 - wave / 2}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A sign-off run with a known phase bump at each corner, and a datasheet with empty blocks."""
+    monkeypatch.setattr(datasheet, "commit_of", lambda root: "abc1234")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tandem_vane.limits.toml").write_text(LIMITS)
+    (tmp_path / "signoff" / "tandem_vane.toml").write_text('include = "signoff/tandem_vane.limits.toml"\n')
+    run = tmp_path / "build" / "signoff" / "tandem_vane"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"phase_error,{corner},0.1,deg,schematic\n" for corner in CORNERS))
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {}, "checks": {"spec": {
+        "items": [{"name": "phase_error", "status": "pass", "text": "0.1 deg"}],
+        "notes": ["stretch row phase_error_stretch, met on the schematic: 0.1 deg (at most 2)"]}}}))
+    core = tmp_path / "build" / "signoff" / "selector_core"
+    core.mkdir()
+    (core / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"selector_core.area_um2": 1178.13},
+        "checks": {"drc": {"status": "pass", "items": [{"text": "no violation"}]},
+                   "lvs": {"status": "pass", "items": [{"text": "132 devices and 84 ports match"}]}}}))
+    folder = run / "spec" / "if_sweep" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench if_sweep\n* bias_bank\n")
+    write_raw(folder / "if_sweep.raw", if_waves())
+    doc = tmp_path / "doc" / "datasheet.rst"
+    doc.parent.mkdir()
+    doc.write_text(DOC)
+    return run, doc
+
+
+def write_sweeps(run, bumps):
+    for corner in CORNERS:
+        folder = run / "spec" / "phase_sweep" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench phase_sweep\n* selector_core, extracted by Magic\n")
+        write_raw(folder / "phase_sweep.raw", phase_waves(*bumps.get(corner, (0, 0.0))))
+
+
+@pytest.mark.parametrize("figures,expected", [
+    ({"tt": 0.13, "ss_cold": 0.2, "ff_hot": 0.5}, "ff_hot"),
+    ({"tt": 0.13, "ss_cold": 0.5, "ff_hot": 0.2}, "ss_cold"),
+    ({"ff_hot": 0.5, "ss_cold": 0.2, "tt": 0.13}, "ff_hot"),
+    ({"ff_hot": 0.2, "ss_cold": 0.5, "tt": 0.13}, "ss_cold"),
+])
+def test_worst_corner_in_both_orders(figures, expected):
+    assert datasheet.worst_corner(figures) == expected
+
+
+def test_worst_corner_of_nothing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_corner({})
+
+
+@pytest.mark.parametrize("bumps,worst,largest", [
+    ({"ss_cold": (9, 2.0), "ff_hot": (20, 1.0)}, "ss_cold", 2.0 * 31 / 32),
+    ({"ss_cold": (9, 1.0), "ff_hot": (20, 2.0)}, "ff_hot", 2.0 * 31 / 32),
+])
+def test_plots_the_corner_of_largest_error(project, bumps, worst, largest):
+    run, doc = project
+    write_sweeps(run, bumps)
+    assert datasheet.main([str(run), "--doc", str(doc)]) == 0
+    text = " ".join(doc.read_text().split())
+    found = re.search(r"at tt \(([0-9.]+) deg at most\) and at (\w+), the corner of largest phase error "
+                      r"\(([0-9.]+) deg at most\)", text)
+    assert found, text
+    assert float(found.group(1)) < 0.05
+    assert found.group(2) == worst
+    assert float(found.group(3)) == pytest.approx(largest, abs=0.05)
+    assert "old figures" not in text
+    assert "Source: extracted core. Run: whole sign-off of commit abc1234" in text
+    assert "Source: schematic. Run: whole sign-off of commit abc1234, configuration ``signoff/tandem_vane.toml``, " \
+           "bench ``if_sweep``, corner tt." in text
+    assert "1,178.1 µm²" in text
+    for name in (datasheet.PHASE_PNG, datasheet.IF_PNG):
+        assert 0 < (doc.parent / name).stat().st_size < 100_000
+
+
+def test_table_gives_least_typical_and_greatest(project):
+    run, doc = project
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             "phase_error,ss_cold,0.25,deg,schematic\n"
+                                             "phase_error,tt,0.125,deg,schematic\n"
+                                             "phase_error,ff_hot,0.5,deg,schematic\n"
+                                             "phase_error,ss_hot,0.0625,deg,schematic\n")
+    write_sweeps(run, {})
+    assert datasheet.main([str(run), "--doc", str(doc)]) == 0
+    rows = doc.read_text().split("   * - ")
+    assert "Phase error\n     - at most 4\n     - 0.0625\n     - 0.125\n     - 0.500\n     - deg\n" \
+           "     - 4 corners\n     - extracted core\n     - met\n" in rows
+    assert any(row.startswith("Phase error, stretch\n") and "met (stretch)" in row for row in rows)
+
+
+def test_missing_raw_file_fails(project, capsys):
+    run, doc = project
+    write_sweeps(run, {})
+    (run / "spec" / "phase_sweep" / "ss_hot" / "phase_sweep.raw").unlink()
+    assert datasheet.main([str(run), "--doc", str(doc)]) == 1
+    assert "ss_hot/phase_sweep.raw: no such raw file" in capsys.readouterr().err
+    assert doc.read_text() == DOC
+
+
+def test_missing_block_fails():
+    with pytest.raises(datasheet.DatasheetError, match="generated rows"):
+        datasheet.replace_block("no markers here\n", "rows", "body")

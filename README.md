@@ -9,6 +9,10 @@ result drives a degenerated Gilbert mixer that brings the 2.45 GHz RF down to a 
 The circuit uses the PDK's nfet_01v8 and pfet_01v8 at 1.8 V, res_high_po loads and MIM capacitors. It is
 hand-written SPICE, one block a file, in `circuits/`.
 
+If you are using the element rather than changing it, read the datasheet, `doc/datasheet.rst`. It gives the
+ports, the code map, the operating conditions and every row of the specification with its least, typical and
+greatest value.
+
 ```
 lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
 16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer ├──► if_p, if_n
@@ -60,9 +64,10 @@ the edges of the LO port's tolerances, meet every limit on the extracted core (`
 crossings` at commit fa0adbd). The least conversion gain there is 4.44 dB, at ff, 1.71 V, 85 °C with res and
 cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C with res and cap high.
 
-The Verilog-A model, its planted fault and the datasheet are open and listed in `signoff/pending`. The phase
-error and amplitude of each code at tt are plotted in `doc/phase_sweep_tt.png`, made by `python3 -m
-measure.plot` from the same run's `phase_sweep` raw file at tt.
+The Verilog-A model, its planted fault and the datasheet's sections on the model, the linearity against input
+level and the enable step are open and listed in `signoff/pending`. The phase error and amplitude of each code
+at tt and at ff_hot, and the IF phase error of each code at tt, are plotted in `doc/datasheet_phase_sweep.png`
+and `doc/datasheet_if_sweep.png`, made by `make datasheet` from the same run's raw files.
 The layout is described in `doc/selector_core_layout.rst`.
 
 ## The constant-load interpolator
@@ -109,7 +114,7 @@ with its own verdict line.
 
 | Command | What it does |
 |---|---|
-| `make sweep` | runs the 32-code phase sweep at tt and writes `doc/phase_sweep_tt.png` (phase error and amplitude against code) |
+| `make datasheet` | writes the datasheet's plots and generated tables from the sign-off run in `RUN` (default `build/signoff/tandem_vane`, left by `make check`) |
 | `make check` | runs the tests, draws the layout and runs every configuration in `signoff/` whole (`signoff run`) |
 | `make headroom` | prints every transistor's least Vds − Vdsat over each code class of a transient at ss_cold and ss_hot, worst first |
 | `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
@@ -117,15 +122,15 @@ with its own verdict line.
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
 | `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
 
-Both `make sweep` and `make check` set up their own Python environment in `build/venv` from
+Both `make datasheet` and `make check` set up their own Python environment in `build/venv` from
 `requirements.txt`. CI runs `.ci/run`, which calls `make check`.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | the blocks and the element netlist with the estimated wire loads outside the drawn core |
 | `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
-| `measure/` | the phase measurement, read from ngspice raw files, and the stimulus generator |
+| `measure/` | the phase measurement, read from ngspice raw files, the stimulus generator and the datasheet's plots |
 | `layout/` | the klayout.db script of the selector core, its capacitance report and its picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
