@@ -248,6 +248,17 @@ Gate via pads wider than the LO line
    under their LO line, which encloses it, the bars end 0.17 um past their vias, and every via2 of a bar has
    a met2 pad. Both decks are clean at commit a2385e0.
 
+Model
+-----
+
+LO pin admittance with a negative real part
+   The model bench fits a load to each LO pin from the drop across its 100 ohm source, and first refused any
+   fit that was not a lossy capacitance. The first ``signoff sim`` of the ``model`` bench at tt, on the bench as
+   it stood before commit 1c50ea8, stopped there with -3.0 uS + j0.54 mS (35.9 fF in parallel with -330 kohm). The
+   negative conductance is real, because the gate-drain capacitance of the conducting pairs feeds back the
+   output swing, which lags the gate by about 60 deg. It moves the pin phase by about 0.02 deg, alike on every
+   line. The fit now keeps the negative resistance as it is and still refuses a pin that is not capacitive.
+
 CPU time against the budget
 ---------------------------
 

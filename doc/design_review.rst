@@ -74,8 +74,10 @@ then fixed, and each fix is covered by the test or run named in the last column.
      - medium
      - ``tail_double_width`` is aimed at ``amplitude_spread`` and a model figure of the same spread.
        ``dummy_follows_unit`` is replaced by ``ninth_pair_not_inverted``.
-     - The ``ninth_pair_not_inverted`` entry of ``signoff/tandem_vane.toml`` fails ``phase_error``.
-       ``tail_double_width`` comes with the model and is listed in ``signoff/pending``.
+     - The ``ninth_pair_not_inverted`` entry of ``signoff/tandem_vane.toml`` fails ``phase_error``. The
+       ``tail_double_width`` entry fails ``model_amplitude_spread``, the model's own spread, held to
+       1.0 dB. On a patched copy, ``signoff sim`` of the ``model`` bench at tt gave 3.02 dB for the model and
+       2.72 dB for the transistors (commit 1c50ea8).
    * - R9
      - Enable low turns the dummies off too, so each LO line loses about 6 fF, near 0.5 deg for the other
        elements on the same LO.
