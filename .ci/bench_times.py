@@ -4,14 +4,15 @@ import pathlib
 import re
 import sys
 
-BUDGET_MINUTES = {"phase_sweep": 1.2, "mismatch": 1.2, "if_leakage": 0.8, "two_tone": 3.5, "if_sweep": 8.0}
+BUDGET_MINUTES = {"phase_sweep": 1.2, "mismatch": 1.2, "if_leakage": 0.8, "two_tone": 3.5, "if_sweep": 8.0,
+                  "model": 3.0}
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 POINTS = re.compile(r"Transient timepoints = (\d+)")
 
 
-def group_of(folder, log):
-    """The configuration, the part (benches or a fault) and the bench of one simulation's run.log."""
-    parts = log.relative_to(folder).parts
+def group_of(folder, run):
+    """The configuration, the part (benches or a fault) and the bench of one run's folder."""
+    parts = run.relative_to(folder).parts
     part = "benches" if parts[0] == "spec" else "/".join(parts[:2])
     return folder.name, part, parts[parts.index("spec") + 1]
 
@@ -19,21 +20,27 @@ def group_of(folder, log):
 def main(folders):
     totals = {}
     for folder in map(pathlib.Path, folders):
-        logs = sorted(log for log in folder.glob("**/run.log") if "spec" in log.relative_to(folder).parts[:-1])
+        # a deck bench leaves run.log, and the model bench one NAME.run.log for each of its simulations
+        logs = sorted(log for log in folder.glob("**/*run.log") if "spec" in log.relative_to(folder).parts[:-1])
         if not logs:
             print(f"bench_times: error: no run.log under {folder}", file=sys.stderr)
             return 1
+        runs = {}
+        for log in logs:
+            runs.setdefault(log.parent, []).append(log)
 
         # add up the runs of each group
-        for log in logs:
-            text = log.read_text(errors="replace")
-            seconds = [float(value) for value in ANALYSIS.findall(text)]
-            points = [int(value) for value in POINTS.findall(text)]
-            entry = totals.setdefault(group_of(folder, log), [0, 0.0, 0, 0])
+        for run, run_logs in runs.items():
+            seconds, points = [], []
+            for log in run_logs:
+                text = log.read_text(errors="replace")
+                seconds += [float(value) for value in ANALYSIS.findall(text)][-1:]
+                points += [int(value) for value in POINTS.findall(text)][-1:]
+            entry = totals.setdefault(group_of(folder, run), [0, 0.0, 0, 0])
             entry[0] += 1
             if seconds:
-                entry[1] += seconds[-1]
-                entry[2] += points[-1] if points else 0
+                entry[1] += sum(seconds)
+                entry[2] += sum(points)
             else:
                 entry[3] += 1
 
