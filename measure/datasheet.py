@@ -118,8 +118,6 @@ def row_status(report, name, stretch, measured=True):
 
 def bench_source(folder, bench):
     """What a bench simulated: the extracted core or the schematic, from the cells of its runs."""
-    if bench == "model":
-        return "model"
     runs = os.path.join(folder, "spec", bench)
     cells = [os.path.join(runs, run, "cells.spice") for run in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
     cells = [path for path in cells if os.path.isfile(path)]
@@ -130,8 +128,11 @@ def bench_source(folder, bench):
         with open(path) as handle:
             marked.append(any(EXTRACTED in line and CORE in line for line in handle if line.startswith("*")))
     if all(marked):
-        return "extracted core"
-    return "schematic" if not any(marked) else "extracted core in some runs"
+        source = "extracted core"
+    else:
+        source = "schematic" if not any(marked) else "extracted core in some runs"
+    # the model bench fits the model to block runs and sets it beside the transistors
+    return f"model, fitted to the {source}" if bench == "model" else source
 
 
 def worst_corner(figures):
