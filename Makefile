@@ -5,11 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 SWEEP := build/signoff/tandem_vane.sim.phase_sweep/spec/phase_sweep/tt
 HEADROOM_OUT := build/headroom/runs
+MODEL_MISMATCH_OUT := build/model_mismatch
+ARRAY_OUT := build/array
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image model lock clean
+.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image model model-mismatch array lock clean
 
 check: test layout model signoff
 
@@ -47,6 +49,16 @@ headroom: $(VENV)/.ready
 crossings: $(VENV)/.ready
 	python3 -m measure.crossings run -j 3
 	python3 -m measure.crossings table
+
+# Run the model's mismatch sweep and its eight-element array pattern outside CI
+model-mismatch: $(VENV)/.ready layout model
+	python3 -m model.mismatch blocks -j 3 --out $(MODEL_MISMATCH_OUT)
+	python3 -m model.mismatch sweep -j 3 --out $(MODEL_MISMATCH_OUT)
+	python3 -m model.mismatch report --out $(MODEL_MISMATCH_OUT)
+
+array: $(VENV)/.ready layout model
+	python3 -m model.array run -j 3 --out $(ARRAY_OUT)
+	python3 -m model.array report --out $(ARRAY_OUT)
 
 layout:
 	$(PYTHON_EXE) layout/selector_core.py

@@ -70,10 +70,28 @@ def figures(result, model_windows, transistor_windows, block_windows):
     return rows
 
 
+def parameter_figures(result, block_windows):
+    """Every fitted parameter as a figure, for the mismatch block runs."""
+    rows = []
+    for unit in result.units:
+        rows += [(f"unit_{unit.name}_gain_ms", 1e3 * unit.gain),
+                 (f"unit_{unit.name}_phase_deg", unit.phase),
+                 (f"unit_{unit.name}_weight", unit.weight)]
+    rows += [("sign_gain_a", result.sign_gain_a),
+             ("sign_phase_a_deg", result.sign_phase_a),
+             ("sign_gain_b", result.sign_gain_b),
+             ("sign_phase_b_deg", result.sign_phase_b),
+             ("line_c_ff", result.line_c * 1e15),
+             ("line_r_kohm", result.line_r * 1e-3)]
+    return rows + settling(block_windows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model",
                                      description="model bench: block runs, then the model and the transistors")
-    parser.parse_args(argv)
+    parser.add_argument("--blocks", action="store_true",
+                        help="run the block runs alone and print the fitted parameters")
+    args = parser.parse_args(argv)
 
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -83,13 +101,18 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"model: error: the sign-off environment is incomplete ({error})", file=sys.stderr)
         return 2
-    if not os.path.exists(OSDI):
+    if not args.blocks and not os.path.exists(OSDI):
         print(f"model: error: {OSDI} is missing; run make model", file=sys.stderr)
         return 2
 
     try:
         # characterise the blocks
         result, block_windows = characterise(folder, header, netlist, vdd)
+        if args.blocks:
+            rows = parameter_figures(result, block_windows)
+            for name, value in rows:
+                print(f"{name} = {value:.8g}")
+            return 0
 
         # run the transistors over 32 codes
         transistor_raw = run(compose("benches/phase_sweep.sp", folder, header, netlist), "phase_sweep.raw")

@@ -1,5 +1,6 @@
 """Model parameters from the block runs"""
 
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -123,6 +124,41 @@ def model_cards(parameters, vdd):
                  f"phase_a={parameters.sign_phase_a:.6f} gain_b={parameters.sign_gain_b:.8g} "
                  f"phase_b={parameters.sign_phase_b:.6f}")
     return "\n".join(lines) + "\n"
+
+
+def read_cards(path):
+    """Parameters and supply of a parameter file that model_cards wrote."""
+    with open(path) as handle:
+        text = handle.read()
+    values = {}
+    cards = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            pairs = words[1:]
+        elif words[0].lower() == ".model" and len(words) > 3:
+            pairs = words[3:]
+            cards[words[1]] = {}
+        else:
+            raise MeasureError(f"{path}: unexpected line '{line.strip()}'")
+        for pair in pairs:
+            match = re.fullmatch(r"(\w+)=([-+0-9.eE]+)", pair)
+            if not match:
+                raise MeasureError(f"{path}: cannot read '{pair}'")
+            target = cards[words[1]] if words[0].lower() == ".model" else values
+            target[match.group(1)] = float(match.group(2))
+
+    try:
+        units = [Unit(f"{unit}{pair}", cards[f"unit_{unit}{pair}"]["gain"], cards[f"unit_{unit}{pair}"]["phase"],
+                      cards[f"unit_{unit}{pair}"]["weight"]) for unit, pair in schedule.UNITS]
+        sign = cards["sign_stage"]
+        result = Parameters(units, sign["gain_a"], sign["phase_a"], sign["gain_b"], sign["phase_b"],
+                            values["line_c"], values["line_r"])
+        return result, values["vdd"]
+    except KeyError as error:
+        raise MeasureError(f"{path}: no {error} in the parameter file") from None
 
 
 def hold_params(holds):

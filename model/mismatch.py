@@ -1,0 +1,260 @@
+"""Mismatch sweep of the model over 32 codes"""
+
+import argparse
+import contextlib
+import io
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np
+
+from measure import benches, schedule
+from measure.phasor import MeasureError, code_errors, phase_deg, worst, wrap_deg
+from measure.raw import RawFileError, read_raw
+
+from . import parameters, runs
+from .deck import SimulationError, compose, run
+
+CONFIG = "benches/model_mismatch.toml"
+SIGNOFF = "signoff/tandem_vane.toml"
+BENCH = "model_blocks"
+CORNER = "tt"
+OUT = "build/model_mismatch"
+DOC = "doc/model_mismatch.rst"
+PLOT = "doc/model_mismatch.png"
+SAMPLES = 30
+DRAWS = 1000
+SEED = 1
+METHODS = ("covariance", "independent")
+OSDI = os.path.join("build", "model", "tandem_vane.osdi")
+
+
+# parameters as vectors
+
+def names():
+    """Name of each entry of a parameter vector."""
+    found = []
+    for unit, pair in schedule.UNITS:
+        found += [f"{unit}{pair}.gain", f"{unit}{pair}.phase", f"{unit}{pair}.weight"]
+    return found + ["sign.gain_a", "sign.phase_a", "sign.gain_b", "sign.phase_b", "line.c", "line.g"]
+
+
+def is_phase(name):
+    return ".phase" in name
+
+
+def to_vector(result):
+    values = []
+    for unit in result.units:
+        values += [unit.gain, unit.phase, unit.weight]
+    values += [result.sign_gain_a, result.sign_phase_a, result.sign_gain_b, result.sign_phase_b,
+               result.line_c, 1.0 / result.line_r]
+    return np.array(values, dtype=float)
+
+
+def from_vector(values):
+    values = np.asarray(values, dtype=float)
+    if values.size != len(names()):
+        raise MeasureError(f"a parameter vector holds {len(names())} entries, not {values.size}")
+    units = [parameters.Unit(f"{unit}{pair}", *values[3 * index:3 * index + 3])
+             for index, (unit, pair) in enumerate(schedule.UNITS)]
+    rest = values[3 * len(schedule.UNITS):]
+    return parameters.Parameters(units, rest[0], rest[1], rest[2], rest[3], rest[4], 1.0 / rest[5])
+
+
+def deviations(samples, nominal):
+    """Each sample's parameters less the nominal fit, phases wrapped."""
+    samples = np.atleast_2d(np.asarray(samples, dtype=float))
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.shape != (len(names()),) or samples.shape[1:] != nominal.shape or samples.shape[0] < 2:
+        raise MeasureError(f"need at least two samples of {len(names())} parameters, got {samples.shape}")
+    difference = samples - nominal
+    phases = np.array([is_phase(name) for name in names()])
+    difference[:, phases] = wrap_deg(difference[:, phases])
+    return difference
+
+
+def sigmas(difference):
+    """Root-mean-square spread of each parameter about the nominal fit."""
+    return np.sqrt(np.mean(np.asarray(difference) ** 2, axis=0))
+
+
+def draw(nominal, difference, count, seed, method):
+    """Parameter vectors drawn about the nominal fit.
+
+    covariance: Gaussian with the samples' own second moments about the nominal fit, drawn as random
+    combinations of the sample deviations, so every correlation between parameters is kept.
+    independent: each parameter alone, Gaussian with its own sigma."""
+    generator = np.random.default_rng(seed)
+    difference = np.asarray(difference, dtype=float)
+    if method == "covariance":
+        weights = generator.standard_normal((count, difference.shape[0]))
+        return nominal + weights @ difference / np.sqrt(difference.shape[0])
+    if method == "independent":
+        return nominal + generator.standard_normal((count, nominal.size)) * sigmas(difference)
+    raise MeasureError(f"unknown draw method {method}")
+
+
+def code_sigmas(errors):
+    """Sigma of each code's error over the draws, about its mean."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[0] < 2 or errors.shape[1] != schedule.CODES:
+        raise MeasureError(f"need at least two draws of {schedule.CODES} code errors, got {errors.shape}")
+    return errors.std(axis=0, ddof=1)
+
+
+# the model's runs
+
+def simulate(task):
+    """Runs the model over 32 codes with one parameter set, returning the phasors and unsettled windows."""
+    folder, values, vdd = task
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "model_parameters.spice"), "w") as handle:
+        handle.write(parameters.model_cards(from_vector(values), vdd))
+    with contextlib.redirect_stdout(io.StringIO()):
+        raw = run(compose("benches/model.sp", folder, osdi=os.path.abspath(OSDI)), "model.raw")
+    windows = benches.phase_windows(read_raw(raw))
+    os.remove(raw)
+    return [window.amplitude for window in windows], sum(not window.settled for window in windows)
+
+
+def simulate_all(tasks, jobs, label):
+    """Every task through the model, jobs at a time, in task order."""
+    results = []
+    pool = ProcessPoolExecutor(max_workers=jobs)
+    try:
+        futures = [pool.submit(simulate, task) for task in tasks]
+        for future in futures:
+            results.append(future.result())
+            if len(results) % 100 == 0 or len(results) == len(tasks):
+                print(f"mismatch: {label}: {len(results)} of {len(tasks)} model runs", flush=True)
+    finally:
+        # stop at the first failure instead of running the rest
+        pool.shutdown(cancel_futures=True)
+    return results
+
+
+def errors_of(phasors):
+    return code_errors([phase_deg(a) for a in phasors], schedule.STEP_DEG)
+
+
+# steps
+
+def blocks(out, jobs):
+    """Nominal and mismatch block runs at tt, and the transistors' own mismatch rows."""
+    manifest = {"commit": runs.commit(), "samples": SAMPLES}
+    manifest["nominal"] = runs.sim(CONFIG, BENCH, CORNER, os.path.join(out, "blocks_nominal"), samples=0)
+    manifest["blocks"] = runs.sim(CONFIG, BENCH, CORNER, os.path.join(out, "blocks"), samples=SAMPLES, jobs=jobs)
+    manifest["transistors"] = runs.sim(SIGNOFF, "mismatch", CORNER, os.path.join(out, "transistors"),
+                                       samples=SAMPLES, jobs=jobs)
+    with open(os.path.join(out, "blocks.json"), "w") as handle:
+        json.dump(manifest, handle, indent=1)
+    print(f"mismatch: wrote {out}/blocks.json")
+
+
+def read_blocks(out):
+    """Nominal vector, sample vectors and seeds, and the transistors' errors by seed."""
+    nominal_folder, = runs.run_folders(os.path.join(out, "blocks_nominal"), BENCH)
+    nominal, vdd = parameters.read_cards(os.path.join(nominal_folder, "model_parameters.spice"))
+    samples, seeds = [], []
+    for folder in runs.run_folders(os.path.join(out, "blocks"), BENCH):
+        result, _ = parameters.read_cards(os.path.join(folder, "model_parameters.spice"))
+        samples.append(to_vector(result))
+        seeds.append(runs.seed(folder))
+    if len(samples) != SAMPLES:
+        raise MeasureError(f"{len(samples)} block-run samples, not {SAMPLES}")
+
+    transistors = {}
+    for folder in runs.run_folders(os.path.join(out, "transistors"), "mismatch"):
+        figures = runs.read_figures(os.path.join(folder, "post.log"))
+        try:
+            transistors[runs.seed(folder)] = [figures[f"error_code{code}_deg"] for code in benches.MISMATCH_CODES]
+        except KeyError as error:
+            raise MeasureError(f"{folder}/post.log has no {error}") from None
+    if len(transistors) != SAMPLES:
+        raise MeasureError(f"{len(transistors)} transistor mismatch samples, not {SAMPLES}")
+    return to_vector(nominal), vdd, np.array(samples), seeds, transistors
+
+
+def sweep(out, jobs, draws, seed):
+    start = time.monotonic()
+    cpu = runs.child_cpu()
+    nominal, vdd, samples, seeds, transistors = read_blocks(out)
+    difference = deviations(samples, nominal)
+    print(f"mismatch: {len(samples)} block-run samples, seeds {min(seeds)} to {max(seeds)}", flush=True)
+
+    # the nominal fit and each sample's own fit
+    folder = os.path.join(out, "draws")
+    tasks = [(os.path.join(folder, "nominal"), nominal, vdd)]
+    tasks += [(os.path.join(folder, f"seed{seed_:03d}"), values, vdd) for seed_, values in zip(seeds, samples)]
+    fitted = simulate_all(tasks, jobs, "fitted samples")
+    nominal_errors = errors_of(fitted[0][0])
+    fitted_errors = np.array([errors_of(phasors) for phasors, _ in fitted[1:]])
+    unsettled = sum(count for _, count in fitted)
+
+    # draws about the nominal fit
+    results = {}
+    for method in METHODS:
+        vectors = draw(nominal, difference, draws, seed, method)
+        bad = [name for name, low in zip(names(), vectors.min(axis=0))
+               if not is_phase(name) and name != "line.g" and low <= 0]
+        if bad:
+            raise MeasureError(f"{method} draws make {', '.join(bad)} zero or negative")
+        tasks = [(os.path.join(folder, method, f"{index:04d}"), values, vdd) for index, values in enumerate(vectors)]
+        outcome = simulate_all(tasks, jobs, method)
+        unsettled += sum(count for _, count in outcome)
+        errors = np.array([errors_of(phasors) for phasors, _ in outcome])
+        results[method] = {"sigma_deg": code_sigmas(errors).tolist(),
+                           "mean_deg": errors.mean(axis=0).tolist(),
+                           "worst_abs_deg": np.abs(errors).max(axis=0).tolist()}
+
+    record = {"commit": runs.commit(), "draws": draws, "seed": seed, "samples": len(samples), "seeds": seeds,
+              "parameters": names(), "nominal": nominal.tolist(), "parameter_sigma": sigmas(difference).tolist(),
+              "nominal_errors_deg": nominal_errors.tolist(), "fitted_errors_deg": fitted_errors.tolist(),
+              "transistors_deg": {str(key): value for key, value in transistors.items()},
+              "methods": results, "unsettled_windows": int(unsettled),
+              "cpu_s": round(runs.child_cpu() - cpu, 1), "wall_s": round(time.monotonic() - start, 1)}
+    with open(os.path.join(out, "blocks.json")) as handle:
+        record["runs"] = json.load(handle)
+    with open(os.path.join(out, "mismatch.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+    print(f"mismatch: {len(METHODS) * draws + len(fitted)} model runs, {record['cpu_s']:.0f} CPU-s, "
+          f"{record['wall_s']:.0f} s; wrote {out}/mismatch.json", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.mismatch", description="the model's 32-code mismatch sweep")
+    parser.add_argument("step", choices=["blocks", "sweep", "report"])
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--draws", type=int, default=DRAWS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    args = parser.parse_args(argv)
+    if args.draws < 2 or args.jobs < 1:
+        parser.error("--draws must be at least 2 and -j at least 1")
+
+    try:
+        if args.step == "blocks":
+            os.makedirs(args.out, exist_ok=True)
+            blocks(args.out, args.jobs)
+        elif args.step == "sweep":
+            if not os.path.exists(OSDI):
+                raise MeasureError(f"{OSDI} is missing; run make model")
+            sweep(args.out, args.jobs, args.draws, args.seed)
+        else:
+            from .mismatch_report import report
+            report(args.out, DOC, PLOT)
+    except (MeasureError, SimulationError, RawFileError, OSError, ValueError) as error:
+        print(f"mismatch: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Sign-off runs behind the model's sweeps"""
+
+import os
+import re
+import resource
+import subprocess
+import time
+
+from measure.phasor import MeasureError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def commit():
+    """Short hash of HEAD, marked when the files that a run reads have changed since."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "model", "signoff",
+                            "layout"], capture_output=True, text=True).stdout.strip()
+    return (head or "unknown") + (" with uncommitted changes" if dirty else "")
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def sim(config, bench, corner, out, samples=None, jobs=1, log=None):
+    """Runs signoff sim and returns its command line, CPU seconds and wall seconds."""
+    words = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(jobs), "--out", out]
+    if samples is not None:
+        words += ["--samples", str(samples)]
+    print(f"runs: {' '.join(words)}", flush=True)
+    cpu, start = child_cpu(), time.monotonic()
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    with open(log or out + ".log", "w") as handle:
+        result = subprocess.run(words, stdout=handle, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    used = child_cpu() - cpu
+    print(f"runs: exit {result.returncode}, {used:.0f} CPU-s, {seconds:.0f} s", flush=True)
+    if result.returncode != 0:
+        raise MeasureError(f"{' '.join(words)} exited with {result.returncode} (see {log or out + '.log'})")
+    return {"command": " ".join(words), "cpu_s": round(used, 1), "wall_s": round(seconds, 1)}
+
+
+def read_figures(path):
+    """Every 'name = value' line of a run's log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    figures = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise MeasureError(f"{path} holds no figures")
+    return figures
+
+
+def run_folders(out, bench):
+    """Run folders of one bench under a signoff sim out folder, in name order."""
+    root = os.path.join(out, "spec", bench)
+    if not os.path.isdir(root):
+        raise MeasureError(f"{root} is missing")
+    return [os.path.join(root, name) for name in sorted(os.listdir(root))
+            if os.path.isdir(os.path.join(root, name))]
+
+
+def seed(folder):
+    """The mismatch seed that the sign-off set for a run."""
+    with open(os.path.join(folder, "header.spice")) as handle:
+        match = re.search(r"^\.option\s+seed=(\d+)", handle.read(), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{folder}/header.spice sets no seed")
+    return int(match.group(1))
