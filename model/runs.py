@@ -73,3 +73,14 @@ def seed(folder):
     if not match:
         raise MeasureError(f"{folder}/header.spice sets no seed")
     return int(match.group(1))
+
+
+def list_table(headings, rows):
+    """Lines of a reStructuredText list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headings] + rows:
+        if len(row) != len(headings):
+            raise MeasureError(f"table row {row} has {len(row)} cells, not {len(headings)}")
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines

@@ -1,0 +1,290 @@
+"""Eight-element array pattern from the model's codes"""
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from measure import schedule
+from measure.phasor import MeasureError, worst
+
+from . import runs
+
+CONFIG = "signoff/tandem_vane.toml"
+BENCH = "model"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+OUT = "build/array"
+DOC = "doc/array.rst"
+PLOT = "doc/array.png"
+ELEMENTS = 8
+STEPS = tuple(range(-schedule.CODES // 2, schedule.CODES // 2))
+POINTS = 16384
+PLOTTED_STEPS = (0, 5, -11)
+
+
+def element_codes(step):
+    """Code of each element for a progressive phase of step x 11.25 deg."""
+    return [(element * step) % schedule.CODES for element in range(ELEMENTS)]
+
+
+def code_phasors(errors_deg, amplitudes):
+    """Phasor of each code from its error about the 11.25-deg grid and its amplitude."""
+    errors_deg = np.asarray(errors_deg, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if errors_deg.shape != (schedule.CODES,) or amplitudes.shape != (schedule.CODES,):
+        raise MeasureError(f"need {schedule.CODES} code errors and amplitudes")
+    if not (np.all(np.isfinite(errors_deg)) and np.all(np.isfinite(amplitudes)) and amplitudes.min() > 0):
+        raise MeasureError("code errors and amplitudes must be finite, and the amplitudes positive")
+    phases = np.radians(schedule.STEP_DEG * np.arange(schedule.CODES) + errors_deg)
+    return amplitudes * np.exp(1j * phases)
+
+
+def ideal_phasors():
+    return np.exp(1j * np.radians(schedule.STEP_DEG * np.arange(schedule.CODES)))
+
+
+def excitation(phasors, step):
+    """Element excitations for one step, amplitudes normalised to their mean."""
+    weights = np.asarray(phasors)[element_codes(step)]
+    return weights / np.mean(np.abs(weights))
+
+
+def pattern(weights, sines):
+    """Array factor at half-wavelength spacing against sin(theta)."""
+    elements = np.arange(len(weights))
+    return np.exp(-1j * np.pi * np.outer(sines, elements)) @ np.asarray(weights)
+
+
+def wrap_sine(value):
+    """sin(theta) wrapped into one period of the pattern, -1 to 1."""
+    return (np.asarray(value, dtype=float) + 1.0) % 2.0 - 1.0
+
+
+def analyse(weights, step, points=POINTS):
+    """Beam-pointing error, peak sidelobe level and lost gain of one steering step.
+
+    At half-wavelength spacing the visible region is exactly one period of the pattern in sin(theta),
+    so the period about the ideal peak is searched whole, and at the endfire step (-16) the lobes at
+    -90 and +90 deg are one lobe."""
+    target = step * schedule.STEP_DEG / 180.0
+    sines = target + np.linspace(-1.0, 1.0, points, endpoint=False)
+    magnitude = np.abs(pattern(weights, sines))
+
+    # main lobe: the largest point within half the ideal first-null width of the ideal peak
+    near = np.flatnonzero(np.abs(sines - target) <= 1.0 / ELEMENTS)
+    peak = int(near[np.argmax(magnitude[near])])
+    left, right = magnitude[peak - 1], magnitude[(peak + 1) % points]
+    curvature = left - 2 * magnitude[peak] + right
+    offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    spacing = sines[1] - sines[0]
+    peak_sine = sines[peak] + offset * spacing
+    peak_value = np.abs(pattern(weights, [peak_sine]))[0]
+
+    # walk down each side of the main lobe to its first minimum
+    lower = peak
+    while magnitude[(lower - 1) % points] < magnitude[lower % points] and peak - lower < points // 2:
+        lower -= 1
+    upper = peak
+    while magnitude[(upper + 1) % points] < magnitude[upper % points] and upper - peak < points // 2:
+        upper += 1
+    inside = np.zeros(points, dtype=bool)
+    inside[np.arange(lower, upper + 1) % points] = True
+    sidelobe = magnitude[~inside].max()
+
+    # pointing error in angle, with the peak's sine held to the visible region
+    shift = float(wrap_sine(peak_sine - target))
+    seen = float(np.clip(target + shift, -1.0, 1.0))
+    return {"step": step,
+            "steer_deg": float(np.degrees(np.arcsin(np.clip(target, -1, 1)))),
+            "pointing_error_deg": float(np.degrees(np.arcsin(seen) - np.arcsin(np.clip(target, -1, 1)))),
+            "pointing_error_sine": shift,
+            "sidelobe_db": float(20 * np.log10(peak_value / sidelobe)),
+            "gain_loss_db": float(20 * np.log10(len(weights) / peak_value))}
+
+
+def worst_rows(rows):
+    """The worst step of each figure: largest pointing error, least sidelobe suppression, most lost gain."""
+    if not rows:
+        raise MeasureError("no steering steps to pick from")
+    pointing, _ = worst([row["pointing_error_deg"] for row in rows])
+    sidelobe = int(np.argmin([row["sidelobe_db"] for row in rows]))
+    loss = int(np.argmax([row["gain_loss_db"] for row in rows]))
+    return {"pointing_error_deg": rows[pointing], "sidelobe_db": rows[sidelobe], "gain_loss_db": rows[loss]}
+
+
+def read_codes(path):
+    """Each code's error and amplitude from a model bench's log."""
+    figures = runs.read_figures(path)
+    try:
+        errors = [figures[f"model_error_c{code:02d}_deg"] for code in range(schedule.CODES)]
+        amplitudes = [figures[f"model_amplitude_c{code:02d}_mv"] for code in range(schedule.CODES)]
+    except KeyError as error:
+        raise MeasureError(f"{path} has no {error}") from None
+    return np.array(errors), np.array(amplitudes), figures
+
+
+# steps
+
+def run_corners(out, jobs):
+    manifest = {"commit": runs.commit(), "runs": {}}
+
+    def one(corner):
+        return corner, runs.sim(CONFIG, BENCH, corner, os.path.join(out, f"model_{corner}"))
+
+    # each signoff sim runs one ngspice at a time
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for corner, record in pool.map(one, CORNERS):
+            manifest["runs"][corner] = record
+    with open(os.path.join(out, "runs.json"), "w") as handle:
+        json.dump(manifest, handle, indent=1)
+    print(f"array: wrote {out}/runs.json")
+
+
+def analyse_corners(out):
+    with open(os.path.join(out, "runs.json")) as handle:
+        manifest = json.load(handle)
+    corners = {}
+    for corner in CORNERS:
+        folder, = runs.run_folders(os.path.join(out, f"model_{corner}"), BENCH)
+        errors, amplitudes, figures = read_codes(os.path.join(folder, "command.log"))
+        phasors = code_phasors(errors, amplitudes)
+        rows = [analyse(excitation(phasors, step), step) for step in STEPS]
+        corners[corner] = {"rows": rows, "worst": worst_rows(rows), "errors_deg": errors.tolist(),
+                           "amplitudes_mv": amplitudes.tolist(), "agreement_max_deg": figures["agreement_max_deg"]}
+        print(f"array: {corner}: worst pointing error "
+              f"{corners[corner]['worst']['pointing_error_deg']['pointing_error_deg']:.4f} deg", flush=True)
+    ideal = [analyse(excitation(ideal_phasors(), step), step) for step in STEPS]
+    return manifest, corners, ideal
+
+
+# the page and its plot
+
+def report(manifest, corners, ideal, doc, plot):
+    ideal_sidelobe = min(row["sidelobe_db"] for row in ideal)
+    lines = ["..  Generated by python3 -m model.array report; edit model/array.py, not this file.", "",
+             "Eight-element array pattern", "===========================", "",
+             "The receiver steers eight elements, each with its own tandem-vane LO path, as a linear array at "
+             "half-wavelength spacing. For a progressive phase of m x 11.25 deg from one element to the next, "
+             "element n (0 to 7) takes code (n x m) mod 32, and the beam points at arcsin(m / 16) from "
+             "broadside. The steps m = -16 to 15 reach every steering angle that the 32 codes can give, all "
+             "of them visible. Each element's phasor is the Verilog-A model's phase and amplitude for its "
+             "code at the corner, fitted to the block runs there, and the pattern is the array factor of the "
+             "eight phasors. The ideal array has the exact 11.25-deg grid and equal amplitudes. No figure on "
+             "this page gates CI. ``make array`` repeats every run and rewrites this page and its plot.", "",
+             "Runs", "----", "",
+             f"Every figure below comes from the model bench of the sign-off configuration, run once at each "
+             f"corner by ``make array`` at commit {manifest['commit']}. Each run fits the model to the "
+             f"extracted selector core with the schematic bias bank and sign stage, and prints the model's "
+             f"error and amplitude for each code.", ""]
+    rows = []
+    for corner in CORNERS:
+        record = manifest["runs"][corner]
+        rows.append([corner, f"``{record['command']}``", f"{corners[corner]['agreement_max_deg']:.3f}",
+                     f"{record['cpu_s']:.0f}", f"{record['wall_s']:.0f}"])
+    lines += runs.list_table(["Corner", "Command", "Model against transistors (deg)", "CPU (s)", "Wall (s)"],
+                             rows) + [""]
+
+    lines += ["Figures", "-------", "",
+              "The element amplitudes of each step are normalised to their mean over the eight elements, so "
+              "the lost gain counts only the spread of the elements' phases and amplitudes, not the element's "
+              "own gain. The figures are:", "",
+              "- pointing error: the angle of the main lobe's peak less the steering angle, where the ideal "
+              "array's peak lies exactly;",
+              "- sidelobe level: the main lobe's peak over the largest sidelobe, in dB "
+              f"(the ideal array gives {ideal_sidelobe:.2f} dB at every step);",
+              "- lost gain: the ideal array's peak (8) over the main lobe's peak, in dB.", "",
+              "The pattern is searched over sin(theta) on a grid of "
+              f"{POINTS} points, with the peak refined by a parabola. At half-wavelength spacing the visible "
+              "region is exactly one period of the pattern, so at m = -16 the lobes at -90 and +90 deg are one "
+              "lobe along the array axis. The pattern is flat in angle there, so a shift of sin(theta) by "
+              "a few millionths moves the peak by a tenth of a degree.", "",
+              "Worst step at each corner", "~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    rows = []
+    for corner in CORNERS:
+        picked = corners[corner]["worst"]
+        rows.append([corner,
+                     f"{picked['pointing_error_deg']['pointing_error_deg']:.4f} (m = {picked['pointing_error_deg']['step']})",
+                     f"{picked['sidelobe_db']['sidelobe_db']:.2f} (m = {picked['sidelobe_db']['step']})",
+                     f"{picked['gain_loss_db']['gain_loss_db']:.5f} (m = {picked['gain_loss_db']['step']})"])
+    lines += runs.list_table(["Corner", "Pointing error (deg)", "Sidelobe level, least (dB)", "Lost gain, most (dB)"],
+                             rows) + [""]
+
+    for key, title, digits in (("pointing_error_deg", "Pointing error (deg)", 4),
+                               ("sidelobe_db", "Sidelobe level (dB below the main lobe)", 2),
+                               ("gain_loss_db", "Lost gain (dB)", 5)):
+        lines += [title, "~" * len(title), ""]
+        rows = []
+        for index, step in enumerate(STEPS):
+            rows.append([str(step), f"{corners[CORNERS[0]]['rows'][index]['steer_deg']:.2f}"] +
+                        [f"{corners[corner]['rows'][index][key]:.{digits}f}" for corner in CORNERS])
+        lines += runs.list_table(["m", "Steering angle (deg)"] + list(CORNERS), rows) + [""]
+
+    lines += ["Pattern", "-------", "",
+              f"The plot shows the pattern at tt for m = {', '.join(str(step) for step in PLOTTED_STEPS)} "
+              "against the ideal array, and below it the model's pattern less the ideal one. The two patterns "
+              "differ by far less than the line width except close to the nulls.", "",
+              f".. image:: {os.path.basename(plot)}", ""]
+    with open(doc, "w") as handle:
+        handle.write("\n".join(lines).rstrip("\n") + "\n")
+    print(f"array: wrote {doc}")
+
+    # pattern at a few steps, tt
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    angles = np.linspace(-90, 90, 721)
+    sines = np.sin(np.radians(angles))
+    phasors = code_phasors(corners["tt"]["errors_deg"], corners["tt"]["amplitudes_mv"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=80, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    for step, colour in zip(PLOTTED_STEPS, ("C0", "C1", "C2")):
+        model = 20 * np.log10(np.maximum(np.abs(pattern(excitation(phasors, step), sines)) / ELEMENTS, 1e-6))
+        ideal = 20 * np.log10(np.maximum(np.abs(pattern(excitation(ideal_phasors(), step), sines)) / ELEMENTS, 1e-6))
+        steer = np.degrees(np.arcsin(step / 16))
+        top.plot(angles, model, color=colour, label=f"model, m = {step} ({steer:.1f} deg)")
+        top.plot(angles, ideal, color="k", linestyle=":", linewidth=0.8)
+        bottom.plot(angles, model - ideal, color=colour)
+    top.plot([], [], color="k", linestyle=":", linewidth=0.8, label="ideal 5-bit array")
+    top.set_ylim(-40, 1)
+    top.set_ylabel("array factor (dB)")
+    top.grid(alpha=0.3)
+    top.legend(fontsize=7, loc="lower left")
+    top.set_title(f"Eight elements at tt, model against ideal, commit {manifest['commit']}", fontsize=9)
+    bottom.set_ylim(-0.5, 0.5)
+    bottom.set_ylabel("model less ideal (dB)")
+    bottom.set_xlabel("angle from broadside (deg)")
+    bottom.set_xlim(-90, 90)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(plot)
+    print(f"array: wrote {plot}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.array", description="eight-element array pattern")
+    parser.add_argument("step", choices=["run", "report"])
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.step == "run":
+            os.makedirs(args.out, exist_ok=True)
+            start = time.monotonic()
+            run_corners(args.out, args.jobs)
+            print(f"array: model runs took {time.monotonic() - start:.0f} s")
+        else:
+            manifest, corners, ideal = analyse_corners(args.out)
+            report(manifest, corners, ideal, DOC, PLOT)
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"array: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
