@@ -68,11 +68,16 @@ def run_folders(out, bench):
 
 def seed(folder):
     """The mismatch seed that the sign-off set for a run."""
-    with open(os.path.join(folder, "header.spice")) as handle:
-        match = re.search(r"^\.option\s+seed=(\d+)", handle.read(), re.MULTILINE)
-    if not match:
-        raise MeasureError(f"{folder}/header.spice sets no seed")
-    return int(match.group(1))
+    # a command bench keeps the header apart, a deck has it inline
+    for name in ("header.spice", "run.sp"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            with open(path) as handle:
+                match = re.search(r"^\.option\s+seed=(\d+)", handle.read(), re.MULTILINE)
+            if not match:
+                raise MeasureError(f"{path} sets no seed")
+            return int(match.group(1))
+    raise MeasureError(f"{folder} has neither header.spice nor run.sp")
 
 
 def list_table(headings, rows):

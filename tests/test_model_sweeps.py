@@ -228,3 +228,11 @@ def test_seed_is_read_from_the_header(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
     with pytest.raises(MeasureError):
         runs.seed(str(tmp_path))
+
+
+def test_seed_is_read_from_a_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("title\n.option seed=4 \n.end\n")
+    assert runs.seed(str(tmp_path)) == 4
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(MeasureError):
+        runs.seed(str(tmp_path))
