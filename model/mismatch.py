@@ -114,6 +114,7 @@ def code_sigmas(errors):
 def simulate(task):
     """Runs the model over 32 codes with one parameter set, returning the phasors and unsettled windows."""
     folder, values, vdd = task
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "model_parameters.spice"), "w") as handle:
         handle.write(parameters.model_cards(from_vector(values), vdd))
