@@ -254,6 +254,12 @@ def report(out, doc, plot):
     fitted_sigma = fitted.std(axis=0, ddof=1)
     index = {name: position for position, name in enumerate(names())}
 
+    phase_columns = [index[f"{unit}{pair}.phase"] for unit, pair in schedule.UNITS]
+    common_phase = difference[:, phase_columns].mean(axis=1)
+    unit_phase_rms = np.sqrt(np.mean(difference[:, phase_columns] ** 2))
+    common_phase_rms = np.sqrt(np.mean(common_phase ** 2))
+    residual_phase_rms = np.sqrt(np.mean((difference[:, phase_columns] - common_phase[:, None]) ** 2))
+
     def percent(name):
         return 100 * spread[index[name]] / abs(nominal[index[name]])
 
@@ -272,27 +278,33 @@ def report(out, doc, plot):
              "with the common offset removed, as the phase sweep measures it. No figure on this page gates CI. "
              "``make model-mismatch`` repeats every run and rewrites this page and its plot.", "",
              "Runs", "----", "",
-             f"Every figure below comes from the runs of ``make model-mismatch`` at commit {record['commit']}, "
-             f"at the typical corner (tt, 1.8 V, 27 C).", ""]
+             "Every figure below comes from the steps of ``make model-mismatch`` listed here, at the typical "
+             "corner (tt, 1.8 V, 27 C). The block runs and the transistors' mismatch rows use the sign-off's "
+             "fixed seeds.", ""]
+    block_commit = blocks_run["commit"]
     run_rows = [
-        ["Nominal fit", blocks_run["nominal"]["command"], "1, mismatch off",
+        ["Nominal fit", blocks_run["nominal"]["command"], block_commit, "1, mismatch off",
          f"{blocks_run['nominal']['cpu_s']:.0f}", f"{blocks_run['nominal']['wall_s']:.0f}"],
-        ["Block runs with mismatch", blocks_run["blocks"]["command"],
+        ["Block runs with mismatch", blocks_run["blocks"]["command"], block_commit,
          f"{record['samples']}, seeds {min(seeds)} to {max(seeds)}",
          f"{blocks_run['blocks']['cpu_s']:.0f}", f"{blocks_run['blocks']['wall_s']:.0f}"],
-        ["Transistors' mismatch rows", blocks_run["transistors"]["command"],
+        ["Transistors' mismatch rows", blocks_run["transistors"]["command"], block_commit,
          f"{record['samples']}, seeds {min(seeds)} to {max(seeds)}",
          f"{blocks_run['transistors']['cpu_s']:.0f}", f"{blocks_run['transistors']['wall_s']:.0f}"],
         ["Model draws", f"python3 -m model.mismatch sweep --draws {record['draws']} --seed {record['seed']}",
-         f"{len(METHODS)} x {record['draws']} draws and {1 + record['samples']} fits, numpy seed {record['seed']}",
+         record["commit"], f"{len(METHODS)} x {record['draws']} draws and {1 + record['samples']} fits, numpy seed {record['seed']}",
          f"{record['cpu_s']:.0f}", f"{record['wall_s']:.0f}"]]
-    lines += runs.list_table(["Step", "Command", "Samples", "CPU (s)", "Wall (s)"], run_rows) + [""]
+    lines += runs.list_table(["Step", "Command", "Commit", "Samples", "CPU (s)", "Wall (s)"], run_rows) + [""]
 
     lines += ["Parameter spreads", "-----------------", "",
               "Each spread is the root-mean-square deviation of the block-run samples from the nominal fit. "
-              "The unit gain and the tail weight come from separate runs (the unit run and the bias-bank run), "
-              "and the model only uses their product, so the product's spread is the one that moves the "
-              "output. Gains and weights are given in percent of their nominal value.", ""]
+              "Gains and weights are given in percent of their nominal value. A unit's gain is fitted as its "
+              "response in the unit run over its tail weight from the bias-bank run, and the model only uses "
+              "their product, so the product's spread is the one that moves the output. "
+              f"Of the units' phase spread ({unit_phase_rms:.4f} deg RMS over the 18 units), "
+              f"{common_phase_rms:.4f} deg is common to all of them in each sample, and leaves with the "
+              f"common offset of the 32 codes. What is left differs from unit to unit and is "
+              f"{residual_phase_rms:.4f} deg RMS.", ""]
     unit_rows = []
     for unit, pair in schedule.UNITS:
         name = f"{unit}{pair}"
@@ -315,9 +327,10 @@ def report(out, doc, plot):
               f"scaled by the inverse square root of their count, so the draws have the samples' own second "
               f"moments about the nominal fit and keep every correlation between the parameters, such as the "
               f"gain and tail weight of one unit. The independent draw gives each parameter its own Gaussian "
-              f"with the sigma above and no correlation, which counts each tail's mismatch twice (once in the "
-              f"gain and once in the weight), so it reads pessimistic. The {record['samples']} fits column "
-              f"runs the model once with each sample's own fit, with no drawing at all.", "",
+              f"with the sigma above and no correlation. It loses the anticorrelation of gain and weight and "
+              f"spreads the common part of the unit phases from unit to unit, so it reads several times "
+              f"pessimistic and is shown only to make that plain. The {record['samples']} fits column runs "
+              f"the model once with each sample's own fit, with no drawing at all.", "",
               "Results", "-------", "",
               f"The error of each code is measured as in the sign-off's phase sweep, with the common offset "
               f"of the 32 codes removed, and its sigma is taken about its mean over the draws. The worst code "
@@ -342,18 +355,42 @@ def report(out, doc, plot):
     # same seeds, model against transistors
     difference_paired = paired - transistors
     correlation = [float(np.corrcoef(paired[:, k], transistors[:, k])[0, 1]) for k in range(len(benches.MISMATCH_CODES))]
+    slope = [float(np.polyfit(transistors[:, k], paired[:, k], 1)[0]) for k in range(len(benches.MISMATCH_CODES))]
+    ratio = [sigma["covariance"][code] / transistor_sigma[k] for k, code in enumerate(benches.MISMATCH_CODES)]
+    mean_paired = difference_paired.mean(axis=0)
+    rms_paired = np.sqrt(np.mean(difference_paired ** 2, axis=0))
+    codes_mostly_mean = [str(code) for k, code in enumerate(benches.MISMATCH_CODES)
+                         if mean_paired[k] ** 2 > 0.5 * rms_paired[k] ** 2]
+    mostly_mean = ("code " + codes_mostly_mean[0] if len(codes_mostly_mean) == 1 else
+                   "codes " + ", ".join(codes_mostly_mean[:-1]) + " and " + codes_mostly_mean[-1]
+                   if codes_mostly_mean else "none of the codes")
+    if min(correlation) >= 0.9:
+        verdict = (f"The correlation is at least {min(correlation):.3f} at every code, so a seed draws the same "
+                   f"mismatch in the unit runs as in the mismatch bench, and the model fitted to one seed follows "
+                   f"that seed's transistor sample. The model's error moves {min(slope):.2f} to {max(slope):.2f} "
+                   f"times as far as the transistors' from seed to seed (the slope of a straight-line fit). The "
+                   f"mean difference is the model's nominal difference from the transistors at that code, as the "
+                   f"model bench prints it, and it makes up most of the RMS difference at "
+                   f"{mostly_mean}.")
+    else:
+        verdict = (f"The correlation falls to {min(correlation):.3f}, so the seeds do not draw the same mismatch "
+                   f"in both benches, and only the sigmas can be compared.")
     lines += ["Against the transistors", "-----------------------", "",
-              f"The transistors' column comes from the sign-off's own mismatch bench on the same commit, "
-              f"{record['samples']} samples with the same seeds as the block runs. Because the unit runs "
-              f"simulate the same element netlist as the mismatch bench, a seed draws the same mismatch on "
-              f"the selector core in both, and the model fitted to one seed's block runs can be set against "
-              f"that seed's transistor sample. The table gives, for each of the sign-off's four codes, the "
-              f"root-mean-square difference over the seeds and the correlation of the two.", ""]
+              f"The transistors' column comes from the sign-off's own mismatch bench, {record['samples']} samples "
+              f"with the same seeds as the block runs, at the commit of the block runs. The unit runs simulate "
+              f"the same element netlist as the mismatch bench, so the model fitted to one seed's block runs "
+              f"can be set against that seed's transistor sample. The table gives, for each of the sign-off's "
+              f"four codes, the root-mean-square difference over the seeds and the correlation of the two. "
+              + verdict + f" The covariance draw's sigma is {min(ratio):.2f} to {max(ratio):.2f} times the "
+              f"transistors' at these codes. A sigma from {record['samples']} samples alone is known to about "
+              f"{100 / np.sqrt(2 * (record['samples'] - 1)):.0f} %, but both sides rest on the same seeds, so "
+              f"their ratio is known far better.", ""]
     pair_rows = [[str(code), f"{transistor_sigma[k]:.4f}", f"{fitted_sigma[code]:.4f}",
-                  f"{sigma['covariance'][code]:.4f}", f"{np.sqrt(np.mean(difference_paired[:, k] ** 2)):.4f}",
+                  f"{sigma['covariance'][code]:.4f}", f"{mean_paired[k]:.4f}", f"{rms_paired[k]:.4f}",
                   f"{correlation[k]:.3f}"] for k, code in enumerate(benches.MISMATCH_CODES)]
     lines += runs.list_table(["Code", "Transistors, sigma (deg)", f"{record['samples']} fits, sigma (deg)",
-                              "Covariance draw, sigma (deg)", "Fit less transistors, RMS (deg)", "Correlation"],
+                              "Covariance draw, sigma (deg)", "Fit less transistors, mean (deg)",
+                              "Fit less transistors, RMS (deg)", "Correlation"],
                              pair_rows) + [""]
     lines += [f".. image:: {os.path.basename(plot)}", "", ""]
     with open(doc, "w") as handle:
@@ -373,9 +410,9 @@ def report(out, doc, plot):
     axes.set_xlabel("code")
     axes.set_ylabel("phase error sigma (deg)")
     axes.set_xlim(-0.5, schedule.CODES - 0.5)
-    axes.set_ylim(bottom=0)
+    axes.set_ylim(0, 1.4 * max(sigma["independent"].max(), transistor_sigma.max()))
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="upper center", ncol=2)
     axes.set_title(f"Mismatch sigma of each code at tt, commit {record['commit']}", fontsize=9)
     figure.tight_layout()
     figure.savefig(plot)

@@ -29,16 +29,19 @@ def sim(config, bench, corner, out, samples=None, jobs=1, log=None):
     words = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(jobs), "--out", out]
     if samples is not None:
         words += ["--samples", str(samples)]
-    print(f"runs: {' '.join(words)}", flush=True)
-    cpu, start = child_cpu(), time.monotonic()
+    print(f"runs: {' '.join(words)}\n", end="", flush=True)
+    start = time.monotonic()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     with open(log or out + ".log", "w") as handle:
-        result = subprocess.run(words, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(words, stdout=handle, stderr=subprocess.STDOUT)
+        # reap it here, so that its CPU time is its own when several run at once
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.monotonic() - start
-    used = child_cpu() - cpu
-    print(f"runs: exit {result.returncode}, {used:.0f} CPU-s, {seconds:.0f} s", flush=True)
-    if result.returncode != 0:
-        raise MeasureError(f"{' '.join(words)} exited with {result.returncode} (see {log or out + '.log'})")
+    used = usage.ru_utime + usage.ru_stime
+    print(f"runs: {os.path.basename(out)}: exit {process.returncode}, {used:.0f} CPU-s, {seconds:.0f} s\n", end="", flush=True)
+    if process.returncode != 0:
+        raise MeasureError(f"{' '.join(words)} exited with {process.returncode} (see {log or out + '.log'})")
     return {"command": " ".join(words), "cpu_s": round(used, 1), "wall_s": round(seconds, 1)}
 
 
