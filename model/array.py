@@ -74,7 +74,7 @@ def analyse(weights, step, points=POINTS):
     sines = target + np.linspace(-1.0, 1.0, points, endpoint=False)
     magnitude = np.abs(pattern(weights, sines))
 
-    # main lobe: the largest point within half the ideal first-null width of the ideal peak
+    # take the main lobe's peak within half the ideal first-null width of the ideal peak
     near = np.flatnonzero(np.abs(sines - target) <= 1.0 / ELEMENTS)
     peak = int(near[np.argmax(magnitude[near])])
     left, right = magnitude[peak - 1], magnitude[(peak + 1) % points]
@@ -95,7 +95,7 @@ def analyse(weights, step, points=POINTS):
     inside[np.arange(lower, upper + 1) % points] = True
     sidelobe = magnitude[~inside].max()
 
-    # pointing error in angle, with the peak's sine held to the visible region
+    # convert the pointing error to angle, holding the peak's sine to the visible region
     shift = float(wrap_sine(peak_sine - target))
     seen = float(np.clip(target + shift, -1.0, 1.0))
     return {"step": step,
@@ -240,7 +240,7 @@ def report(manifest, corners, ideal, doc, plot):
         handle.write("\n".join(lines).rstrip("\n") + "\n")
     print(f"array: wrote {doc}")
 
-    # pattern at a few steps, tt
+    # plot the pattern at a few steps at tt
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -190,16 +190,16 @@ def sweep(out, jobs, draws, seed):
     difference = deviations(samples, nominal)
     print(f"mismatch: {len(samples)} block-run samples, seeds {min(seeds)} to {max(seeds)}", flush=True)
 
-    # the nominal fit and each sample's own fit
+    # run the nominal fit and each sample's own fit
     folder = os.path.join(out, "draws")
     tasks = [(os.path.join(folder, "nominal"), nominal, vdd)]
-    tasks += [(os.path.join(folder, f"seed{seed_:03d}"), values, vdd) for seed_, values in zip(seeds, samples)]
+    tasks += [(os.path.join(folder, f"seed{sample_seed:03d}"), values, vdd) for sample_seed, values in zip(seeds, samples)]
     fitted = simulate_all(tasks, jobs, "fitted samples")
     nominal_errors = errors_of(fitted[0][0])
     fitted_errors = np.array([errors_of(phasors) for phasors, _ in fitted[1:]])
     unsettled = sum(count for _, count in fitted)
 
-    # draws about the nominal fit
+    # draw about the nominal fit and run each draw
     results = {}
     for method in METHODS:
         vectors = draw(nominal, difference, draws, seed, method)
@@ -244,11 +244,11 @@ def report(out, doc, plot):
     spread = sigmas(difference)
     blocks_run = record["runs"]
     seeds = record["seeds"]
-    transistors = np.array([record["transistors_deg"][str(seed_)] for seed_ in sorted(seeds)])
+    transistors = np.array([record["transistors_deg"][str(sample_seed)] for sample_seed in sorted(seeds)])
     transistor_sigma = transistors.std(axis=0, ddof=1)
     fitted = np.array(record["fitted_errors_deg"])
     fitted_by_seed = dict(zip(seeds, fitted))
-    paired = np.array([fitted_by_seed[seed_][list(benches.MISMATCH_CODES)] for seed_ in sorted(seeds)])
+    paired = np.array([fitted_by_seed[sample_seed][list(benches.MISMATCH_CODES)] for sample_seed in sorted(seeds)])
     sigma = {method: np.array(record["methods"][method]["sigma_deg"]) for method in METHODS}
     worst_code = {method: worst(sigma[method]) for method in METHODS}
     fitted_sigma = fitted.std(axis=0, ddof=1)
@@ -283,15 +283,15 @@ def report(out, doc, plot):
              "fixed seeds.", ""]
     block_commit = blocks_run["commit"]
     run_rows = [
-        ["Nominal fit", blocks_run["nominal"]["command"], block_commit, "1, mismatch off",
+        ["Nominal fit", f"``{blocks_run['nominal']['command']}``", block_commit, "1, mismatch off",
          f"{blocks_run['nominal']['cpu_s']:.0f}", f"{blocks_run['nominal']['wall_s']:.0f}"],
-        ["Block runs with mismatch", blocks_run["blocks"]["command"], block_commit,
+        ["Block runs with mismatch", f"``{blocks_run['blocks']['command']}``", block_commit,
          f"{record['samples']}, seeds {min(seeds)} to {max(seeds)}",
          f"{blocks_run['blocks']['cpu_s']:.0f}", f"{blocks_run['blocks']['wall_s']:.0f}"],
-        ["Transistors' mismatch rows", blocks_run["transistors"]["command"], block_commit,
+        ["Transistors' mismatch rows", f"``{blocks_run['transistors']['command']}``", block_commit,
          f"{record['samples']}, seeds {min(seeds)} to {max(seeds)}",
          f"{blocks_run['transistors']['cpu_s']:.0f}", f"{blocks_run['transistors']['wall_s']:.0f}"],
-        ["Model draws", f"python3 -m model.mismatch sweep --draws {record['draws']} --seed {record['seed']}",
+        ["Model draws", f"``python3 -m model.mismatch sweep --draws {record['draws']} --seed {record['seed']}``",
          record["commit"], f"{len(METHODS)} x {record['draws']} draws and {1 + record['samples']} fits, numpy seed {record['seed']}",
          f"{record['cpu_s']:.0f}", f"{record['wall_s']:.0f}"]]
     lines += runs.list_table(["Step", "Command", "Commit", "Samples", "CPU (s)", "Wall (s)"], run_rows) + [""]
@@ -352,7 +352,7 @@ def report(out, doc, plot):
                               "Sigma, independent draw (deg)", f"Sigma, {record['samples']} fits (deg)",
                               f"Sigma, transistors (deg)"], code_rows) + [""]
 
-    # same seeds, model against transistors
+    # set each seed's fit against its transistor sample
     difference_paired = paired - transistors
     correlation = [float(np.corrcoef(paired[:, k], transistors[:, k])[0, 1]) for k in range(len(benches.MISMATCH_CODES))]
     slope = [float(np.polyfit(transistors[:, k], paired[:, k], 1)[0]) for k in range(len(benches.MISMATCH_CODES))]
@@ -397,7 +397,7 @@ def report(out, doc, plot):
         handle.write("\n".join(lines).rstrip("\n") + "\n")
     print(f"mismatch: wrote {doc}")
 
-    # sigma of each code
+    # plot the sigma of each code
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
