@@ -193,7 +193,8 @@ def sweep(out, jobs, draws, seed):
     # run the nominal fit and each sample's own fit
     folder = os.path.join(out, "draws")
     tasks = [(os.path.join(folder, "nominal"), nominal, vdd)]
-    tasks += [(os.path.join(folder, f"seed{sample_seed:03d}"), values, vdd) for sample_seed, values in zip(seeds, samples)]
+    tasks += [(os.path.join(folder, f"seed{sample_seed:03d}"), values, vdd)
+              for sample_seed, values in zip(seeds, samples)]
     fitted = simulate_all(tasks, jobs, "fitted samples")
     nominal_errors = errors_of(fitted[0][0])
     fitted_errors = np.array([errors_of(phasors) for phasors, _ in fitted[1:]])
