@@ -211,9 +211,10 @@ def report(manifest, corners, ideal, doc, plot):
     rows = []
     for corner in CORNERS:
         picked = corners[corner]["worst"]
+        pointing = picked["pointing_error_deg"]
         off_axis = corners[corner]["worst_off_axis"]["pointing_error_deg"]
         rows.append([corner,
-                     f"{picked['pointing_error_deg']['pointing_error_deg']:.4f} (m = {picked['pointing_error_deg']['step']})",
+                     f"{pointing['pointing_error_deg']:.4f} (m = {pointing['step']})",
                      f"{off_axis['pointing_error_deg']:.4f} (m = {off_axis['step']})",
                      f"{picked['sidelobe_db']['sidelobe_db']:.2f} (m = {picked['sidelobe_db']['step']})",
                      f"{picked['gain_loss_db']['gain_loss_db']:.5f} (m = {picked['gain_loss_db']['step']})"])

@@ -293,7 +293,8 @@ def report(out, doc, plot):
          f"{record['samples']}, seeds {min(seeds)} to {max(seeds)}",
          f"{blocks_run['transistors']['cpu_s']:.0f}", f"{blocks_run['transistors']['wall_s']:.0f}"],
         ["Model draws", f"``python3 -m model.mismatch sweep --draws {record['draws']} --seed {record['seed']}``",
-         record["commit"], f"{len(METHODS)} x {record['draws']} draws and {1 + record['samples']} fits, numpy seed {record['seed']}",
+         record["commit"],
+         f"{len(METHODS)} x {record['draws']} draws and {1 + record['samples']} fits, numpy seed {record['seed']}",
          f"{record['cpu_s']:.0f}", f"{record['wall_s']:.0f}"]]
     lines += runs.list_table(["Step", "Command", "Commit", "Samples", "CPU (s)", "Wall (s)"], run_rows) + [""]
 
@@ -355,7 +356,8 @@ def report(out, doc, plot):
 
     # set each seed's fit against its transistor sample
     difference_paired = paired - transistors
-    correlation = [float(np.corrcoef(paired[:, k], transistors[:, k])[0, 1]) for k in range(len(benches.MISMATCH_CODES))]
+    correlation = [float(np.corrcoef(paired[:, k], transistors[:, k])[0, 1])
+                   for k in range(len(benches.MISMATCH_CODES))]
     slope = [float(np.polyfit(transistors[:, k], paired[:, k], 1)[0]) for k in range(len(benches.MISMATCH_CODES))]
     ratio = [sigma["covariance"][code] / transistor_sigma[k] for k, code in enumerate(benches.MISMATCH_CODES)]
     mean_paired = difference_paired.mean(axis=0)

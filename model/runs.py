@@ -39,7 +39,8 @@ def sim(config, bench, corner, out, samples=None, jobs=1, log=None):
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.monotonic() - start
     used = usage.ru_utime + usage.ru_stime
-    print(f"runs: {os.path.basename(out)}: exit {process.returncode}, {used:.0f} CPU-s, {seconds:.0f} s\n", end="", flush=True)
+    print(f"runs: {os.path.basename(out)}: exit {process.returncode}, {used:.0f} CPU-s, {seconds:.0f} s\n",
+          end="", flush=True)
     if process.returncode != 0:
         raise MeasureError(f"{' '.join(words)} exited with {process.returncode} (see {log or out + '.log'})")
     return {"command": " ".join(words), "cpu_s": round(used, 1), "wall_s": round(seconds, 1)}
