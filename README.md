@@ -113,7 +113,7 @@ with its own verdict line.
 | `make check` | runs the tests, draws the layout and runs every configuration in `signoff/` whole (`signoff run`) |
 | `make headroom` | prints every transistor's least Vds − Vdsat over each code class of a transient at ss_cold and ss_hot, worst first |
 | `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
-| `make model-mismatch` | fits the model to 30 mismatch samples of the block runs at tt, runs it over 32 codes for 1,000 draws of each kind, and writes `doc/model_mismatch.rst` |
+| `make model-mismatch` | fits the model to 30 mismatch samples of the block runs at tt, runs it over 32 codes for 1,000 draws of each kind beside the transistors' own 30 samples, and writes `doc/model_mismatch.rst` |
 | `make array` | runs the model bench at the four corners and writes the eight-element array pattern to `doc/array.rst` |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
