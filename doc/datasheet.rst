@@ -499,18 +499,69 @@ PENDING: the IF tone and the third-order products against input level at tt, wit
 Verilog-A model
 ---------------
 
-The Verilog-A model (``model/tandem_vane.va``, compiled with OpenVAF) is a continuous-time phasor model of
-the element. It forms each unit's output from a weighted sum of its two LO lines, and takes its unit
-amplitudes, phase offsets and tail weights from block runs of the selector core, the bias bank and the sign
-stage at the corner being judged. Use it for array-level runs that are too long for the transistors. The
-specification asks that it agrees with the transistors on the phase of every code within 1.5°.
+The Verilog-A model (``model/tandem_vane.va``, compiled with OpenVAF by ``make model`` into
+``build/model/tandem_vane.osdi``) is a continuous-time phasor model of the LO path, from the LO pins and code
+pins to the sign-stage output. Use it for array-level and statistical runs that are too long for the
+transistors. The subcircuit ``tandem_vane_model`` in ``model/tandem_vane.spice`` wires it up. Each of the 18
+selector units (module ``vane_unit``) is a transconductance on its own pair of LO lines, into a shared load of
+1 kΩ differential. A unit with gain g, phase offset θ and tail weight w drives
 
-PENDING: the model's largest phase difference from the transistors over the 32 codes at each corner, from the
-``model`` bench of ``signoff/tandem_vane.toml`` (row "Verilog-A model against the transistors" above).
+   i = w · g · [sin(22.5° − θ) · v(own pair) + sin θ · v(next pair)] / sin 22.5°
 
-PENDING: the mismatch sigma of the phase error of each of the 32 codes, plotted from ``make model-mismatch``.
+so that a phase offset is formed from the next pair's lines, 22.5° ahead, and needs no delay. The sign stage
+(module ``vane_sign``) applies the straight or the crossed gain and phase, with the quadrature of its input
+taken as its time derivative over the LO's angular frequency. Each LO pin carries the capacitance and
+conductance fitted to the transistors' pins.
 
-PENDING: the pattern of an eight-element array steered by the 32 codes, plotted from ``make array``.
+The parameters come from block runs of the transistors at the corner being judged, made by the ``model``
+bench of ``signoff/tandem_vane.toml`` (``python3 -m model``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - unit gain g and phase offset θ
+     - the element with each selector unit alone (``benches/model_units.sp``), as the selector output over
+       the unit's own line voltage
+   * - tail weight w
+     - the bias bank alone, every unit tail held at the voltage that its pair gives it, as the tail current
+       over 0.2 mA (``benches/model_bias.sp``)
+   * - sign-stage gains and phases
+     - the same unit run at code 0 and code 16, as the sign-stage output over the selector output
+   * - LO pin load
+     - the same unit run, from the drop across each 100 Ω source
+
+The same bench then runs the transistors and the model over the 32 codes, and the row "Verilog-A model
+against the transistors" in the table above gives the largest per-code phase difference, with the common
+offset removed, at each corner. The model's own amplitude spread is held to 1.0 dB by a row of the project's
+own, so that a slip in a block that the model is fitted to shows in a figure of the model. The bench prints the
+transistors' spread beside it.
+
+The model carries the 32-code mismatch sweep (``make model-mismatch``, *Model mismatch sweep*). Its parameter
+spreads come from 30 fixed-seed block runs at tt, and 1,000 parameter sets drawn from them with their own
+covariance give the sigma of every code's phase error. The worst code is code 13 at 0.049°, against the
+specification's 1.5°, and at the four codes that the transistors' mismatch rows run, the model's sigma is
+1.06 to 1.25 times the transistors' (``make model-mismatch`` at commit bc36951).
+
+.. figure:: model_mismatch.png
+   :width: 80%
+
+   Mismatch sigma of the phase error of each code, from the model with 1,000 parameter sets drawn with the
+   block runs' own covariance, against the transistors' 30-sample mismatch rows. Source: model, fitted to the
+   extracted core. Run: ``make model-mismatch`` at commit bc36951, tt.
+
+With the model's per-code phase and amplitude, an eight-element array at half-wavelength spacing steered by
+the 32 codes points within 0.051° of the ideal 5-bit array at every steering angle short of endfire (within
+0.19° at endfire, where the pattern is flat), holds
+its peak sidelobe within 0.18 dB of the ideal 12.80 dB, and loses at most 0.00004 dB of gain, at each of the
+four corners (``make array`` at commit 86a3275, *Eight-element array pattern*).
+
+.. figure:: array.png
+   :width: 80%
+
+   Pattern of the eight-element array at tt for three steering steps, model against the ideal 5-bit array,
+   and their difference. Source: model, fitted to the extracted core. Run: ``make array`` at commit 86a3275.
 
 Making this datasheet
 ---------------------
