@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff sweep stimulus headroom crossings layout extract layout-image lock clean
+.PHONY: check test signoff sweep stimulus headroom crossings linearity enable-step layout extract layout-image lock clean
 
 check: test layout signoff
 
@@ -47,6 +47,14 @@ headroom: $(VENV)/.ready
 crossings: $(VENV)/.ready
 	python3 -m measure.crossings run -j 3
 	python3 -m measure.crossings table
+
+linearity: $(VENV)/.ready
+	python3 -m measure.linearity run -j 3
+	python3 -m measure.linearity table
+
+enable-step: $(VENV)/.ready
+	python3 -m measure.enable_step run -j 3
+	python3 -m measure.enable_step table
 
 layout:
 	$(PYTHON_EXE) layout/selector_core.py

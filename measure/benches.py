@@ -4,7 +4,7 @@ import numpy as np
 
 from . import schedule
 from .phasor import (MeasureError, code_errors, fit, peak_to_peak_deg, phase_deg, settling, spread_db,
-                     tone, window_tone, worst)
+                     tone, window_tone, worst, wrap_deg)
 from .raw import vector
 
 LO_PINS = [f"v(lo{k})" for k in range(16)]
@@ -134,6 +134,15 @@ def if_leakage(waves):
             ("if_on_mv", 1e3 * on), ("if_off_uv", 1e6 * off)] + settling([on_window])
 
 
+def available_dbm(amplitude):
+    """Available power of a source of this open-circuit peak amplitude, behind the RF source resistance."""
+    return float(10 * np.log10(amplitude ** 2 / (8 * schedule.SOURCE_OHM) / 1e-3))
+
+
+def rms_dbv(amplitude):
+    return float(20 * np.log10(amplitude / np.sqrt(2)))
+
+
 def two_tone(waves):
     time, output = _if_wave(waves)
     start, stop = schedule.tone_window()
@@ -149,12 +158,57 @@ def two_tone(waves):
     if min(amplitudes[f] for f in products) <= 0 or rf <= 0:
         raise MeasureError("a two-tone product reads exactly zero")
 
-    lower_iip3 = schedule.TONE_DBM + 10 * np.log10(amplitudes[lower] / amplitudes[im_lower])
-    upper_iip3 = schedule.TONE_DBM + 10 * np.log10(amplitudes[upper] / amplitudes[im_upper])
+    # take the tone level from the source itself, so it always matches the deck
+    sources = fit(time, vector(waves, "v(rf_drive)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ])
+    levels = [available_dbm(abs(sources[f])) if abs(sources[f]) > 0 else -np.inf for f in sources]
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("an RF source tone reads exactly zero")
+    if abs(levels[0] - levels[1]) > 0.01:
+        raise MeasureError(f"the two RF tones differ, {levels[0]:.3f} dBm and {levels[1]:.3f} dBm")
+    tone_dbm = levels[0]
+
+    lower_iip3 = tone_dbm + 10 * np.log10(amplitudes[lower] / amplitudes[im_lower])
+    upper_iip3 = tone_dbm + 10 * np.log10(amplitudes[upper] / amplitudes[im_upper])
     return [("iip3_dbm", min(lower_iip3, upper_iip3)),
             ("iip3_lower_dbm", lower_iip3), ("iip3_upper_dbm", upper_iip3),
             ("conversion_gain_db", 20 * np.log10(amplitudes[lower] / rf)),
-            ("if_50mhz_mv", 1e3 * amplitudes[lower]), ("rf_in_mv", 1e3 * rf)] + settling(windows)
+            ("if_50mhz_mv", 1e3 * amplitudes[lower]), ("rf_in_mv", 1e3 * rf),
+            ("tone_dbm", tone_dbm),
+            ("if_50mhz_dbv", rms_dbv(amplitudes[lower])),
+            ("im3_40mhz_dbv", rms_dbv(amplitudes[im_lower])),
+            ("im3_70mhz_dbv", rms_dbv(amplitudes[im_upper])),
+            ("im3_dbv", rms_dbv(max(amplitudes[im_lower], amplitudes[im_upper])))] + settling(windows)
+
+
+def enable_step(waves):
+    """Phase and amplitude step of each LO pin as enable falls, code 0 held.
+
+    The step is taken to the last window. The drift is the phase change from the early window to the last."""
+    time = vector(waves, "time")
+    windows = schedule.enable_windows()
+    figures, checked, phase_steps, amplitude_steps, drifts = [], [], [], [], []
+    for line, pin in enumerate(LO_PINS):
+        wave = vector(waves, pin)
+        before, early, after = (window_tone(time, wave, schedule.LO_HZ, *windows[name], label=f"{pin}, {name}")
+                                for name in ("enabled", "disabled_early", "disabled"))
+        checked += [before, early, after]
+        phase_steps.append(float(wrap_deg(phase_deg(after.amplitude) - phase_deg(before.amplitude))))
+        amplitude_steps.append(float(20 * np.log10(abs(after.amplitude) / abs(before.amplitude))))
+        drifts.append(float(wrap_deg(phase_deg(after.amplitude) - phase_deg(early.amplitude))))
+        figures += [(f"phase_step_lo{line}_deg", phase_steps[-1]),
+                    (f"amplitude_step_lo{line}_db", amplitude_steps[-1]),
+                    (f"drift_lo{line}_deg", drifts[-1]),
+                    (f"amplitude_lo{line}_mv", 1e3 * abs(before.amplitude))]
+
+    # worst line of each
+    worst_phase_line, worst_phase = worst(phase_steps)
+    worst_amplitude_line, worst_amplitude = worst(amplitude_steps)
+    worst_drift_line, worst_drift = worst(drifts)
+    figures += [("phase_step_max_deg", abs(worst_phase)), ("phase_step_worst_line", worst_phase_line),
+                ("amplitude_step_max_db", abs(worst_amplitude)),
+                ("amplitude_step_worst_line", worst_amplitude_line),
+                ("drift_max_deg", abs(worst_drift)), ("drift_worst_line", worst_drift_line)]
+    return figures + settling(checked)
 
 
 BENCHES = {
@@ -163,4 +217,5 @@ BENCHES = {
     "if_sweep": if_sweep,
     "if_leakage": if_leakage,
     "two_tone": two_tone,
+    "enable_step": enable_step,
 }

@@ -25,7 +25,6 @@ LEAK_SLOT = LEAK_SETTLE + IF_WINDOW
 # two_tone
 TONE_SETTLE = 20e-9
 TONE_WINDOW = 100e-9
-TONE_DBM = -30.0
 SOURCE_OHM = 50.0
 
 # headroom: code 1, code 0, then the sign step to code 16
@@ -35,6 +34,14 @@ HEADROOM_LEAD = 60e-9
 HEADROOM_SLOT = 3e-9
 HEADROOM_PERIODS = 2
 HEADROOM_CODES = (1, 0, 16)
+
+# enable_step: code 0, then enable low with code 0 still applied
+# The LO pins still creep by about 0.01 deg for each doubling of the time after the fall, as the floating
+# unit sources charge, so the step is taken twice and the later window gives the step.
+ENABLE_FALL = 20e-9
+ENABLE_EARLY = 100e-9
+ENABLE_END = 400e-9
+ENABLE_PERIODS = 10
 
 
 def phase_window(code):
@@ -72,11 +79,19 @@ def headroom_classes():
     }
 
 
-def pins(code):
+def enable_windows():
+    """LO pin windows of the enable step as {name: (start, stop)}, each ending a settled stretch."""
+    length = ENABLE_PERIODS / LO_HZ
+    return {"enabled": (ENABLE_FALL - length, ENABLE_FALL),
+            "disabled_early": (ENABLE_EARLY - length, ENABLE_EARLY),
+            "disabled": (ENABLE_END - length, ENABLE_END)}
+
+
+def pins(code, enable=1):
     """Levels of the code pins for code 0..31, or None for every tail off."""
     levels = {f"en_{unit}{pair}": 0 for unit in "ab" for pair in range(9)}
     levels["sign"] = 0
-    levels["enable"] = 1
+    levels["enable"] = enable
     if code is None:
         return levels
     levels["sign"] = (code >> 4) & 1

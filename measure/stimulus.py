@@ -9,12 +9,12 @@ PIN_ORDER = [f"en_a{pair}" for pair in range(9)] + [f"en_b{pair}" for pair in ra
 
 
 def sequence(slots):
-    """Rows of (start time, code or None) to PWL text for every code pin."""
+    """Rows of (start time, code or None[, enable]) to PWL text for every code pin."""
     lines = []
     for pin in PIN_ORDER:
-        points = [(0.0, schedule.pins(slots[0][1])[pin])]
-        for start, code in slots[1:]:
-            level = schedule.pins(code)[pin]
+        points = [(0.0, schedule.pins(*slots[0][1:])[pin])]
+        for start, *state in slots[1:]:
+            level = schedule.pins(*state)[pin]
             if level != points[-1][1]:
                 points.append((start, points[-1][1]))
                 points.append((start + schedule.EDGE, level))
@@ -38,6 +38,8 @@ def sweeps():
         "leakage_codes": ("code 0, then every tail off",
                           [(0.0, 0), (schedule.LEAK_SLOT, None)]),
         "code0": ("code 0 held", [(0.0, 0)]),
+        "enable_step": (f"code 0, enable low from {schedule.ENABLE_FALL * 1e9:g} ns",
+                        [(0.0, 0), (schedule.ENABLE_FALL, 0, 0)]),
         "headroom_codes": ("code 1 for 63 ns, code 0 for 3 ns, then the sign step to code 16",
                            [(0.0, schedule.HEADROOM_CODES[0])]
                            + [(schedule.HEADROOM_LEAD + slot * schedule.HEADROOM_SLOT, code)

@@ -2,6 +2,8 @@ import numpy as np
 import pytest
 
 from measure import benches, schedule
+from measure.phasor import MeasureError
+from measure.raw import RawFileError
 
 
 def if_waves(step_deg, bump=None):
@@ -33,14 +35,17 @@ def test_if_error_names_the_bad_code(code):
     assert figures["if_phase_error_max_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.02)
 
 
-def two_tone_waves(im_lower, im_upper, decay=None):
+def two_tone_waves(im_lower, im_upper, decay=None, tone_dbm=-30.0, second_dbm=None, fundamental=0.01):
     time = np.arange(0, 121e-9, 2e-12)
-    fundamental = 0.01
     envelope = 1.0 if decay is None else 1 + 0.2 * np.exp(-time / decay)
     wave = (fundamental * envelope * np.cos(2 * np.pi * 50e6 * time) + fundamental * np.cos(2 * np.pi * 60e6 * time)
             + im_lower * np.cos(2 * np.pi * 40e6 * time) + im_upper * np.cos(2 * np.pi * 70e6 * time))
-    rf = 0.01 * np.cos(2 * np.pi * schedule.RF_HZ * time) + 0.01 * np.cos(2 * np.pi * schedule.RF2_HZ * time)
-    return {"time": time, "v(if_p)": 1 + wave / 2, "v(if_n)": 1 - wave / 2, "v(rf_in)": rf}
+    # open-circuit source peak for each tone's available power into 50 ohm
+    peaks = [np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) for level in (tone_dbm, second_dbm or tone_dbm)]
+    drive = (peaks[0] * np.cos(2 * np.pi * schedule.RF_HZ * time)
+             + peaks[1] * np.cos(2 * np.pi * schedule.RF2_HZ * time + 1.0))
+    rf = 0.5 * drive
+    return {"time": time, "v(if_p)": 1 + wave / 2, "v(if_n)": 1 - wave / 2, "v(rf_in)": rf, "v(rf_drive)": drive}
 
 
 @pytest.mark.parametrize("lower,upper", [(1e-4, 1e-5), (1e-5, 1e-4)])
@@ -130,3 +135,90 @@ def test_mismatch_reports_the_four_codes():
     assert set(figures) == {"error_code1_deg", "error_code10_deg", "error_code19_deg", "error_code28_deg",
                             "sample_error_max_deg", "unsettled_windows", "settle_step_max_deg",
                             "settle_step_max_db"}
+
+
+@pytest.mark.parametrize("tone_dbm", [-40.0, -20.0])
+def test_two_tone_reads_level_from_source(tone_dbm):
+    figures = dict(benches.two_tone(two_tone_waves(1e-4, 1e-5, tone_dbm=tone_dbm)))
+
+    # IM3 40 dB below the IF tone puts IIP3 20 dB above the tone; a level read from rf_in would be 6 dB low
+    assert figures["tone_dbm"] == pytest.approx(tone_dbm, abs=0.001)
+    assert figures["iip3_dbm"] == pytest.approx(tone_dbm + 20.0, abs=0.01)
+    assert figures["if_50mhz_dbv"] == pytest.approx(20 * np.log10(0.01 / np.sqrt(2)), abs=0.01)
+
+
+@pytest.mark.parametrize("lower,upper", [(1e-4, 1e-5), (1e-5, 1e-4)])
+def test_im3_takes_larger_product_in_both_orders(lower, upper):
+    figures = dict(benches.two_tone(two_tone_waves(lower, upper)))
+    assert figures["im3_dbv"] == pytest.approx(20 * np.log10(1e-4 / np.sqrt(2)), abs=0.01)
+    assert figures["im3_40mhz_dbv"] == pytest.approx(20 * np.log10(lower / np.sqrt(2)), abs=0.01)
+    assert figures["im3_70mhz_dbv"] == pytest.approx(20 * np.log10(upper / np.sqrt(2)), abs=0.01)
+
+
+def test_two_tone_without_source_fails():
+    waves = two_tone_waves(1e-4, 1e-4)
+    del waves["v(rf_drive)"]
+    with pytest.raises(RawFileError):
+        benches.two_tone(waves)
+
+
+def test_two_tone_unequal_tones_fail():
+    with pytest.raises(MeasureError, match="differ"):
+        benches.two_tone(two_tone_waves(1e-4, 1e-4, tone_dbm=-30.0, second_dbm=-29.0))
+
+
+def enable_waves(steps_deg, gains_db=None, creep_line=None):
+    time = np.arange(0, schedule.ENABLE_END + 1e-12, 25e-12)
+    fall = schedule.ENABLE_FALL
+    waves = {"time": time}
+    for k in range(16):
+        after = time > fall + 1e-9
+        phase = np.radians(22.5 * k) + np.where(after, np.radians(steps_deg[k]), 0.0)
+        gain = np.where(after, 10 ** ((gains_db[k] if gains_db else 0.0) / 20), 1.0)
+        if k == creep_line:
+            # a line still moving by a whole degree across the last window
+            phase = phase + np.where(time > schedule.ENABLE_END - 5e-9,
+                                     np.radians((time - schedule.ENABLE_END + 5e-9) / 5e-9 * 1.0), 0.0)
+        waves[f"v(lo{k})"] = 1.4 + 0.25 * gain * np.sin(2 * np.pi * schedule.LO_HZ * time + phase)
+    return waves
+
+
+@pytest.mark.parametrize("first,second", [(0.8, -0.3), (0.3, -0.8)])
+def test_enable_step_picks_worst_line_in_both_orders(first, second):
+    steps = np.full(16, 0.5)
+    steps[3], steps[12] = first, second
+    gains = [0.0] * 16
+    gains[5] = -0.1
+    figures = dict(benches.enable_step(enable_waves(steps, gains)))
+    worst_line = 3 if abs(first) > abs(second) else 12
+    assert figures["phase_step_worst_line"] == worst_line
+    assert figures["phase_step_max_deg"] == pytest.approx(0.8, abs=0.002)
+
+    # a lead reads positive, and amplitude in dB, not in amplitude ratio or power
+    assert figures["phase_step_lo3_deg"] == pytest.approx(first, abs=0.002)
+    assert figures["phase_step_lo0_deg"] == pytest.approx(0.5, abs=0.002)
+    assert figures["amplitude_step_worst_line"] == 5
+    assert figures["amplitude_step_lo5_db"] == pytest.approx(-0.1, abs=1e-3)
+    assert figures["drift_max_deg"] < 1e-3
+    assert figures["unsettled_windows"] == 0
+
+
+def test_enable_step_counts_creeping_line():
+    figures = dict(benches.enable_step(enable_waves(np.full(16, 0.5), creep_line=9)))
+    assert figures["unsettled_windows"] == 1
+    assert figures["drift_worst_line"] == 9
+    assert figures["phase_step_worst_line"] == 9
+
+
+def test_enable_step_without_a_pin_fails():
+    waves = enable_waves(np.full(16, 0.5))
+    del waves["v(lo7)"]
+    with pytest.raises(RawFileError):
+        benches.enable_step(waves)
+
+
+def test_enable_step_short_run_fails():
+    waves = enable_waves(np.full(16, 0.5))
+    inside = waves["time"] < schedule.ENABLE_END - 50e-9
+    with pytest.raises(MeasureError, match="not inside the run"):
+        benches.enable_step({name: values[inside] for name, values in waves.items()})

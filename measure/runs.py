@@ -1,0 +1,116 @@
+"""Runs of signoff sim outside the sign-off"""
+
+import json
+import os
+import re
+import subprocess
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+POINTS = re.compile(r"Transient timepoints\s*=\s*([0-9]+)")
+ERROR = re.compile(r"error|fail|abort", re.I)
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "signoff"],
+                           capture_output=True, text=True).stdout.strip()
+    return (head or "unknown") + (" with uncommitted changes" if dirty else "")
+
+
+def run_all(todo, jobs, out, config, label):
+    """Run each entry's command, at most jobs at once, and keep a manifest in out/runs.json.
+
+    Each entry is a dict with at least name and command (a list of words); its exit code is added."""
+    os.makedirs(out, exist_ok=True)
+    todo = list(todo)
+    manifest = {"commit": commit(), "config": config, "runs": []}
+    active = []
+    print(f"{label}: {len(todo)} runs, {jobs} at a time, commit {manifest['commit']}")
+
+    # keep at most jobs runs going
+    while todo or active:
+        while todo and len(active) < jobs:
+            entry = dict(todo.pop(0))
+            log = open(os.path.join(out, f"{entry['name']}.log"), "w")
+            print(f"{label}: start {entry['name']}")
+            process = subprocess.Popen(entry["command"], stdout=log, stderr=subprocess.STDOUT)
+            entry["command"] = " ".join(entry["command"])
+            active.append((process, log, entry))
+        pid, _ = os.wait()
+        for item in list(active):
+            process, log, entry = item
+            if process.pid != pid:
+                continue
+            process.returncode = None
+            process.wait()
+            log.close()
+            entry["exit"] = process.returncode
+            manifest["runs"].append(entry)
+            active.remove(item)
+            write_manifest(manifest, out)
+            print(f"{label}: {entry['name']} exit {process.returncode}, {len(todo) + len(active)} to go")
+
+    write_manifest(manifest, out)
+    print(f"{label}: wrote {out}/runs.json")
+    return manifest
+
+
+def write_manifest(manifest, out):
+    with open(os.path.join(out, "runs.json"), "w") as handle:
+        json.dump(manifest, handle, indent=1)
+
+
+def read_manifest(out):
+    path = os.path.join(out, "runs.json")
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def read_run(entry, bench, wanted):
+    """Figures of one run, its CPU seconds and timepoints, and what went wrong, if anything.
+
+    A run whose measurement printed every wanted figure counts, whatever its exit, because a row of the
+    sign-off that misses also ends signoff sim with a non-zero exit. The figures are then judged by the caller."""
+    folder = os.path.join(entry["out"], "spec", bench)
+    logs = []
+    if os.path.isdir(folder):
+        logs = [os.path.join(folder, sub, "run.log") for sub in sorted(os.listdir(folder))
+                if os.path.isfile(os.path.join(folder, sub, "run.log"))]
+    posts = [os.path.join(os.path.dirname(path), "post.log") for path in logs]
+    figures, cpu, points = {}, None, None
+    for path in logs + [post for post in posts if os.path.isfile(post)]:
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = FIGURE.match(line)
+                if match:
+                    try:
+                        figures[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+                match = CPU.search(line)
+                if match:
+                    cpu = float(match.group(1))
+                match = POINTS.search(line)
+                if match:
+                    points = int(match.group(1))
+
+    missing = [name for name in wanted if name not in figures]
+    problem = None
+    if len(logs) != 1:
+        problem = f"exit {entry.get('exit')}, {len(logs)} run logs under {folder}; {last_error(entry, logs + posts)}"
+    elif missing:
+        problem = f"exit {entry.get('exit')}, no {', '.join(missing)}; {last_error(entry, logs + posts)}"
+    return figures, cpu, points, problem
+
+
+def last_error(entry, logs):
+    lines = []
+    for path in [os.path.join(os.path.dirname(entry["out"]), entry["name"] + ".log")] + logs:
+        if os.path.isfile(path):
+            with open(path, errors="replace") as handle:
+                lines += [line.strip() for line in handle
+                          if ERROR.search(line) and not line.lower().startswith("warning")]
+    return lines[-1] if lines else "no error message"

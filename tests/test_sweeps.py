@@ -1,0 +1,111 @@
+import json
+
+import pytest
+
+from conftest import ROOT
+from measure import enable_step, linearity
+
+
+def fake_run(out, name, bench, corner, exit_code, post):
+    folder = out / name / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\nTransient timepoints = 100\n")
+    (folder / "post.log").write_text(post)
+    (out / f"{name}.log").write_text("" if exit_code == 0 else "error: the post of bench exited with 1\n")
+    return {"name": name, "out": str(out / name), "command": f"signoff sim {bench}", "exit": exit_code}
+
+
+def two_tone_post(level, tone_slope=1.0, product_slope=3.0, read_level=None):
+    tone = -40.0 + tone_slope * (level + 30)
+    product = -110.0 + product_slope * (level + 30)
+    return "\n".join([f"tone_dbm = {level if read_level is None else read_level}",
+                      f"if_50mhz_dbv = {tone}", f"im3_40mhz_dbv = {product - 1}", f"im3_70mhz_dbv = {product}",
+                      f"im3_dbv = {product}", "conversion_gain_db = 5.0",
+                      f"iip3_dbm = {level + (tone - product) / 2}", "unsettled_windows = 0"]) + "\n"
+
+
+def write_linearity(tmp_path, posts):
+    out = tmp_path / "out"
+    entries = [fake_run(out, linearity.run_name(level), "two_tone", "tt", 0 if post else 1,
+                        post or "measure: error: raw file is truncated\n")
+               for level, post in posts.items()]
+    (out / "runs.json").write_text(json.dumps({"commit": "abc1234", "config": linearity.CONFIG, "runs": entries}))
+    doc = tmp_path / "linearity.rst"
+    status = linearity.table(out=str(out), doc=str(doc))
+    return status, doc.read_text()
+
+
+def test_linearity_slopes_are_one_and_three(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    status, text = write_linearity(tmp_path, {level: two_tone_post(level) for level in linearity.LEVELS_DBM})
+    assert status == 0
+    assert "slope of 1.000 dB/dB" in text
+    assert "slope of 3.000 dB/dB" in text
+
+    # lines of -40 + (P + 30) and -110 + 3 (P + 30) meet at P = 5
+    assert "meet at 5.00 dBm a tone" in text
+
+
+def test_linearity_slope_catches_a_square_law(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    posts = {level: two_tone_post(level, product_slope=2.0) for level in linearity.LEVELS_DBM}
+    status, text = write_linearity(tmp_path, posts)
+    assert "slope of 2.000 dB/dB" in text
+
+
+def test_linearity_lists_failed_and_missing_runs(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    posts = {level: two_tone_post(level) for level in linearity.LEVELS_DBM[:-1]}
+    posts[linearity.LEVELS_DBM[0]] = ""
+    status, text = write_linearity(tmp_path, posts)
+    assert status == 1
+    assert f"failed: ``{linearity.run_name(linearity.LEVELS_DBM[0])}``, exit 1" in text
+    assert "raw file is truncated" in text
+    assert f"failed: ``{linearity.run_name(linearity.LEVELS_DBM[-1])}``, planned but never run" in text
+
+
+def test_linearity_refuses_a_level_that_disagrees(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    posts = {level: two_tone_post(level) for level in linearity.LEVELS_DBM}
+    posts[-20.0] = two_tone_post(-20.0, read_level=-30.0)
+    status, text = write_linearity(tmp_path, posts)
+    assert status == 1
+    assert "ran at -30.000 dBm a tone, not the -20 dBm asked for" in text
+
+
+def test_linearity_signoff_level_runs_without_override():
+    assert "--at" not in linearity.command(linearity.SIGNOFF_DBM, "out")
+    assert linearity.command(-40.0, "out")[-2:] == ["--at", "tone_dbm=-40"]
+
+
+def test_linearity_no_runs_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert linearity.table(out=str(tmp_path), doc=str(tmp_path / "linearity.rst")) == 1
+
+
+def enable_post(worst_line, step):
+    lines = []
+    for line in range(16):
+        lines += [f"phase_step_lo{line}_deg = {step if line == worst_line else 0.45}",
+                  f"amplitude_step_lo{line}_db = 0.001", f"drift_lo{line}_deg = 0.01"]
+    lines += [f"phase_step_max_deg = {abs(step)}", f"phase_step_worst_line = {worst_line}",
+              "amplitude_step_max_db = 0.001", "amplitude_step_worst_line = 0", "drift_max_deg = 0.01",
+              "drift_worst_line = 0", "unsettled_windows = 0", "settle_step_max_deg = 0.002",
+              "settle_step_max_db = 0.0001"]
+    return "\n".join(lines) + "\n"
+
+
+def test_enable_step_table(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    entries = [fake_run(out, enable_step.run_name("tt"), "enable_step", "tt", 0, enable_post(8, 0.512)),
+               fake_run(out, enable_step.run_name("ss_cold"), "enable_step", "ss_cold", 1,
+                        "measure: error: v(lo3), disabled: no signal at 2.4e+09 Hz\n")]
+    (out / "runs.json").write_text(json.dumps({"commit": "abc1234", "config": enable_step.CONFIG, "runs": entries}))
+    doc = tmp_path / "enable_step.rst"
+    assert enable_step.table(out=str(out), doc=str(doc)) == 1
+    text = doc.read_text()
+    assert "- 0.512 (lo8)" in text
+    assert "failed: ``enable_step_ss_cold``, exit 1" in text
+    assert "no signal at 2.4e+09 Hz" in text
+    assert "failed: ``enable_step_ff_hot``, planned but never run" in text

@@ -113,6 +113,8 @@ with its own verdict line.
 | `make check` | runs the tests, draws the layout and runs every configuration in `signoff/` whole (`signoff run`) |
 | `make headroom` | prints every transistor's least Vds − Vdsat over each code class of a transient at ss_cold and ss_hot, worst first |
 | `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
+| `make linearity` | runs `two_tone` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
+| `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
 | `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
