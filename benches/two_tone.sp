@@ -6,9 +6,8 @@ tandem_vane two-tone, code 0
 * two tones, tone_dbm available each from 50 ohm
 * The measurement reads the level back from v(rf_drive), so a run with --at tone_dbm is measured at its own level.
 .param tone_dbm=-30
-.param tone_peak={sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
-vrf rf_drive rf_tone2 sin(0 {tone_peak} 2.45g)
-vrf2 rf_tone2 vss sin(0 {tone_peak} 2.46g)
+vrf rf_drive rf_tone2 sin(0 {sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))} 2.45g)
+vrf2 rf_tone2 vss sin(0 {sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))} 2.46g)
 
 .option num_threads=1 klu abstol=1e-10
 .save time v(if_p) v(if_n) v(rf_in) v(rf_drive)
