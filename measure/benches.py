@@ -145,7 +145,10 @@ def rms_dbv(amplitude):
 
 def two_tone(waves):
     time, output = _if_wave(waves)
-    start, stop = schedule.tone_window()
+    start, stop = schedule.tone_window(float(time[-1]))
+    if start < schedule.TONE_SETTLE - 1e-12:
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, too short to settle "
+                           f"{schedule.TONE_SETTLE * 1e9:g} ns and measure {schedule.TONE_WINDOW * 1e9:g} ns")
     lower, upper = schedule.IF_HZ, schedule.RF2_HZ - schedule.LO_HZ
     im_lower, im_upper = 2 * lower - upper, 2 * upper - lower
     products = [im_lower, lower, upper, im_upper]
@@ -159,7 +162,9 @@ def two_tone(waves):
         raise MeasureError("a two-tone product reads exactly zero")
 
     # take the tone level from the source itself, so it always matches the deck
-    sources = fit(time, vector(waves, "v(rf_drive)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ])
+    # Fit the source on its own time points, because interpolating 2.45 GHz between 2 ps points reads
+    # about 0.0007 dB low.
+    sources = fit(time, vector(waves, "v(rf_drive)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ], step=None)
     levels = [available_dbm(abs(sources[f])) if abs(sources[f]) > 0 else -np.inf for f in sources]
     if not np.all(np.isfinite(levels)):
         raise MeasureError("an RF source tone reads exactly zero")

@@ -8,33 +8,43 @@ import numpy as np
 
 from . import runs
 
-CONFIG = "signoff/tandem_vane.toml"
-BENCH = "two_tone"
+CONFIG = "benches/linearity.toml"
+SIGNOFF_CONFIG = "signoff/tandem_vane.toml"
 CORNER = "tt"
 OUT = "build/sweeps/linearity"
 DOC = "doc/linearity.rst"
 LEVELS_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0)
 SIGNOFF_DBM = -30.0
 LEVEL_TOLERANCE_DB = 0.01
+# benches as (name, what it is)
+BENCHES = (("two_tone", "the sign-off's bench, measured from 20 ns to 120 ns"),
+           ("two_tone_settled", "the same deck run to 220 ns, measured from 120 ns to 220 ns"))
 WANTED = ("tone_dbm", "if_50mhz_dbv", "im3_40mhz_dbv", "im3_70mhz_dbv", "im3_dbv", "conversion_gain_db",
           "iip3_dbm", "unsettled_windows")
 
 
-def run_name(level):
-    return f"{BENCH}_{CORNER}_{'m' if level < 0 else 'p'}{abs(level):g}dbm"
+def run_name(bench, level):
+    return f"{bench}_{CORNER}_{'m' if level < 0 else 'p'}{abs(level):g}dbm"
 
 
-def command(level, out):
-    # The sign-off's own level runs without --at, so that run is the sign-off's bench as it stands.
-    words = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "-j", "1", "--out", out]
+def command(bench, level, out):
+    # The deck's own level runs without --at, so the sign-off's bench at that level runs as it stands.
+    config = SIGNOFF_CONFIG if bench == "two_tone" else CONFIG
+    words = ["signoff", "sim", config, bench, "--corner", CORNER, "-j", "1", "--out", out]
     if level != SIGNOFF_DBM:
         words += ["--at", f"tone_dbm={level:g}"]
     return words
 
 
 def planned(out=OUT):
-    return [{"name": run_name(level), "level": level, "out": os.path.join(out, run_name(level)),
-             "command": command(level, os.path.join(out, run_name(level)))} for level in LEVELS_DBM]
+    """Every run, the longer bench first."""
+    found = []
+    for bench, _ in reversed(BENCHES):
+        for level in LEVELS_DBM:
+            folder = os.path.join(out, run_name(bench, level))
+            found.append({"name": run_name(bench, level), "bench": bench, "level": level, "out": folder,
+                          "command": command(bench, level, folder)})
+    return found
 
 
 def slope_fit(levels, values):
@@ -47,19 +57,19 @@ def slope_fit(levels, values):
     return float(slope), float(intercept)
 
 
-def collect(manifest):
-    """Rows of every planned level as dicts, and the failures as (name, reason)."""
+def collect(manifest, bench):
+    """Rows of every planned level of one bench as dicts, and the failures as (name, reason)."""
     entries = {entry["name"]: entry for entry in manifest["runs"]}
     rows, failures = [], []
     for level in LEVELS_DBM:
-        name = run_name(level)
+        name = run_name(bench, level)
         row = {"name": name, "level": level, "figures": None, "cpu": None, "points": None, "exit": None}
         entry = entries.get(name)
         if entry is None:
             failures.append((name, "planned but never run"))
             rows.append(row)
             continue
-        figures, cpu, points, problem = runs.read_run(entry, BENCH, WANTED)
+        figures, cpu, points, problem = runs.read_run(entry, bench, WANTED)
         row.update(cpu=cpu, points=points, exit=entry.get("exit"), command=entry["command"])
         if problem is None and abs(figures["tone_dbm"] - level) > LEVEL_TOLERANCE_DB:
             problem = f"the deck ran at {figures['tone_dbm']:.3f} dBm a tone, not the {level:g} dBm asked for"
@@ -94,15 +104,51 @@ def local_slopes(rows):
     return slopes
 
 
+def series(bench, about, rows):
+    """Figures, slopes and fit of one bench as document lines."""
+    tone, product, crossing = fits(rows)
+    lines = [about[0].upper() + about[1:] + ".", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Tone level (dBm)", "     - IF tone (dBV)", "     - IM3, 40 MHz (dBV)", "     - IM3, 70 MHz (dBV)",
+             "     - IM3, worse side (dBV)", "     - Conversion gain (dB)", "     - IIP3 (dBm)",
+             "     - Unsettled windows"]
+    for row in rows:
+        figures = row["figures"]
+        lines.append(f"   * - {row['level']:g}")
+        if figures is None:
+            lines += ["     - failed"] * 7
+            continue
+        for key in ("if_50mhz_dbv", "im3_40mhz_dbv", "im3_70mhz_dbv", "im3_dbv", "conversion_gain_db", "iip3_dbm"):
+            lines.append(f"     - {figures[key]:.2f}")
+        unsettled = figures["unsettled_windows"]
+        lines.append(f"     - {unsettled:.0f}{' (miss)' if unsettled > 0 else ''}")
+    lines.append("")
+    if tone and product:
+        meet = (f"The two lines meet at {crossing:.2f} dBm a tone." if crossing is not None
+                else "The two lines are parallel and never meet.")
+        lines += [f"A least-squares line through every level that ran gives the IF tone a slope of {tone[0]:.3f} dB/dB",
+                  f"and the worse third-order product a slope of {product[0]:.3f} dB/dB. {meet}", "",
+                  ".. list-table:: Slopes between neighbouring levels", "   :header-rows: 1", "",
+                  "   * - Levels (dBm)", "     - IF tone (dB/dB)", "     - IM3, worse side (dB/dB)"]
+        for low, high, tone_slope, product_slope in local_slopes(rows):
+            lines += [f"   * - {low:.0f} to {high:.0f}", f"     - {tone_slope:.3f}", f"     - {product_slope:.3f}"]
+    else:
+        lines.append("No slope was fitted, because fewer than three levels gave figures.")
+    return lines
+
+
 def table(out=OUT, doc=DOC):
     manifest = runs.read_manifest(out)
     if manifest is None:
         print(f"linearity: error: no {out}/runs.json; run make linearity first", file=sys.stderr)
         return 1
-    rows, failures = collect(manifest)
-    tone, product, crossing = fits(rows)
-    if tone is None or product is None:
-        failures.append(("slope fit", "fewer than three levels measured"))
+    collected = {bench: collect(manifest, bench) for bench, _ in BENCHES}
+    failures = []
+    for bench, _ in BENCHES:
+        rows, bench_failures = collected[bench]
+        failures += bench_failures
+        if fits(rows)[0] is None or fits(rows)[1] is None:
+            failures.append((f"slope fit of {bench}", "fewer than three levels measured"))
 
     lines = [
         "..  Generated by python3 -m measure.linearity table; edit measure/linearity.py, not this file.",
@@ -110,75 +156,37 @@ def table(out=OUT, doc=DOC):
         "Two-tone linearity",
         "==================",
         "",
-        "The sign-off reads IIP3 from one input level, -30 dBm a tone. These runs repeat the sign-off's",
-        "``two_tone`` bench at tt over a range of tone levels, so you can see that the IF tone rises by 1 dB",
-        "and the third-order products by 3 dB for each dB of input, and that the IIP3 of a single level is a",
-        "third-order figure. Each run is ``signoff sim`` of the sign-off configuration with ``--at tone_dbm``,",
-        "except the run at -30 dBm, which runs the deck as the sign-off does. The measurement reads the tone",
-        "level back from the open-circuit RF source in the raw file, and a run whose level differs from the",
-        f"one asked for by more than {LEVEL_TOLERANCE_DB:g} dB is listed as failed.",
+        "The sign-off reads IIP3 from one input level, -30 dBm a tone. These runs repeat the two-tone",
+        "testbench at tt from -40 dBm to -20 dBm a tone in 5 dB steps, so you can see how the IF tone and",
+        "the third-order products grow with input level. For a purely third-order response the IF tone",
+        "rises by 1 dB and the products by 3 dB for each dB of input, and IIP3 reads the same at every level.",
+        "The range reaches 10 dB below the sign-off's level, where a residue that does not grow as the cube",
+        "of the input shows most plainly, and 10 dB above it, still about 20 dB under the IIP3.",
         "",
-        "The levels span 20 dB. At -40 dBm a tone the third-order products are still well above the",
-        "simulation's residue, and at -20 dBm the element is still more than 10 dB below the input level",
-        "at which the IF tone compresses, so both ends of the range obey the small-signal slopes. Levels",
-        "beyond either end would show the residue or the compression, not the third-order term.",
+        "Each level runs twice. ``two_tone`` is the sign-off's own bench, which starts the RF tones at",
+        "0 ns and measures the IF from 20 ns to 120 ns. ``two_tone_settled`` is the same deck run to",
+        "220 ns and measured from 120 ns to 220 ns. The measurement always takes the last 100 ns of the run,",
+        "so the sign-off's figures are the same as before. It reads the tone level back from the",
+        "open-circuit RF source in the raw file, and a run whose level differs from the one asked for by",
+        f"more than {LEVEL_TOLERANCE_DB:g} dB is listed as failed. The run of ``two_tone`` at -30 dBm takes no",
+        "``--at`` and is the sign-off's run at tt exactly.",
         "",
         "Every figure below comes from the extracted selector core with the schematic netlists of the bias",
         f"bank, the sign stage and the mixer, made by ``make linearity`` at commit {manifest['commit']} with",
-        f"configuration ``{manifest['config']}`` at the {CORNER} corner, one ``signoff sim`` a level as listed",
-        "under Runs. The IF tone (50 MHz) and the third-order products (40 MHz and 70 MHz) are given in dBV,",
-        "the rms of the differential IF voltage across the rated 0.3 pF load a side. The conversion gain is",
-        "the 50 MHz IF tone against the 2.45 GHz tone at ``rf_in``. IIP3 is the available power of one tone",
-        "plus half the ratio of the IF tone to its product, on the worse side.",
+        f"configuration ``{SIGNOFF_CONFIG}`` (``two_tone``) or ``{manifest['config']}``, which adds",
+        f"``two_tone_settled`` to it, at the {CORNER} corner, one ``signoff sim`` a run as listed under Runs.",
+        "The IF tone (50 MHz) and the",
+        "third-order products (40 MHz and 70 MHz) are given in dBV, the rms of the differential IF voltage",
+        "across the rated 0.3 pF load a side. The conversion gain is the 50 MHz IF tone against the 2.45 GHz",
+        "tone at ``rf_in``. IIP3 is the available power of one tone plus half the ratio of the IF tone to",
+        "its product, on the worse side. A window whose halves differ by more than 0.1 deg or 0.05 dB at",
+        "50 MHz or 60 MHz is unsettled.",
         "",
-        "Figures",
-        "-------",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Tone level (dBm)",
-        "     - IF tone (dBV)",
-        "     - IM3, 40 MHz (dBV)",
-        "     - IM3, 70 MHz (dBV)",
-        "     - IM3, worse side (dBV)",
-        "     - Conversion gain (dB)",
-        "     - IIP3 (dBm)",
-        "     - Unsettled windows",
     ]
-    for row in rows:
-        figures = row["figures"]
-        lines.append(f"   * - {row['level']:g}")
-        if figures is None:
-            lines += ["     - failed"] * 7
-            continue
-        for key in ("if_50mhz_dbv", "im3_40mhz_dbv", "im3_70mhz_dbv", "im3_dbv", "conversion_gain_db",
-                    "iip3_dbm"):
-            lines.append(f"     - {figures[key]:.2f}")
-        unsettled = figures["unsettled_windows"]
-        lines.append(f"     - {unsettled:.0f}{' (miss)' if unsettled > 0 else ''}")
+    for bench, about in BENCHES:
+        lines += [f"``{bench}``", "-" * (len(bench) + 4), ""] + series(bench, about, collected[bench][0]) + [""]
 
-    lines += ["", "Slopes", "------", ""]
-    if tone and product:
-        lines += [
-            f"A least-squares line through every level that ran gives the IF tone a slope of {tone[0]:.3f} dB/dB",
-            f"and the worse third-order product a slope of {product[0]:.3f} dB/dB, against 1 and 3 for a purely",
-            f"third-order response. The two lines meet at {crossing:.2f} dBm a tone." if crossing is not None
-            else "The two lines are parallel and never meet.",
-            "",
-            ".. list-table:: Slopes between neighbouring levels",
-            "   :header-rows: 1",
-            "",
-            "   * - Levels (dBm)",
-            "     - IF tone (dB/dB)",
-            "     - IM3, worse side (dB/dB)",
-        ]
-        for low, high, tone_slope, product_slope in local_slopes(rows):
-            lines += [f"   * - {low:.0f} to {high:.0f}", f"     - {tone_slope:.3f}", f"     - {product_slope:.3f}"]
-    else:
-        lines.append("No slope was fitted, because fewer than three levels gave figures.")
-
-    lines += ["", "Failures", "--------", ""]
+    lines += ["Failures", "--------", ""]
     if not failures:
         lines.append("Every run finished at the level asked for and printed every figure.")
     for name, text in failures:
@@ -188,11 +196,12 @@ def table(out=OUT, doc=DOC):
               "CPU time is ngspice's total analysis time in each run's log.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Run", "     - Command", "     - CPU (s)", "     - Timepoints", "     - Exit"]
-    for row in rows:
-        lines += [f"   * - {row['name']}", f"     - ``{row.get('command', 'not run')}``",
-                  f"     - {row['cpu']:.0f}" if row["cpu"] is not None else "     - none",
-                  f"     - {row['points']}" if row["points"] is not None else "     - none",
-                  f"     - {row['exit']}" if row["exit"] is not None else "     - not run"]
+    for bench, _ in BENCHES:
+        for row in collected[bench][0]:
+            lines += [f"   * - {row['name']}", f"     - ``{row.get('command', 'not run')}``",
+                      f"     - {row['cpu']:.0f}" if row["cpu"] is not None else "     - none",
+                      f"     - {row['points']}" if row["points"] is not None else "     - none",
+                      f"     - {row['exit']}" if row["exit"] is not None else "     - not run"]
     with open(doc, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"linearity: wrote {doc}, {len(failures)} failures")
@@ -202,7 +211,7 @@ def table(out=OUT, doc=DOC):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.linearity")
     sub = parser.add_subparsers(dest="step", required=True)
-    start = sub.add_parser("run", help="run two_tone at tt at every level")
+    start = sub.add_parser("run", help="run both two-tone benches at tt at every level")
     start.add_argument("-j", "--jobs", type=int, default=3)
     sub.add_parser("table", help=f"collect every figure into {DOC}")
     sub.add_parser("list", help="print the runs and their commands")

@@ -27,7 +27,8 @@ def fit(time, values, start, stop, freqs, step=1e-12):
     """Least-squares amplitudes of DC and each frequency over [start, stop].
 
     Returns complex amplitudes A_f, with values ~ dc + sum Re(A_f exp(j 2 pi f t))
-    and t the simulation's own time, so phases are absolute."""
+    and t the simulation's own time, so phases are absolute. With step None the stored samples are
+    fitted as they are, which suits a source whose value is exact at every time point."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.size < 2 or time.shape != values.shape:
@@ -38,10 +39,16 @@ def fit(time, values, start, stop, freqs, step=1e-12):
         raise MeasureError(
             f"window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
 
-    # resample onto a uniform grid
-    count = max(int(round((stop - start) / step)), 16)
-    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
-    sampled = np.interp(grid, time, values)
+    # resample onto a uniform grid, or keep the stored samples where the values are exact there
+    if step is None:
+        inside = (time >= start) & (time <= stop)
+        grid, sampled = time[inside], values[inside]
+        if grid.size < 2 * len(freqs) + 1:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds too few samples to fit")
+    else:
+        count = max(int(round((stop - start) / step)), 16)
+        grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+        sampled = np.interp(grid, time, values)
 
     columns = [np.ones_like(grid)]
     for freq in freqs:

@@ -22,7 +22,7 @@ IF_SLOT = IF_SETTLE + IF_WINDOW
 LEAK_SETTLE = 10e-9
 LEAK_SLOT = LEAK_SETTLE + IF_WINDOW
 
-# two_tone
+# two_tone: the last 100 ns of the run
 TONE_SETTLE = 20e-9
 TONE_WINDOW = 100e-9
 SOURCE_OHM = 50.0
@@ -59,8 +59,11 @@ def leak_window(slot):
     return stop - IF_WINDOW, stop
 
 
-def tone_window():
-    return TONE_SETTLE, TONE_SETTLE + TONE_WINDOW
+def tone_window(end):
+    """The last TONE_WINDOW of a two-tone run that ends at end, at least TONE_SETTLE after the start.
+
+    The sign-off's deck runs to TONE_SETTLE + TONE_WINDOW. A longer deck gives its products longer to settle."""
+    return end - TONE_WINDOW, end
 
 
 def headroom_classes():

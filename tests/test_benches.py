@@ -35,8 +35,8 @@ def test_if_error_names_the_bad_code(code):
     assert figures["if_phase_error_max_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.02)
 
 
-def two_tone_waves(im_lower, im_upper, decay=None, tone_dbm=-30.0, second_dbm=None, fundamental=0.01):
-    time = np.arange(0, 121e-9, 2e-12)
+def two_tone_waves(im_lower, im_upper, decay=None, tone_dbm=-30.0, second_dbm=None, fundamental=0.01, end=120e-9):
+    time = np.linspace(0, end, int(round(end / 2e-12)) + 1)
     envelope = 1.0 if decay is None else 1 + 0.2 * np.exp(-time / decay)
     wave = (fundamental * envelope * np.cos(2 * np.pi * 50e6 * time) + fundamental * np.cos(2 * np.pi * 60e6 * time)
             + im_lower * np.cos(2 * np.pi * 40e6 * time) + im_upper * np.cos(2 * np.pi * 70e6 * time))
@@ -222,3 +222,18 @@ def test_enable_step_short_run_fails():
     inside = waves["time"] < schedule.ENABLE_END - 50e-9
     with pytest.raises(MeasureError, match="not inside the run"):
         benches.enable_step({name: values[inside] for name, values in waves.items()})
+
+
+def test_two_tone_measures_the_last_window_of_a_longer_run():
+    figures = dict(benches.two_tone(two_tone_waves(1e-4, 1e-5, decay=20e-9, end=220e-9)))
+
+    # the residue of the decay is gone 100 ns later, so IIP3 reads the true -10 dBm and settles
+    assert figures["unsettled_windows"] == 0
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.05)
+
+
+def test_two_tone_too_short_run_fails():
+    waves = two_tone_waves(1e-4, 1e-4)
+    inside = waves["time"] <= 110e-9
+    with pytest.raises(MeasureError, match="too short"):
+        benches.two_tone({name: values[inside] for name, values in waves.items()})

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import schedule
-from measure.phasor import (MeasureError, code_errors, peak_to_peak_deg, phase_deg, settling, spread_db,
+from measure.phasor import (MeasureError, code_errors, fit, peak_to_peak_deg, phase_deg, settling, spread_db,
                             tone, window_tone, worst)
 from measure.raw import read_raw
 
@@ -85,3 +85,22 @@ def test_spread_in_both_orders(amplitudes):
 
 def test_peak_to_peak_across_zero():
     assert peak_to_peak_deg([179.9, -179.8, 179.7]) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_fit_on_stored_samples_is_exact():
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(1.5e-12, 2.5e-12, 60000))
+    wave = 0.02 * np.cos(2 * np.pi * 2.45e9 * time + 0.3) + 0.5
+    exact = fit(time, wave, 20e-9, 100e-9, [2.45e9], step=None)[2.45e9]
+    resampled = fit(time, wave, 20e-9, 100e-9, [2.45e9])[2.45e9]
+    assert abs(exact) == pytest.approx(0.02, rel=1e-9)
+    assert np.angle(exact) == pytest.approx(0.3, abs=1e-9)
+
+    # linear interpolation between 2 ps points loses about 0.0007 dB at 2.45 GHz
+    assert 20 * np.log10(abs(resampled) / 0.02) < -0.0003
+
+
+def test_fit_on_too_few_stored_samples_fails():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    with pytest.raises(MeasureError, match="too few samples"):
+        fit(time, np.ones(4), 0.5e-9, 2.5e-9, [1e9], step=None)

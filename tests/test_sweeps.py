@@ -24,11 +24,11 @@ def two_tone_post(level, tone_slope=1.0, product_slope=3.0, read_level=None):
                       f"iip3_dbm = {level + (tone - product) / 2}", "unsettled_windows = 0"]) + "\n"
 
 
-def write_linearity(tmp_path, posts):
+def write_linearity(tmp_path, posts, benches=("two_tone", "two_tone_settled")):
     out = tmp_path / "out"
-    entries = [fake_run(out, linearity.run_name(level), "two_tone", "tt", 0 if post else 1,
+    entries = [fake_run(out, linearity.run_name(bench, level), bench, "tt", 0 if post else 1,
                         post or "measure: error: raw file is truncated\n")
-               for level, post in posts.items()]
+               for bench in benches for level, post in posts.items()]
     (out / "runs.json").write_text(json.dumps({"commit": "abc1234", "config": linearity.CONFIG, "runs": entries}))
     doc = tmp_path / "linearity.rst"
     status = linearity.table(out=str(out), doc=str(doc))
@@ -39,8 +39,8 @@ def test_linearity_slopes_are_one_and_three(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     status, text = write_linearity(tmp_path, {level: two_tone_post(level) for level in linearity.LEVELS_DBM})
     assert status == 0
-    assert "slope of 1.000 dB/dB" in text
-    assert "slope of 3.000 dB/dB" in text
+    assert text.count("slope of 1.000 dB/dB") == 2
+    assert text.count("slope of 3.000 dB/dB") == 2
 
     # lines of -40 + (P + 30) and -110 + 3 (P + 30) meet at P = 5
     assert "meet at 5.00 dBm a tone" in text
@@ -51,6 +51,7 @@ def test_linearity_slope_catches_a_square_law(tmp_path, monkeypatch):
     posts = {level: two_tone_post(level, product_slope=2.0) for level in linearity.LEVELS_DBM}
     status, text = write_linearity(tmp_path, posts)
     assert "slope of 2.000 dB/dB" in text
+    assert "- -40 to -35\n     - 1.000\n     - 2.000" in text
 
 
 def test_linearity_lists_failed_and_missing_runs(tmp_path, monkeypatch):
@@ -59,9 +60,18 @@ def test_linearity_lists_failed_and_missing_runs(tmp_path, monkeypatch):
     posts[linearity.LEVELS_DBM[0]] = ""
     status, text = write_linearity(tmp_path, posts)
     assert status == 1
-    assert f"failed: ``{linearity.run_name(linearity.LEVELS_DBM[0])}``, exit 1" in text
+    assert f"failed: ``{linearity.run_name('two_tone', linearity.LEVELS_DBM[0])}``, exit 1" in text
     assert "raw file is truncated" in text
-    assert f"failed: ``{linearity.run_name(linearity.LEVELS_DBM[-1])}``, planned but never run" in text
+    missing = linearity.run_name("two_tone_settled", linearity.LEVELS_DBM[-1])
+    assert f"failed: ``{missing}``, planned but never run" in text
+
+
+def test_linearity_without_settled_runs_fails_its_fit(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    posts = {level: two_tone_post(level) for level in linearity.LEVELS_DBM}
+    status, text = write_linearity(tmp_path, posts, benches=("two_tone",))
+    assert status == 1
+    assert "failed: ``slope fit of two_tone_settled``, fewer than three levels measured" in text
 
 
 def test_linearity_refuses_a_level_that_disagrees(tmp_path, monkeypatch):
@@ -73,9 +83,11 @@ def test_linearity_refuses_a_level_that_disagrees(tmp_path, monkeypatch):
     assert "ran at -30.000 dBm a tone, not the -20 dBm asked for" in text
 
 
-def test_linearity_signoff_level_runs_without_override():
-    assert "--at" not in linearity.command(linearity.SIGNOFF_DBM, "out")
-    assert linearity.command(-40.0, "out")[-2:] == ["--at", "tone_dbm=-40"]
+def test_linearity_signoff_level_runs_the_signoff_bench_as_it_stands():
+    words = linearity.command("two_tone", linearity.SIGNOFF_DBM, "out")
+    assert "--at" not in words
+    assert words[2] == "signoff/tandem_vane.toml"
+    assert linearity.command("two_tone_settled", -40.0, "out")[-2:] == ["--at", "tone_dbm=-40"]
 
 
 def test_linearity_no_runs_fails(tmp_path, monkeypatch):

@@ -1,0 +1,23 @@
+tandem_vane two-tone, code 0, settled for 120 ns
+.include ../circuits/tandem_vane.spice
+.include harness.spice
+.include stimulus/code0.spice
+
+* two tones, tone_dbm available each from 50 ohm
+* The measurement reads the level back from v(rf_drive), so a run with --at tone_dbm is measured at its own level.
+.param tone_dbm=-30
+vrf rf_drive rf_tone2 sin(0 {sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))} 2.45g)
+vrf2 rf_tone2 vss sin(0 {sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))} 2.46g)
+
+* Run 100 ns longer than the sign-off's deck, because a start-up residue in the IF at 20 ns to 120 ns
+* still sits about 70 dB below the IF tone and hides the third-order products at low tone levels.
+.option num_threads=1 klu abstol=1e-10
+.save time v(if_p) v(if_n) v(rf_in) v(rf_drive)
+.control
+set num_threads=1
+set filetype=binary
+tran 2p 220n 0 2p
+write two_tone.raw
+rusage time tranpoints traniter
+.endc
+.end
