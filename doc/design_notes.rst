@@ -565,3 +565,43 @@ Slots lengthened for the extracted core
 Over a whole sign-off (``phase_sweep`` at four corners, 30 ``mismatch`` samples and one ``if_sweep``) these
 runs come to about 14 CPU-minutes against 47, a saving of about 32 CPU-minutes, most of it in ``mismatch``.
 ``if_leakage`` (5 ps) and ``two_tone`` (2 ps) keep their steps, which no convergence run has tested.
+
+Linearity and enable step
+-------------------------
+
+Tone level not seen by ``signoff sim --at``
+   The first ``make linearity`` (commit 2a1b9f6) ended every run that set ``--at tone_dbm`` at once with
+   ``SIGNOFF ERROR: the deck of bench two_tone never uses {tone_dbm}``, because the deck used the level only
+   in a second ``.param``. The two RF sources now take the level in their own expression, and the runs of
+   commit eb21942 started normally.
+
+Tone level read 0.0006 dB low
+   The measurement first fitted the open-circuit RF source on the uniform grid that it uses for the IF, and
+   read -30.0006 dBm a tone. Linear interpolation of 2.45 GHz between the 2 ps time points loses about
+   0.0007 dB, so the sign-off's IIP3 at tt moved from 0.6441 dBm to 0.6435 dBm (``signoff sim`` of
+   ``two_tone`` at tt, commits e3d0abb and eb21942). The source is now fitted on its own time points, where
+   its value is exact, and the same raw file reads 0.644085 dBm, as before the change.
+
+Third-order products hidden by a start-up residue
+   The ``make linearity`` runs at commit eb21942 read the worse third-order product at -115.4, -107.7,
+   -96.7, -83.4 and -69.3 dBV for -40 to -20 dBm a tone, slopes of 1.5 to 2.8 dB/dB instead of 3, and IIP3
+   rose from -5.0 dBm to 1.9 dBm with level. Bins at 20, 30, 80 and 90 MHz, where no product of any order
+   falls, stood at -100 dBV to -120 dBV and grew about 1 dB/dB. Solver tolerance was not the cause: a
+   configuration that set reltol to 1e-4 (not committed) changed no figure at -40 dBm or -30 dBm. A copy of
+   the deck run to 220 ns (not committed) and measured from 120 ns to 220 ns put those bins 30 dB to 50 dB
+   lower and the products at -129.3, -99.1 and -69.5 dBV for -40, -30 and -20 dBm, a slope of 3.0. The
+   residue is a start-up transient of the IF path that grows with the RF level and still stands about
+   70 dB under the IF tone between 20 ns and 120 ns. The measurement now takes the last 100 ns of the run,
+   and ``make linearity`` adds ``two_tone_settled``, the same deck run to 220 ns. The sign-off's
+   ``two_tone`` is unchanged and reads IIP3 low by the residue, which is the safe side of its row.
+
+LO pins still creeping after enable falls
+   A first version of the enable-step bench, 100 ns long, read a step of 0.478 deg on lo0 80 ns after the
+   fall, and the phase still moved 0.0025 deg in the last 10 ns, although the halves of each window agreed
+   within 0.003 deg. A copy of the deck that also saved the tail nets (not committed) showed the sources of
+   the pairs that were conducting at 0.58 V before the fall, 1.04 V at 100 ns and 1.10 V at 400 ns. Enable
+   low grounds the mirror line but leaves the steering switches as they were, so the sources of the running
+   unit and dummies float and charge only through subthreshold current. The bench now runs to 400 ns and
+   takes the step from its last ten LO periods. It also reports the drift from a window ending at 100 ns,
+   0.020 deg to 0.029 deg on the worst line at the four corners (``make enable-step`` at commit 16a1d7d),
+   so you can see that the step is not yet final.

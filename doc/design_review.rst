@@ -81,8 +81,9 @@ then fixed, and each fix is covered by the test or run named in the last column.
        elements on the same LO.
      - noted
      - None, because power-down must cut the current and no row binds enable. The datasheet states the step.
-     - Not covered yet. A run that toggles enable and reports the LO phase step is planned with the
-       datasheet.
+     - ``make enable-step`` lowers enable with code 0 held at the four locked corners and reports the phase
+       and amplitude step of every LO line (*Enable step on the shared LO*). The worst line leads by 0.477 deg
+       (ff_hot) to 0.545 deg (ss_hot). The datasheet, listed in ``signoff/pending``, is still to state it.
 
 Review of the first whole element
 ---------------------------------
@@ -128,7 +129,9 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - IIP3 from one input level cannot show the 3 dB for each dB slope of IM3.
      - low
      - The datasheet gives IM3 and the IF tone against input level at tt, with their slopes.
-     - Not covered yet. It comes with the datasheet and its sweeps, and is listed in ``signoff/pending``.
+     - ``make linearity`` runs the two-tone bench at tt from -40 dBm to -20 dBm a tone, as the sign-off runs
+       it and again settled for 120 ns, and fits both slopes (*Two-tone linearity*). The datasheet, listed in
+       ``signoff/pending``, is still to cite it.
    * - R14
      - The conversion gain was 1.4 dB at ff_hot and 1.0 dB at ff, 1.71 V, 85 C with res and cap low, and the
        drawn core's capacitance on sel_p and sel_n lowers it further.

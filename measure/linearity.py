@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import textwrap
 
 import numpy as np
 
@@ -137,6 +138,27 @@ def series(bench, about, rows):
     return lines
 
 
+def summary(collected):
+    """What the two benches show together, as document lines."""
+    settled = [row["figures"] for row in collected["two_tone_settled"][0] if row["figures"]]
+    signoff = {row["level"]: row["figures"] for row in collected["two_tone"][0] if row["figures"]}
+    settled_at = {row["level"]: row["figures"] for row in collected["two_tone_settled"][0] if row["figures"]}
+    tone, product, crossing = fits(collected["two_tone_settled"][0])
+    if not settled or tone is None or product is None:
+        return ["The settled runs gave too few figures for a summary.", ""]
+    iip3 = [figures["iip3_dbm"] for figures in settled]
+    text = (f"Settled, the worse third-order product rises {product[0]:.2f} dB/dB and the IF tone "
+            f"{tone[0]:.2f} dB/dB, and IIP3 reads {min(iip3):.2f} dBm to {max(iip3):.2f} dBm at every level, "
+            "so the figure is a third-order one.")
+    if SIGNOFF_DBM in signoff and SIGNOFF_DBM in settled_at:
+        difference = settled_at[SIGNOFF_DBM]["iip3_dbm"] - signoff[SIGNOFF_DBM]["iip3_dbm"]
+        text += (f" In the sign-off's window the products carry a start-up residue as well, so at {SIGNOFF_DBM:g} "
+                 f"dBm ``two_tone`` reads IIP3 {signoff[SIGNOFF_DBM]['iip3_dbm']:.2f} dBm, {difference:.2f} dB under "
+                 f"the settled {settled_at[SIGNOFF_DBM]['iip3_dbm']:.2f} dBm, and the residue dominates at the "
+                 "lowest levels. The sign-off's figure errs on the safe side of its row.")
+    return ["Summary", "-------", ""] + textwrap.wrap(text, 104) + [""]
+
+
 def table(out=OUT, doc=DOC):
     manifest = runs.read_manifest(out)
     if manifest is None:
@@ -175,14 +197,14 @@ def table(out=OUT, doc=DOC):
         f"bank, the sign stage and the mixer, made by ``make linearity`` at commit {manifest['commit']} with",
         f"configuration ``{SIGNOFF_CONFIG}`` (``two_tone``) or ``{manifest['config']}``, which adds",
         f"``two_tone_settled`` to it, at the {CORNER} corner, one ``signoff sim`` a run as listed under Runs.",
-        "The IF tone (50 MHz) and the",
-        "third-order products (40 MHz and 70 MHz) are given in dBV, the rms of the differential IF voltage",
-        "across the rated 0.3 pF load a side. The conversion gain is the 50 MHz IF tone against the 2.45 GHz",
-        "tone at ``rf_in``. IIP3 is the available power of one tone plus half the ratio of the IF tone to",
-        "its product, on the worse side. A window whose halves differ by more than 0.1 deg or 0.05 dB at",
-        "50 MHz or 60 MHz is unsettled.",
+        "The IF tone (50 MHz) and the third-order products (40 MHz and 70 MHz) are given in dBV, the rms of",
+        "the differential IF voltage across the rated 0.3 pF load a side. The conversion gain is the 50 MHz",
+        "IF tone against the 2.45 GHz tone at ``rf_in``. IIP3 is the available power of one tone plus half",
+        "the ratio of the IF tone to its product, on the worse side. A window whose halves differ by more",
+        "than 0.1 deg or 0.05 dB at 50 MHz or 60 MHz is unsettled.",
         "",
     ]
+    lines += summary(collected)
     for bench, about in BENCHES:
         lines += [f"``{bench}``", "-" * (len(bench) + 4), ""] + series(bench, about, collected[bench][0]) + [""]
 

@@ -60,6 +60,13 @@ the edges of the LO port's tolerances, meet every limit on the extracted core (`
 crossings` at commit fa0adbd). The least conversion gain there is 4.44 dB, at ff, 1.71 V, 85 °C with res and
 cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C with res and cap high.
 
+At tt the third-order products rise 2.99 dB/dB and IIP3 reads 1.83 dBm to 1.99 dBm from -40 dBm to
+-20 dBm a tone once the IF has settled for 120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm,
+because a start-up residue still reaches the products there (`doc/linearity.rst`, `make linearity` at
+commit 16a1d7d). With enable low, every LO line of the shared LO leads by 0.454° to 0.545°, most
+on lo7 at ss_hot, and no line's amplitude moves by more than 0.004 dB (`doc/enable_step.rst`, `make
+enable-step` at commit 16a1d7d).
+
 The Verilog-A model, its planted fault and the datasheet are open and listed in `signoff/pending`. The phase
 error and amplitude of each code at tt are plotted in `doc/phase_sweep_tt.png`, made by `python3 -m
 measure.plot` from the same run's `phase_sweep` raw file at tt.
@@ -113,7 +120,7 @@ with its own verdict line.
 | `make check` | runs the tests, draws the layout and runs every configuration in `signoff/` whole (`signoff run`) |
 | `make headroom` | prints every transistor's least Vds − Vdsat over each code class of a transient at ss_cold and ss_hot, worst first |
 | `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
-| `make linearity` | runs `two_tone` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
+| `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
