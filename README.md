@@ -62,9 +62,9 @@ cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C
 
 At tt the third-order products rise 2.99 dB/dB and IIP3 reads 1.83 dBm to 1.99 dBm from -40 dBm to
 -20 dBm a tone once the IF has settled for 120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm,
-because a start-up residue still reaches the products there (`doc/linearity.rst`, `make linearity` at
+because a start-up residue still reaches the products there (*Two-tone linearity*, `make linearity` at
 commit 16a1d7d). With enable low, every LO line of the shared LO leads by 0.454° to 0.545°, most
-on lo7 at ss_hot, and no line's amplitude moves by more than 0.004 dB (`doc/enable_step.rst`, `make
+on lo7 at ss_hot, and no line's amplitude moves by more than 0.004 dB (*Enable step on the shared LO*, `make
 enable-step` at commit 16a1d7d).
 
 The Verilog-A model, its planted fault and the datasheet are open and listed in `signoff/pending`. The phase
