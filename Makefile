@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff datasheet stimulus headroom crossings layout extract layout-image model model-mismatch array lock clean
+.PHONY: check test signoff datasheet stimulus headroom crossings linearity enable-step layout extract layout-image model model-mismatch array lock clean
 
 check: test layout model signoff
 
@@ -49,6 +49,14 @@ headroom: $(VENV)/.ready
 crossings: $(VENV)/.ready
 	python3 -m measure.crossings run -j 3
 	python3 -m measure.crossings table
+
+linearity: $(VENV)/.ready
+	python3 -m measure.linearity run -j 3
+	python3 -m measure.linearity table
+
+enable-step: $(VENV)/.ready
+	python3 -m measure.enable_step run -j 3
+	python3 -m measure.enable_step table
 
 # Run the model's mismatch sweep and its eight-element array pattern outside CI
 model-mismatch: $(VENV)/.ready layout model

@@ -64,6 +64,13 @@ the edges of the LO port's tolerances, meet every limit on the extracted core (`
 crossings` at commit fa0adbd). The least conversion gain there is 4.44 dB, at ff, 1.71 V, 85 °C with res and
 cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C with res and cap high.
 
+At tt the third-order products rise 2.99 dB/dB and IIP3 reads 1.83 dBm to 1.99 dBm from -40 dBm to
+-20 dBm a tone once the IF has settled for 120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm,
+because a start-up residue still reaches the products there (*Two-tone linearity*, `make linearity` at
+commit 16a1d7d). With enable low, every LO line of the shared LO leads by 0.454° to 0.545°, most
+on lo7 at ss_hot, and no line's amplitude moves by more than 0.004 dB (*Enable step on the shared LO*, `make
+enable-step` at commit 16a1d7d).
+
 The Verilog-A model, its planted fault and the datasheet's sections on the model, the linearity against input
 level and the enable step are open and listed in `signoff/pending`. The phase error and amplitude of each code
 at tt and at ff_hot, and the IF phase error of each code at tt, are plotted in `doc/datasheet_phase_sweep.png`
@@ -120,6 +127,8 @@ with its own verdict line.
 | `make crossings` | runs `phase_sweep` and `two_tone` at the crossed corners and the LO tolerances, and writes `doc/crossings.rst` |
 | `make model-mismatch` | fits the model to 30 mismatch samples of the block runs at tt, runs it over 32 codes for 1,000 draws of each kind beside the transistors' own 30 samples, and writes `doc/model_mismatch.rst` |
 | `make array` | runs the model bench at the four corners and writes the eight-element array pattern to `doc/array.rst` |
+| `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
+| `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
 | `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
