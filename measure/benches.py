@@ -209,6 +209,13 @@ def enable_step(waves):
     worst_phase_line, worst_phase = worst(phase_steps)
     worst_amplitude_line, worst_amplitude = worst(amplitude_steps)
     worst_drift_line, worst_drift = worst(drifts)
+    # supply current before the fall and at the end
+    current = _supply_current(waves)
+    for name, label in (("enabled", "supply_enabled_ma"), ("disabled", "supply_disabled_ua")):
+        start, stop = windows[name]
+        inside = (time >= start) & (time <= stop)
+        figures.append((label, float(np.mean(current[inside])) * (1e3 if name == "enabled" else 1e6)))
+
     figures += [("phase_step_max_deg", abs(worst_phase)), ("phase_step_worst_line", worst_phase_line),
                 ("amplitude_step_max_db", abs(worst_amplitude)),
                 ("amplitude_step_worst_line", worst_amplitude_line),

@@ -76,7 +76,8 @@ def table(out=OUT, doc=DOC):
         "creeping after the fall, because the sources of the pairs that were conducting float once their tails "
         "stop and charge only slowly. The drift is therefore the phase change from a window ending at "
         f"{schedule.ENABLE_EARLY * 1e9:g} ns to the last one, which shows how far from final the step still is. "
-        "A window is unsettled when its two halves differ by more than 0.1 deg or 0.05 dB.",
+        "A window is unsettled when its two halves differ by more than 0.1 deg or 0.05 dB. The supply current is "
+        "the mean over the same windows before the fall and at the end.",
         "Every figure below comes from the extracted selector core with the schematic netlists of the bias "
         f"bank, the sign stage and the mixer, made by ``make enable-step`` at commit {manifest['commit']} with "
         f"configuration ``{manifest['config']}``, which adds the bench to the sign-off configuration, one "
@@ -108,19 +109,23 @@ def table(out=OUT, doc=DOC):
         "     - Drift, worst line (deg)",
         "     - Unsettled windows",
         "     - Worst half-window step (deg, dB)",
+        "     - Supply current, enabled (mA)",
+        "     - Supply current, disabled (uA)",
     ]
     for corner in CORNERS:
         figures = rows[corner]["figures"]
         lines.append(f"   * - {corner}")
         if figures is None:
-            lines += ["     - failed"] * 5
+            lines += ["     - failed"] * 7
             continue
         unsettled = figures["unsettled_windows"]
         lines += [f"     - {figures['phase_step_max_deg']:.3f} (lo{figures['phase_step_worst_line']:.0f})",
                   f"     - {figures['amplitude_step_max_db']:.4f} (lo{figures['amplitude_step_worst_line']:.0f})",
                   f"     - {figures['drift_max_deg']:.3f} (lo{figures['drift_worst_line']:.0f})",
                   f"     - {unsettled:.0f}{' (unsettled)' if unsettled > 0 else ''}",
-                  f"     - {figures['settle_step_max_deg']:.4f}, {figures['settle_step_max_db']:.4f}"]
+                  f"     - {figures['settle_step_max_deg']:.4f}, {figures['settle_step_max_db']:.4f}",
+                  f"     - {figures['supply_enabled_ma']:.2f}",
+                  f"     - {figures['supply_disabled_ua']:.2f}"]
 
     lines += ["", "Each line", "---------", ""]
     if good:

@@ -180,6 +180,10 @@ def enable_waves(steps_deg, gains_db=None, creep_line=None):
             phase = phase + np.where(time > schedule.ENABLE_END - 5e-9,
                                      np.radians((time - schedule.ENABLE_END + 5e-9) / 5e-9 * 1.0), 0.0)
         waves[f"v(lo{k})"] = 1.4 + 0.25 * gain * np.sin(2 * np.pi * schedule.LO_HZ * time + phase)
+
+    # 11.2 mA drawn while enabled, 3 uA once off (the source's branch current is negative)
+    waves["i(vvdd)"] = np.where(time > fall + 1e-9, -3e-6, -11.2e-3)
+    waves["v(vdd)"] = np.full_like(time, 1.8)
     return waves
 
 
@@ -201,6 +205,8 @@ def test_enable_step_picks_worst_line_in_both_orders(first, second):
     assert figures["amplitude_step_lo5_db"] == pytest.approx(-0.1, abs=1e-3)
     assert figures["drift_max_deg"] < 1e-3
     assert figures["unsettled_windows"] == 0
+    assert figures["supply_enabled_ma"] == pytest.approx(11.2)
+    assert figures["supply_disabled_ua"] == pytest.approx(3.0)
 
 
 def test_enable_step_counts_creeping_line():

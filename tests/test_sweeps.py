@@ -103,7 +103,7 @@ def enable_post(worst_line, step):
     lines += [f"phase_step_max_deg = {abs(step)}", f"phase_step_worst_line = {worst_line}",
               "amplitude_step_max_db = 0.001", "amplitude_step_worst_line = 0", "drift_max_deg = 0.01",
               "drift_worst_line = 0", "unsettled_windows = 0", "settle_step_max_deg = 0.002",
-              "settle_step_max_db = 0.0001"]
+              "settle_step_max_db = 0.0001", "supply_enabled_ma = 11.2", "supply_disabled_ua = 3"]
     return "\n".join(lines) + "\n"
 
 
