@@ -480,8 +480,41 @@ with the other elements of the array change their capacitance, and those element
 phase. No row of the specification binds this step, and you should allow for it when you power elements down
 one by one.
 
-PENDING: the supply current with ``enable`` low and the phase step of each LO line as ``enable`` falls and
-rises, from ``make enable-step`` (``doc/enable_step.rst``).
+The step was run at the four sign-off corners with code 0 held, ``enable`` falling at 20 ns and the run
+ending at 400 ns (``make enable-step`` at commit 2ff8939, *Enable step on the shared LO*, extracted core
+with the other blocks as schematics). Every LO line leads by 0.45° to 0.55° once ``enable`` is low, and no
+line's amplitude moves by more than 0.004 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase step, worst line
+     - Supply current, enabled
+     - Supply current, disabled
+   * - tt
+     - 0.512° (lo8)
+     - 11.30 mA
+     - 50.17 µA
+   * - ss_cold
+     - 0.541° (lo8)
+     - 11.16 mA
+     - 50.12 µA
+   * - ss_hot
+     - 0.545° (lo7)
+     - 11.32 mA
+     - 50.23 µA
+   * - ff_hot
+     - 0.477° (lo8)
+     - 11.45 mA
+     - 53.08 µA
+
+The testbench draws the 50 µA reference from vdd, and the bias bank keeps sinking it while disabled, so the
+element's own current with ``enable`` low is the rest, 0.2 µA at tt and 3.1 µA at ff_hot. If your bias
+generator turns iref off with ``enable``, that 50 µA goes too. Note that the step is not quite final at
+400 ns. The sources of the pairs that were conducting float once their tails stop and charge slowly, so the
+lines still creep by about 0.01° for each doubling of the time, and moved a further 0.02° to 0.03° between
+100 ns and 400 ns.
 
 With ``enable`` high and every tail enable low, each tail runs into its dummy, so the LO load stays the same
 and the IF output falls at least 30 dB below its level at code 0 (row "IF output with all tails off" above).
@@ -493,8 +526,37 @@ The IIP3 row above is taken from two tones of −30 dBm each, at 2.45 GHz and 2.
 lower and upper third-order products. One input level cannot show that the third-order products rise 3 dB
 for each dB of input, so the IF tone and the products are also run against input level at tt.
 
-PENDING: the IF tone and the third-order products against input level at tt, with the slope of each, from
-``make linearity`` (``doc/linearity.rst``).
+Run long enough for the IF to settle (``two_tone_settled``, measured from 120 ns to 220 ns), the IF tone
+rises 0.99 dB and the worse third-order product 2.99 dB for each dB of input from −40 dBm to −20 dBm a tone,
+and IIP3 reads 1.83 dBm to 1.99 dBm at every level. The fitted lines meet at 1.96 dBm a tone. The sign-off's
+own bench measures from 20 ns to 120 ns, where a start-up residue still reaches the third-order products, so
+it reads IIP3 0.64 dBm at −30 dBm, 1.19 dB under the settled figure, and its rows err on the safe side.
+These figures come from the extracted core with the other blocks as schematics, at tt (``make linearity`` at
+commit 16a1d7d, *Two-tone linearity*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone level, each tone
+     - IF tone at 50 MHz (rms, differential)
+     - IM3, worse side
+     - Conversion gain
+     - IIP3
+   * - −40 dBm
+     - −45.42 dBV
+     - −129.30 dBV
+     - 7.67 dB
+     - 1.94 dBm
+   * - −30 dBm
+     - −35.43 dBV
+     - −99.10 dBV
+     - 7.65 dB
+     - 1.83 dBm
+   * - −20 dBm
+     - −25.56 dBV
+     - −69.53 dBV
+     - 7.52 dB
+     - 1.99 dBm
 
 Verilog-A model
 ---------------
