@@ -85,7 +85,7 @@ then fixed, and each fix is covered by the test or run named in the last column.
      - None, because power-down must cut the current and no row binds enable. The datasheet states the step.
      - ``make enable-step`` lowers enable with code 0 held at the four locked corners and reports the phase
        and amplitude step of every LO line (*Enable step on the shared LO*). The worst line leads by 0.477 deg
-       (ff_hot) to 0.545 deg (ss_hot). The datasheet, listed in ``signoff/pending``, is still to state it.
+       (ff_hot) to 0.545 deg (ss_hot). The datasheet states it (Power-down and idle states).
 
 Review of the first whole element
 ---------------------------------
@@ -132,8 +132,8 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - low
      - The datasheet gives IM3 and the IF tone against input level at tt, with their slopes.
      - ``make linearity`` runs the two-tone bench at tt from -40 dBm to -20 dBm a tone, as the sign-off runs
-       it and again settled for 120 ns, and fits both slopes (*Two-tone linearity*). The datasheet, listed in
-       ``signoff/pending``, is still to cite it.
+       it and again settled for 120 ns, and fits both slopes (*Two-tone linearity*). The datasheet gives
+       them (Linearity).
    * - R14
      - The conversion gain was 1.4 dB at ff_hot and 1.0 dB at ff, 1.71 V, 85 C with res and cap low, and the
        drawn core's capacitance on sel_p and sel_n lowers it further.
