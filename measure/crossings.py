@@ -3,10 +3,10 @@
 import argparse
 import json
 import os
-import re
-import subprocess
 import sys
 import tomllib
+
+from . import runs as runner
 
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/tandem_vane.limits.toml"
@@ -44,10 +44,6 @@ COLUMNS = [
     ("two_tone.unsettled_windows", "Unsettled windows, two_tone"),
 ]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
-CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
-POINTS = re.compile(r"Transient timepoints\s*=\s*([0-9]+)")
-
 
 def crossings(config=CONFIG):
     with open(config, "rb") as handle:
@@ -74,101 +70,28 @@ def command(bench, corner, params, out):
     return words
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "signoff"],
-                           capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
-
-
 def run_all(jobs, out=OUT):
-    os.makedirs(out, exist_ok=True)
-    todo = runs()
-    manifest = {"commit": commit(), "config": CONFIG, "runs": []}
-    active = []
-    print(f"crossings: {len(todo)} runs, {jobs} at a time, commit {manifest['commit']}")
-
-    # keep at most jobs runs going
-    while todo or active:
-        while todo and len(active) < jobs:
-            name, bench, corner, params, reason = todo.pop(0)
-            folder = os.path.join(out, name)
-            words = command(bench, corner, params, folder)
-            log = open(os.path.join(out, f"{name}.log"), "w")
-            print(f"crossings: start {name}")
-            process = subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT)
-            entry = {"name": name, "bench": bench, "corner": corner, "params": params, "reason": reason,
-                     "command": " ".join(words), "out": folder}
-            active.append((process, log, entry))
-        pid, _ = os.wait()
-        for item in list(active):
-            process, log, entry = item
-            if process.pid != pid:
-                continue
-            process.returncode = None
-            process.wait()
-            log.close()
-            entry["exit"] = process.returncode
-            manifest["runs"].append(entry)
-            active.remove(item)
-            with open(os.path.join(out, "runs.json"), "w") as handle:
-                json.dump(manifest, handle, indent=1)
-            print(f"crossings: {entry['name']} exit {process.returncode}, {len(todo) + len(active)} to go")
-
-    with open(os.path.join(out, "runs.json"), "w") as handle:
-        json.dump(manifest, handle, indent=1)
-    print(f"crossings: wrote {out}/runs.json")
+    todo = []
+    for name, bench, corner, params, reason in runs():
+        folder = os.path.join(out, name)
+        todo.append({"name": name, "bench": bench, "corner": corner, "params": params, "reason": reason,
+                     "command": command(bench, corner, params, folder), "out": folder})
+    runner.run_all(todo, jobs, out, CONFIG, "crossings")
     return 0
 
 
 def read_run(entry):
-    """Figures of one run, its CPU seconds and its failure, if any."""
-    logs = []
-    bench_folder = os.path.join(entry["out"], "spec", entry["bench"])
-    if os.path.isdir(bench_folder):
-        for sub in sorted(os.listdir(bench_folder)):
-            path = os.path.join(bench_folder, sub, "run.log")
-            if os.path.isfile(path):
-                logs.append(path)
-    figures, cpu, points = {}, None, None
-    posts = [os.path.join(os.path.dirname(path), "post.log") for path in logs]
-    for path in logs + [post for post in posts if os.path.isfile(post)]:
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if match:
-                    try:
-                        figures[f"{entry['bench']}.{match.group(1)}"] = float(match.group(2))
-                    except ValueError:
-                        pass
-                match = CPU.search(line)
-                if match:
-                    cpu = float(match.group(1))
-                match = POINTS.search(line)
-                if match:
-                    points = int(match.group(1))
-
-    wanted = [figure for figure, _ in COLUMNS if figure.startswith(entry["bench"] + ".")]
-    missing = [figure for figure in wanted if figure not in figures]
-    failure = None
-    if len(logs) != 1:
-        failure = f"{len(logs)} run logs under {bench_folder}"
-    elif missing:
-        failure = f"exit {entry.get('exit')}, no {', '.join(missing)}; {last_error(entry, logs + posts)}"
-    elif entry.get("exit") != 0 and last_error(entry, logs + posts, default=None):
+    """Figures of one run, named BENCH.FIGURE, its CPU seconds and timepoints, and its failure, if any."""
+    bench = entry["bench"]
+    wanted = [figure.split(".", 1)[1] for figure, _ in COLUMNS if figure.startswith(bench + ".")]
+    figures, cpu, points, failure = runner.read_run(entry, bench, wanted)
+    if failure is None and entry.get("exit") != 0:
         # a missed row alone may end signoff sim with a non-zero exit, and is judged in the table
-        failure = f"exit {entry.get('exit')}; {last_error(entry, logs + posts)}"
-    return figures, cpu, points, failure
-
-
-def last_error(entry, logs, default="no error message"):
-    lines = []
-    for path in [os.path.join(os.path.dirname(entry["out"]), entry["name"] + ".log")] + logs:
-        if os.path.isfile(path):
-            with open(path, errors="replace") as handle:
-                lines += [line.strip() for line in handle
-                          if re.search(r"error|fail|abort", line, re.I) and not line.lower().startswith("warning")]
-    return lines[-1] if lines else default
+        logs, posts = runner.run_logs(entry, bench)
+        error = runner.last_error(entry, logs + posts, default=None)
+        if error:
+            failure = f"exit {entry.get('exit')}; {error}"
+    return {f"{bench}.{name}": value for name, value in figures.items()}, cpu, points, failure
 
 
 def limits(paths=(LIMITS, OWN_ROWS)):

@@ -12,9 +12,10 @@ ERROR = re.compile(r"error|fail|abort", re.I)
 
 
 def commit():
+    """Short hash of HEAD, marked when the files that a run reads have changed since."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "signoff"],
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "model", "signoff",
+                            "layout"], capture_output=True, text=True).stdout.strip()
     return (head or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
@@ -75,11 +76,7 @@ def read_run(entry, bench, wanted):
     A run whose measurement printed every wanted figure counts, whatever its exit, because a row of the
     sign-off that misses also ends signoff sim with a non-zero exit. The figures are then judged by the caller."""
     folder = os.path.join(entry["out"], "spec", bench)
-    logs = []
-    if os.path.isdir(folder):
-        logs = [os.path.join(folder, sub, "run.log") for sub in sorted(os.listdir(folder))
-                if os.path.isfile(os.path.join(folder, sub, "run.log"))]
-    posts = [os.path.join(os.path.dirname(path), "post.log") for path in logs]
+    logs, posts = run_logs(entry, bench)
     figures, cpu, points = {}, None, None
     for path in logs + [post for post in posts if os.path.isfile(post)]:
         with open(path, errors="replace") as handle:
@@ -106,11 +103,21 @@ def read_run(entry, bench, wanted):
     return figures, cpu, points, problem
 
 
-def last_error(entry, logs):
+def run_logs(entry, bench):
+    """The run.log of each run of a bench under an entry's out folder, and the post.log beside each."""
+    folder = os.path.join(entry["out"], "spec", bench)
+    logs = []
+    if os.path.isdir(folder):
+        logs = [os.path.join(folder, sub, "run.log") for sub in sorted(os.listdir(folder))
+                if os.path.isfile(os.path.join(folder, sub, "run.log"))]
+    return logs, [os.path.join(os.path.dirname(path), "post.log") for path in logs]
+
+
+def last_error(entry, logs, default="no error message"):
     lines = []
     for path in [os.path.join(os.path.dirname(entry["out"]), entry["name"] + ".log")] + logs:
         if os.path.isfile(path):
             with open(path, errors="replace") as handle:
                 lines += [line.strip() for line in handle
                           if ERROR.search(line) and not line.lower().startswith("warning")]
-    return lines[-1] if lines else "no error message"
+    return lines[-1] if lines else default

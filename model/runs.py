@@ -7,16 +7,9 @@ import subprocess
 import time
 
 from measure.phasor import MeasureError
+from measure.runs import commit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-
-
-def commit():
-    """Short hash of HEAD, marked when the files that a run reads have changed since."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "model", "signoff",
-                            "layout"], capture_output=True, text=True).stdout.strip()
-    return (head or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
 def child_cpu():
