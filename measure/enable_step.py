@@ -1,6 +1,5 @@
 """LO pin step as one element is disabled"""
 
-import argparse
 import os
 import sys
 import textwrap
@@ -148,17 +147,9 @@ def table(out=OUT, doc=DOC):
     for name, text in failures:
         lines.append(f"- failed: ``{name}``, {text}")
 
-    lines += ["", "Runs", "----", "",
-              "CPU time is ngspice's total analysis time in each run's log. The windows end at "
-              + ", ".join(f"{stop * 1e9:g} ns ({name})" for name, (_, stop) in windows.items()) + ".", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Run", "     - Command", "     - CPU (s)", "     - Timepoints", "     - Exit"]
-    for corner in CORNERS:
-        row = rows[corner]
-        lines += [f"   * - {row['name']}", f"     - ``{row['command']}``",
-                  f"     - {row['cpu']:.0f}" if row["cpu"] is not None else "     - none",
-                  f"     - {row['points']}" if row["points"] is not None else "     - none",
-                  f"     - {row['exit']}" if row["exit"] is not None else "     - not run"]
+    note = ("CPU time is ngspice's total analysis time in each run's log. The windows end at "
+            + ", ".join(f"{stop * 1e9:g} ns ({name})" for name, (_, stop) in windows.items()) + ".")
+    lines += [""] + runs.runs_table([rows[corner] for corner in CORNERS], note)
     with open(doc, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"enable-step: wrote {doc}, {len(failures)} failures")
@@ -166,21 +157,8 @@ def table(out=OUT, doc=DOC):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.enable_step")
-    sub = parser.add_subparsers(dest="step", required=True)
-    start = sub.add_parser("run", help="run the enable step at every corner")
-    start.add_argument("-j", "--jobs", type=int, default=3)
-    sub.add_parser("table", help=f"collect every figure into {DOC}")
-    sub.add_parser("list", help="print the runs and their commands")
-    args = parser.parse_args(argv)
-    if args.step == "run":
-        runs.run_all(planned(), args.jobs, OUT, CONFIG, "enable-step")
-        return 0
-    if args.step == "list":
-        for entry in planned():
-            print(" ".join(entry["command"]))
-        return 0
-    return table()
+    return runs.main(argv, "python3 -m measure.enable_step", "run the enable step at every corner",
+                     planned, table, OUT, CONFIG, "enable-step")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Two-tone products against input level"""
 
-import argparse
 import os
 import sys
 import textwrap
@@ -214,16 +213,8 @@ def table(out=OUT, doc=DOC):
     for name, text in failures:
         lines.append(f"- failed: ``{name}``, {text}")
 
-    lines += ["", "Runs", "----", "",
-              "CPU time is ngspice's total analysis time in each run's log.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Run", "     - Command", "     - CPU (s)", "     - Timepoints", "     - Exit"]
-    for bench, _ in BENCHES:
-        for row in collected[bench][0]:
-            lines += [f"   * - {row['name']}", f"     - ``{row.get('command', 'not run')}``",
-                      f"     - {row['cpu']:.0f}" if row["cpu"] is not None else "     - none",
-                      f"     - {row['points']}" if row["points"] is not None else "     - none",
-                      f"     - {row['exit']}" if row["exit"] is not None else "     - not run"]
+    rows = [row for bench, _ in BENCHES for row in collected[bench][0]]
+    lines += [""] + runs.runs_table(rows, "CPU time is ngspice's total analysis time in each run's log.")
     with open(doc, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"linearity: wrote {doc}, {len(failures)} failures")
@@ -231,21 +222,8 @@ def table(out=OUT, doc=DOC):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.linearity")
-    sub = parser.add_subparsers(dest="step", required=True)
-    start = sub.add_parser("run", help="run both two-tone benches at tt at every level")
-    start.add_argument("-j", "--jobs", type=int, default=3)
-    sub.add_parser("table", help=f"collect every figure into {DOC}")
-    sub.add_parser("list", help="print the runs and their commands")
-    args = parser.parse_args(argv)
-    if args.step == "run":
-        runs.run_all(planned(), args.jobs, OUT, CONFIG, "linearity")
-        return 0
-    if args.step == "list":
-        for entry in planned():
-            print(" ".join(entry["command"]))
-        return 0
-    return table()
+    return runs.main(argv, "python3 -m measure.linearity", "run both two-tone benches at tt at every level",
+                     planned, table, OUT, CONFIG, "linearity")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Runs of signoff sim outside the sign-off"""
 
+import argparse
 import json
 import os
 import re
@@ -121,3 +122,34 @@ def last_error(entry, logs, default="no error message"):
                 lines += [line.strip() for line in handle
                           if ERROR.search(line) and not line.lower().startswith("warning")]
     return lines[-1] if lines else default
+
+
+def runs_table(rows, note):
+    """The Runs section of a sweep's page: each run's command, CPU time, timepoints and exit."""
+    lines = ["Runs", "----", "", note, "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Run", "     - Command", "     - CPU (s)", "     - Timepoints", "     - Exit"]
+    for row in rows:
+        lines += [f"   * - {row['name']}", f"     - ``{row.get('command', 'not run')}``",
+                  f"     - {row['cpu']:.0f}" if row["cpu"] is not None else "     - none",
+                  f"     - {row['points']}" if row["points"] is not None else "     - none",
+                  f"     - {row['exit']}" if row["exit"] is not None else "     - not run"]
+    return lines
+
+
+def main(argv, prog, about, planned, table, out, config, label):
+    """Command line of a sweep: run its runs, write its page, or list its commands."""
+    parser = argparse.ArgumentParser(prog=prog)
+    sub = parser.add_subparsers(dest="step", required=True)
+    start = sub.add_parser("run", help=about)
+    start.add_argument("-j", "--jobs", type=int, default=3)
+    sub.add_parser("table", help="collect every figure into its page")
+    sub.add_parser("list", help="print the runs and their commands")
+    args = parser.parse_args(argv)
+    if args.step == "run":
+        run_all(planned(), args.jobs, out, config, label)
+        return 0
+    if args.step == "list":
+        for entry in planned():
+            print(" ".join(entry["command"]))
+        return 0
+    return table()
