@@ -169,7 +169,7 @@ run here on the extracted core, whose devices carry the same mismatch.
 .. generated rows: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-Every figure in this table comes from the whole sign-off of commit 13f65ed with configuration
+Every figure in this table comes from the whole sign-off of commit 308174a with configuration
 ``signoff/tandem_vane.toml`` (``signoff run``), read from its ``spec/values.csv``. The least and greatest
 values are taken over the runs named in the Runs column, and the typical value is the one at tt. The status is
 the sign-off's own verdict on the row.
@@ -225,13 +225,13 @@ the sign-off's own verdict on the row.
      - met
    * - Verilog-A model against the transistors, phase for each of 32 codes
      - at most 1.5
-     -
-     -
-     -
+     - 0.177
+     - 0.185
+     - 0.199
      - deg
-     - none
-     - model
-     - not measured, pending
+     - 4 corners
+     - model, fitted to the extracted core
+     - met
    * - Phase error over 32 codes, common offset removed (sign-stage output)
      - at most 4
      - 0.132
@@ -367,6 +367,24 @@ the sign-off's own verdict on the row.
      - 4 corners
      - extracted core
      - met
+   * - Model bench windows, block runs, transistors and model, whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - windows
+     - 4 corners
+     - model, fitted to the extracted core
+     - met
+   * - Verilog-A model: output amplitude spread over 32 codes
+     - at most 1
+     - 0.301
+     - 0.302
+     - 0.304
+     - dB
+     - 4 corners
+     - model, fitted to the extracted core
+     - met
 
 .. generated rows: end
 
@@ -380,14 +398,14 @@ The figures below show the main curves of the same run.
 
    Phase error and amplitude of each code at the sign-stage output, with the common offset removed, at tt
    (0.132 deg at most) and at ff_hot, the corner of largest phase error (0.142 deg at most). Source: extracted
-   core. Run: whole sign-off of commit 13f65ed, configuration ``signoff/tandem_vane.toml``, bench
+   core. Run: whole sign-off of commit 308174a, configuration ``signoff/tandem_vane.toml``, bench
    ``phase_sweep``, corners tt and ff_hot.
 
 .. figure:: datasheet_if_sweep.png
    :width: 80%
 
    Phase error of each code at the IF output, with the common offset removed, at tt (0.377 deg at most).
-   Source: extracted core. Run: whole sign-off of commit 13f65ed, configuration ``signoff/tandem_vane.toml``,
+   Source: extracted core. Run: whole sign-off of commit 308174a, configuration ``signoff/tandem_vane.toml``,
    bench ``if_sweep``, corner tt.
 
 .. generated figures: end
@@ -402,7 +420,7 @@ labelled on metal in the top cell.
 .. generated core: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-These figures come from the whole sign-off of commit 13f65ed with configuration ``signoff/selector_core.toml``
+These figures come from the whole sign-off of commit 308174a with configuration ``signoff/selector_core.toml``
 (``signoff run``), read from its ``report.json``. Its verdict was ``SIGNOFF PASS``.
 
 .. list-table::

@@ -263,13 +263,17 @@ CPU time against the budget
 ---------------------------
 
 The table gives the ngspice analysis time of each run in the whole CI run that ``.ci/run`` made on a clean
-clone of commit 13f65ed, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
+clone of commit 308174a, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
 sample budgeted in *tandem-vane architecture* (Measurement). Every element bench simulates the extracted
-selector core. The whole CI run took 471 s on 8 cores: the tests and the layout, then
-``signoff/selector_core.toml`` in 40 s (DRC, LVS, extraction, ``phase_sweep`` at four corners and the
-``lo_via_missing`` fault, whose check took 2 s and runs no simulation), then ``signoff/tandem_vane.toml`` in
-404 s, of which its faults check (``ninth_pair_not_inverted``, ``phase_sweep`` at four corners on a patched
-copy with its layout rebuilt) took 38 s. The first whole sign-off, on the schematic, took 1,814 s.
+selector core. The whole CI run took 607 s on 8 cores: the tests and the layout, then
+``signoff/selector_core.toml`` in 52 s (DRC, LVS, extraction, ``phase_sweep`` at four corners and the
+``lo_via_missing`` fault), then ``signoff/tandem_vane.toml`` in 516 s, of which the specification's rows took
+439 s and its faults check 77 s (``ninth_pair_not_inverted``, ``phase_sweep`` at four corners on a patched
+copy with its layout rebuilt, and ``tail_double_width``, the ``model`` bench at four corners on a patched
+copy, sharing the cores). The ``model`` bench's time is the sum of its three simulations at each corner (the
+unit runs, the transistors' 32 codes and the model's 32 codes). The first whole sign-off, on the schematic,
+took 1,814 s, and the sign-off of commit 13f65ed, before the model, took 471 s. Other work shared the machine
+during this run, so single runs read 15 % to 35 % slower than in the run of 13f65ed.
 
 .. list-table::
    :header-rows: 1
@@ -286,61 +290,78 @@ copy with its layout rebuilt) took 38 s. The first whole sign-off, on the schema
      - benches
      - phase_sweep
      - 4
-     - 2.0
-     - 0.51
+     - 2.7
+     - 0.69
      - 1.2
      - 21,591
    * - tandem_vane
      - benches
      - if_leakage
      - 4
-     - 3.6
-     - 0.91
+     - 4.7
+     - 1.17
      - 0.8
      - 48,056
    * - tandem_vane
      - benches
      - if_sweep
      - 1
-     - 4.1
-     - 4.13
+     - 4.7
+     - 4.74
      - 8.0
      - 41,878
    * - tandem_vane
      - benches
      - mismatch
      - 30
-     - 16.9
-     - 0.56
+     - 17.0
+     - 0.57
      - 1.2
      - 162,699
    * - tandem_vane
      - benches
+     - model
+     - 4
+     - 4.3
+     - 1.07
+     - 3.0
+     - 56,610
+   * - tandem_vane
+     - benches
      - phase_sweep
      - 4
-     - 2.3
-     - 0.57
+     - 2.4
+     - 0.60
      - 1.2
      - 21,591
    * - tandem_vane
      - benches
      - two_tone
      - 4
-     - 18.5
-     - 4.62
+     - 21.1
+     - 5.29
      - 3.5
      - 240,032
    * - tandem_vane
      - fault ninth_pair_not_inverted
      - phase_sweep
      - 4
-     - 2.0
-     - 0.50
+     - 2.1
+     - 0.53
      - 1.2
      - 21,591
+   * - tandem_vane
+     - fault tail_double_width
+     - model
+     - 4
+     - 4.3
+     - 1.07
+     - 3.0
+     - 56,644
 
 ``two_tone`` (2 ps) and ``if_leakage`` (5 ps) are over their budget for each run, because no convergence run
-has set their step yet. They still fit, because every other bench now runs well under its budget.
+has set their step yet. They still fit, because every other bench, the model bench too, runs well under its
+budget.
 
 Bench step and code slot
 ------------------------

@@ -165,8 +165,10 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - high
      - The wall-time budget counts the benches, the faults and each configuration in series, and the sign-off
        holds two fault entries of its own.
-     - ``.ci/bench_times.py`` prints the CPU time of every bench and fault run, and the Makefile prints the
-       wall time of each configuration. The times are recorded in the design notes.
+     - ``.ci/bench_times.py`` prints the CPU time of every bench and fault run, the model bench's too, and the
+       Makefile prints the wall time of each configuration. The times are recorded in the design notes. With
+       the model bench and both fault entries of ``signoff/tandem_vane.toml``, the whole CI run of commit
+       308174a took 607 s on 8 cores.
    * - R18
      - A fault's copy keeps the clean build, so a patch to the layout script alone still extracts the clean
        GDS, and an LO tap with two cuts still matches when one goes.

@@ -26,13 +26,13 @@ sign           └────────────────────�
 
 ## Results
 
-These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 13f65ed (2026-12-21,
-471 s on 8 cores). `signoff/selector_core.toml` ended `SIGNOFF PASS` and `signoff/tandem_vane.toml` ended
-`SIGNOFF OPEN`, with only the model's row open. Every element bench simulates the drawn selector core as
-extracted by Magic (capacitance only), with the bias bank, the sign stage and the mixer as schematics. The
-sign-off's own table labels every row of the element "on the schematic", although its notes list only those
-three blocks as simulated from their netlists. Worst means the worst of the four corners (tt; ss at 1.71 V and
--40 °C or 85 °C with res and cap high; ff at 1.89 V and 85 °C with res and cap low).
+These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 308174a (2026-12-21,
+607 s on 8 cores). Both `signoff/selector_core.toml` and `signoff/tandem_vane.toml` ended `SIGNOFF PASS`, and
+`signoff/pending` holds no row. Every element bench simulates the drawn selector core as extracted by Magic
+(capacitance only), with the bias bank, the sign stage and the mixer as schematics. The sign-off's own table
+labels every row of the element "on the schematic", although its notes list only those three blocks as
+simulated from their netlists. Worst means the worst of the four corners (tt; ss at 1.71 V and -40 °C or
+85 °C with res and cap high; ff at 1.89 V and 85 °C with res and cap low).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -45,8 +45,9 @@ three blocks as simulated from their netlists. Worst means the worst of the four
 | Supply power | at most 36 mW | 20.3 mW | tt only | extracted core | met |
 | IF phase over 32 codes through the mixer | at most 4° | 0.377° | tt only | extracted core | met |
 | Conversion gain, RF port to differential IF | at least 0 dB | 5.04 dB | ff_hot | extracted core | met |
-| Model against transistors, phase per code | at most 1.5° | not measured | | | open, no model yet |
-| Windows unsettled between their halves, every bench | 0 | 0 | every corner | extracted core | met |
+| Model against transistors, phase per code | at most 1.5° | 0.199° | ss_cold | model, fitted to the extracted core | met |
+| Model's own amplitude spread over 32 codes (the project's row) | at most 1.0 dB | 0.304 dB | ss_hot | model, fitted to the extracted core | met |
+| Windows unsettled between their halves, every bench | 0 | 0 | every corner | extracted core and model | met |
 
 The mismatch rows are specified on the schematic transistors. They run here on the extracted core, whose
 devices carry the same mismatch.
@@ -58,24 +59,26 @@ devices carry the same mismatch.
 | LO line capacitance | 5.04 fF to 5.33 fF, spread 0.29 fF | `make extract` at commit a2385e0 |
 | Wiring on sel_p and sel_n, mutual counted twice | 26.4 fF and 29.7 fF, against 30 fF | `make extract` at commit a2385e0 |
 
-Both planted faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error`, and
+All three planted faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error`,
+`tail_double_width` fails `model_amplitude_spread` (2.85 dB to 3.05 dB over the corners), and
 `lo_via_missing` fails LVS of the core. The crossed corners of process, supply, temperature and passives, and
 the edges of the LO port's tolerances, meet every limit on the extracted core (`doc/crossings.rst`, `make
 crossings` at commit fa0adbd). The least conversion gain there is 4.44 dB, at ff, 1.71 V, 85 °C with res and
 cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C with res and cap high.
 
-At tt the third-order products rise 2.99 dB/dB and IIP3 reads 1.83 dBm to 1.99 dBm from -40 dBm to
--20 dBm a tone once the IF has settled for 120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm,
-because a start-up residue still reaches the products there (*Two-tone linearity*, `make linearity` at
-commit 16a1d7d). With enable low, every LO line of the shared LO leads by 0.454° to 0.545°, most
-on lo7 at ss_hot, and no line's amplitude moves by more than 0.004 dB (*Enable step on the shared LO*, `make
-enable-step` at commit 16a1d7d).
+The Verilog-A model (`model/tandem_vane.va`, `make model`) is fitted at each corner to block runs of the
+transistors, and its `model` bench sets it beside the transistors over the 32 codes. Its mismatch sweep puts
+the worst code's sigma at 0.049° (code 13, 1,000 draws from 30 fixed-seed block runs, `make model-mismatch` at
+commit bc36951), and an eight-element array steered by its 32 codes points within 0.051° of an ideal 5-bit
+array short of endfire at every corner (`make array` at commit 86a3275). At tt the third-order products rise
+2.99 dB/dB and IIP3 reads 1.83 dBm to 1.99 dBm from -40 dBm to -20 dBm a tone once the IF has settled for
+120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm, because a start-up residue still reaches the
+products there (*Two-tone linearity*, `make linearity` at commit 16a1d7d). With enable low, every LO line of
+the shared LO leads by 0.45° to 0.55°, most on lo7 at ss_hot (*Enable step on the shared LO*, `make
+enable-step` at commit 2ff8939).
 
-The Verilog-A model, its planted fault and the datasheet's sections on the model, the linearity against input
-level and the enable step are open and listed in `signoff/pending`. The phase error and amplitude of each code
-at tt and at ff_hot, and the IF phase error of each code at tt, are plotted in `doc/datasheet_phase_sweep.png`
-and `doc/datasheet_if_sweep.png`, made by `make datasheet` from the same run's raw files.
-The layout is described in `doc/selector_core_layout.rst`.
+The datasheet gives each row's least, typical and greatest value and plots the main curves from the same CI
+run. The layout is described in `doc/selector_core_layout.rst`.
 
 ## The constant-load interpolator
 
@@ -113,9 +116,9 @@ The ideal phase of code c is c × 11.25°. The benches drive this map until the 
 
 ## Using it
 
-You need the `signoff` command, the project's sign-off tool, with ngspice, Magic, Netgen, KLayout and the
-SKY130 PDK under `$PDK_ROOT`. The layout script needs a Python with the klayout module, which you name in
-`$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+You need the `signoff` command, the project's sign-off tool, with ngspice, OpenVAF, Magic, Netgen, KLayout
+and the SKY130 PDK under `$PDK_ROOT`. The layout script needs a Python with the klayout module, which you name
+in `$PYTHON_EXE`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending` with its reason. Each configuration in `signoff/` ends
 with its own verdict line.
 
@@ -129,6 +132,7 @@ with its own verdict line.
 | `make array` | runs the model bench at the four corners and writes the eight-element array pattern to `doc/array.rst` |
 | `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
 | `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
@@ -140,7 +144,8 @@ Both `make datasheet` and `make check` set up their own Python environment in `b
 |---|---|
 | `circuits/` | the blocks and the element netlist with the estimated wire loads outside the drawn core |
 | `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
-| `measure/` | the phase measurement, read from ngspice raw files, the stimulus generator and the datasheet's plots |
+| `measure/` | the phase measurement, read from ngspice raw files, the stimulus generator, the sweeps and the datasheet's plots |
+| `model/` | the Verilog-A model, its netlist, the model bench, its mismatch sweep and the array pattern |
 | `layout/` | the klayout.db script of the selector core, its capacitance report and its picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
