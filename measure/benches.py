@@ -209,17 +209,18 @@ def enable_step(waves):
     worst_phase_line, worst_phase = worst(phase_steps)
     worst_amplitude_line, worst_amplitude = worst(amplitude_steps)
     worst_drift_line, worst_drift = worst(drifts)
-    # supply current before the fall and at the end
-    current = _supply_current(waves)
-    for name, label in (("enabled", "supply_enabled_ma"), ("disabled", "supply_disabled_ua")):
-        start, stop = windows[name]
-        inside = (time >= start) & (time <= stop)
-        figures.append((label, float(np.mean(current[inside])) * (1e3 if name == "enabled" else 1e6)))
-
     figures += [("phase_step_max_deg", abs(worst_phase)), ("phase_step_worst_line", worst_phase_line),
                 ("amplitude_step_max_db", abs(worst_amplitude)),
                 ("amplitude_step_worst_line", worst_amplitude_line),
                 ("drift_max_deg", abs(worst_drift)), ("drift_worst_line", worst_drift_line)]
+
+    # supply current before the fall and at the end, averaged over time
+    current = _supply_current(waves)
+    for name, label, scale in (("enabled", "supply_enabled_ma", 1e3), ("disabled", "supply_disabled_ua", 1e6)):
+        start, stop = windows[name]
+        inside = (time >= start) & (time <= stop)
+        mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        figures.append((label, scale * float(mean)))
     return figures + settling(checked)
 
 
