@@ -499,7 +499,7 @@ phase. No row of the specification binds this step, and you should allow for it 
 one by one.
 
 The step was run at the four sign-off corners with code 0 held, ``enable`` falling at 20 ns and the run
-ending at 400 ns (``make enable-step`` at commit 2ff8939, *Enable step on the shared LO*, extracted core
+ending at 400 ns (``make enable-step`` at commit 0a13853, *Enable step on the shared LO*, extracted core
 with the other blocks as schematics). Every LO line leads by 0.45° to 0.55° once ``enable`` is low, and no
 line's amplitude moves by more than 0.004 dB.
 
@@ -513,22 +513,22 @@ line's amplitude moves by more than 0.004 dB.
    * - tt
      - 0.512° (lo8)
      - 11.30 mA
-     - 50.17 µA
+     - 50.16 µA
    * - ss_cold
      - 0.541° (lo8)
-     - 11.16 mA
-     - 50.12 µA
+     - 11.17 mA
+     - 50.11 µA
    * - ss_hot
      - 0.545° (lo7)
      - 11.32 mA
-     - 50.23 µA
+     - 50.22 µA
    * - ff_hot
      - 0.477° (lo8)
      - 11.45 mA
      - 53.08 µA
 
 The testbench draws the 50 µA reference from vdd, and the bias bank keeps sinking it while disabled, so the
-element's own current with ``enable`` low is the rest, 0.2 µA at tt and 3.1 µA at ff_hot. If your bias
+element's own current with ``enable`` low is the rest, 0.16 µA at tt and 3.1 µA at ff_hot. If your bias
 generator turns iref off with ``enable``, that 50 µA goes too. Note that the step is not quite final at
 400 ns. The sources of the pairs that were conducting float once their tails stop and charge slowly, so the
 lines still creep by about 0.01° for each doubling of the time, and moved a further 0.02° to 0.03° between

@@ -75,7 +75,7 @@ array short of endfire at every corner (`make array` at commit 86a3275). At tt t
 120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm, because a start-up residue still reaches the
 products there (*Two-tone linearity*, `make linearity` at commit 16a1d7d). With enable low, every LO line of
 the shared LO leads by 0.45° to 0.55°, most on lo7 at ss_hot (*Enable step on the shared LO*, `make
-enable-step` at commit 2ff8939).
+enable-step` at commit 0a13853).
 
 The datasheet gives each row's least, typical and greatest value and plots the main curves from the same CI
 run. The layout is described in `doc/selector_core_layout.rst`.
