@@ -16,6 +16,7 @@ from . import schedule
 from .benches import if_sweep, phase_codes
 from .phasor import MeasureError, code_errors, phase_deg
 from .raw import RawFileError, read_raw
+from .runs import list_table
 
 RUN = os.path.join("build", "signoff", "tandem_vane")
 DOC = os.path.join("doc", "datasheet.rst")
@@ -185,17 +186,6 @@ def paragraph(text):
     return textwrap.fill(text, width=110, break_on_hyphens=False, break_long_words=False)
 
 
-def list_table(header, lines, widths=None):
-    text = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        text.append("   :widths: " + " ".join(str(width) for width in widths))
-    text.append("")
-    for cells in [header] + lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" if cell != "" else "     -" for cell in cells[1:]]
-    return "\n".join(text)
-
-
 def rows_block(folder, config, commit, corners, rows, values, report):
     lines = []
     for row in rows:
@@ -210,7 +200,7 @@ def rows_block(folder, config, commit, corners, rows, values, report):
                       f"least and greatest values are taken over the runs named in the Runs column, and the "
                       f"typical value is the one at {TYPICAL}. The status is the sign-off's own verdict on the row.")
     header = ["Row", "Limit", "Least", f"Typical ({TYPICAL})", "Greatest", "Unit", "Runs", "Source", "Status"]
-    return intro + "\n\n" + list_table(header, lines, widths=[30, 10, 8, 8, 8, 6, 10, 10, 10])
+    return intro + "\n\n" + "\n".join(list_table(header, lines, widths=[30, 10, 8, 8, 8, 6, 10, 10, 10]))
 
 
 def core_block(folder, commit):
@@ -230,7 +220,7 @@ def core_block(folder, commit):
     intro = paragraph(f"These figures come from the whole sign-off of commit {commit} with configuration "
                       f"``signoff/{CORE}.toml`` (``signoff run``), read from its ``report.json``. Its verdict "
                       f"was ``SIGNOFF {report['verdict']}``.")
-    return intro + "\n\n" + list_table(["Figure", "Value", "Detail"], lines)
+    return intro + "\n\n" + "\n".join(list_table(["Figure", "Value", "Detail"], lines))
 
 
 def phase_sweep_data(folder, corner):

@@ -6,6 +6,8 @@ import os
 import re
 import subprocess
 
+from .phasor import MeasureError
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 POINTS = re.compile(r"Transient timepoints\s*=\s*([0-9]+)")
@@ -124,16 +126,27 @@ def last_error(entry, logs, default="no error message"):
     return lines[-1] if lines else default
 
 
+def list_table(headings, rows, widths=None):
+    """Lines of a reStructuredText list table, an empty cell written as a bare dash."""
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [headings] + list(rows):
+        if len(row) != len(headings):
+            raise MeasureError(f"table row {row} has {len(row)} cells, not {len(headings)}")
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
+    return lines
+
+
 def runs_table(rows, note):
     """The Runs section of a sweep's page: each run's command, CPU time, timepoints and exit."""
-    lines = ["Runs", "----", "", note, "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Run", "     - Command", "     - CPU (s)", "     - Timepoints", "     - Exit"]
-    for row in rows:
-        lines += [f"   * - {row['name']}", f"     - ``{row.get('command', 'not run')}``",
-                  f"     - {row['cpu']:.0f}" if row["cpu"] is not None else "     - none",
-                  f"     - {row['points']}" if row["points"] is not None else "     - none",
-                  f"     - {row['exit']}" if row["exit"] is not None else "     - not run"]
-    return lines
+    cells = [[row["name"], f"``{row.get('command', 'not run')}``",
+              f"{row['cpu']:.0f}" if row["cpu"] is not None else "none",
+              row["points"] if row["points"] is not None else "none",
+              row["exit"] if row["exit"] is not None else "not run"] for row in rows]
+    return ["Runs", "----", "", note, ""] + list_table(["Run", "Command", "CPU (s)", "Timepoints", "Exit"], cells)
 
 
 def main(argv, prog, about, planned, table, out, config, label):

@@ -7,7 +7,7 @@ import subprocess
 import time
 
 from measure.phasor import MeasureError
-from measure.runs import commit
+from measure.runs import commit, list_table
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -75,14 +75,3 @@ def seed(folder):
                 raise MeasureError(f"{path} sets no seed")
             return int(match.group(1))
     raise MeasureError(f"{folder} has neither header.spice nor run.sp")
-
-
-def list_table(headings, rows):
-    """Lines of a reStructuredText list table."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + rows:
-        if len(row) != len(headings):
-            raise MeasureError(f"table row {row} has {len(row)} cells, not {len(headings)}")
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines

@@ -3,7 +3,8 @@ import json
 import pytest
 
 from conftest import ROOT
-from measure import enable_step, linearity
+from measure import enable_step, linearity, runs
+from measure.phasor import MeasureError
 
 
 def fake_run(out, name, bench, corner, exit_code, post):
@@ -121,3 +122,11 @@ def test_enable_step_table(tmp_path, monkeypatch):
     assert "failed: ``enable_step_ss_cold``, exit 1" in text
     assert "no signal at 2.4e+09 Hz" in text
     assert "failed: ``enable_step_ff_hot``, planned but never run" in text
+
+
+def test_list_table_writes_empty_cells_bare_and_checks_rows():
+    lines = runs.list_table(["Code", "Sigma"], [[1, 0.04], [10, ""]], widths=[10, 20])
+    assert lines[:3] == [".. list-table::", "   :header-rows: 1", "   :widths: 10 20"]
+    assert lines[-2:] == ["   * - 10", "     -"]
+    with pytest.raises(MeasureError):
+        runs.list_table(["Code", "Sigma"], [[1, 0.04, 9]])
