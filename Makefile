@@ -10,6 +10,7 @@ ARRAY_OUT := build/array
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
+LAYOUT_CELLS := selector_core
 
 .PHONY: check test signoff datasheet stimulus headroom crossings linearity enable-step layout extract layout-image model model-mismatch array lock clean
 
@@ -69,7 +70,7 @@ array: $(VENV)/.ready layout model
 	python3 -m model.array report --out $(ARRAY_OUT)
 
 layout:
-	$(PYTHON_EXE) layout/selector_core.py
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 model: build/model/tandem_vane.osdi
 
@@ -81,7 +82,7 @@ extract: layout
 	python3 layout/capacitance.py
 
 layout-image: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)
 
 stimulus: $(VENV)/.ready
 	python3 -m measure.stimulus

@@ -1,23 +1,23 @@
-# Generates doc/selector_core_layout.png from build/gds/selector_core.gds
+# Generates doc/CELL_layout.png from build/gds/CELL.gds
 
 import os
 import sys
 
 import klayout.lay as lay
 
-LAYOUT = os.path.join("build", "gds", "selector_core.gds")
-IMAGE = os.path.join("doc", "selector_core_layout.png")
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech",
                           "sky130A.lyp")
 SHOWN = {(65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 
 
-def main():
-    if not os.path.exists(LAYOUT):
-        raise SystemExit(f"{LAYOUT} is missing: run make layout first")
-    print(f"drawing {LAYOUT} into {IMAGE}")
+def main(cell):
+    layout_path = os.path.join("build", "gds", f"{cell}.gds")
+    image = os.path.join("doc", f"{cell}_layout.png")
+    if not os.path.exists(layout_path):
+        raise SystemExit(f"{layout_path} is missing: run make layout first")
+    print(f"drawing {layout_path} into {image}")
     view = lay.LayoutView()
-    view.load_layout(LAYOUT, True)
+    view.load_layout(layout_path, True)
     if os.path.exists(PROPERTIES):
         view.load_layer_props(PROPERTIES)
     else:
@@ -36,9 +36,10 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(IMAGE, 1200, 950)
-    print(f"wrote {IMAGE}, {os.path.getsize(IMAGE) // 1024} kB")
+    view.save_image(image, 1200, 950)
+    print(f"wrote {image}, {os.path.getsize(image) // 1024} kB")
 
 
 if __name__ == "__main__":
-    main()
+    for name in sys.argv[1:] or ["selector_core"]:
+        main(name)
