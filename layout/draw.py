@@ -1,0 +1,80 @@
+# Layout drawing primitives
+
+import os
+
+import klayout.db as db
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "nwell": (64, 20), "capm": (89, 44),
+}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.label_index = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        nm = [int(round(value * 1000)) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))]
+        self.cell.shapes(self.index[layer]).insert(db.Box(*nm))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        point = db.Trans(int(round(x * 1000)), int(round(y * 1000)))
+        self.cell.shapes(self.label_index[layer]).insert(db.Text(text, point))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+def contact_column(drawing, x, y1, y2, strap=None):
+    """Licons and li1 along one source or drain, with mcons and met1 over the strap range."""
+    count = int((y2 - y1 - 0.17) / 0.34) + 1
+    start = y1 + (y2 - y1 - (count * 0.34 - 0.17)) / 2
+    for index in range(count):
+        drawing.box("licon", x - 0.085, start + index * 0.34, x + 0.085, start + index * 0.34 + 0.17)
+    low, high = start - 0.08, start + count * 0.34 - 0.17 + 0.08
+    drawing.box("li1", x - 0.085, low, x + 0.085, high)
+
+    low, high = strap or (low, high)
+    count = int((high - low + 0.19) / 0.36)
+    start = low + (high - low - (count * 0.36 - 0.19)) / 2
+    for index in range(count):
+        drawing.box("mcon", x - 0.085, start + index * 0.36, x + 0.085, start + index * 0.36 + 0.17)
+    drawing.box("met1", x - 0.13, start - 0.06, x + 0.13, start + count * 0.36 - 0.19 + 0.06)
+
+
+def gate_contact(drawing, x, y):
+    """Poly pad, licon, li1, mcon and met1 at the end of one gate, with the via to met2."""
+    drawing.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    drawing.square("licon", x, y, 0.17)
+    drawing.box("li1", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    drawing.square("mcon", x, y, 0.17)
+    drawing.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    drawing.square("via", x, y, 0.15)
+
+
+def stack(drawing, x, y, bottom, top):
+    """Via stack at (x, y) from met1 or met2 up to met2, met3 or met4."""
+    if bottom == "met1":
+        drawing.square("via", x, y, 0.15)
+    drawing.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    if top == "met2":
+        return
+    drawing.square("via2", x, y, 0.2)
+    drawing.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+    if top == "met3":
+        return
+    drawing.square("via3", x, y, 0.2)
+    drawing.box("met4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
