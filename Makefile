@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := selector_core
 
-.PHONY: check test signoff datasheet stimulus headroom crossings linearity enable-step layout extract layout-image model model-mismatch array lock clean
+.PHONY: check test signoff datasheet stimulus headroom crossings linearity compression enable-step layout extract layout-image model model-mismatch array lock clean
 
 check: test layout model signoff
 
@@ -54,6 +54,10 @@ crossings: $(VENV)/.ready
 linearity: $(VENV)/.ready
 	python3 -m measure.linearity run -j 3
 	python3 -m measure.linearity table
+
+compression: $(VENV)/.ready
+	python3 -m measure.compression run -j 3
+	python3 -m measure.compression table
 
 enable-step: $(VENV)/.ready
 	python3 -m measure.enable_step run -j 3

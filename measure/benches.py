@@ -143,6 +143,31 @@ def rms_dbv(amplitude):
     return float(20 * np.log10(amplitude / np.sqrt(2)))
 
 
+def delivered_dbm(amplitude):
+    """Power that a tone of this peak amplitude at rf_in delivers into the RF source resistance."""
+    return float(10 * np.log10(amplitude ** 2 / (2 * schedule.SOURCE_OHM) / 1e-3))
+
+
+def lo_leakage(time, rf_in, output, start, stop, products):
+    """LO and its second harmonic out of rf_in and across the IF, over the two-tone window.
+
+    products are the IF tones and third-order products, fitted beside the LO across the IF."""
+    lo, lo2 = schedule.LO_HZ, 2 * schedule.LO_HZ
+    tones = (schedule.RF_HZ, schedule.RF2_HZ)
+
+    # fit every tone that the window holds, so the RF tones do not leak into the LO bins
+    rf_freqs = [lo, lo2, *tones, *(2 * f for f in tones), sum(tones)]
+    at_rf = fit(time, rf_in, start, stop, rf_freqs)
+    if_freqs = [lo, lo2, *tones, *products]
+    at_if = fit(time, output, start, stop, if_freqs)
+    if min(abs(at_rf[lo]), abs(at_rf[lo2]), abs(at_if[lo]), abs(at_if[lo2])) <= 0:
+        raise MeasureError("an LO leakage tone reads exactly zero")
+    return [("lo_rf_in_dbm", delivered_dbm(abs(at_rf[lo]))),
+            ("lo2_rf_in_dbm", delivered_dbm(abs(at_rf[lo2]))),
+            ("lo_if_mv", 1e3 * abs(at_if[lo])),
+            ("lo2_if_mv", 1e3 * abs(at_if[lo2]))]
+
+
 def two_tone(waves):
     time, output = _if_wave(waves)
     start, stop = schedule.tone_window(float(time[-1]))
@@ -182,7 +207,29 @@ def two_tone(waves):
             ("if_50mhz_dbv", rms_dbv(amplitudes[lower])),
             ("im3_40mhz_dbv", rms_dbv(amplitudes[im_lower])),
             ("im3_70mhz_dbv", rms_dbv(amplitudes[im_upper])),
-            ("im3_dbv", rms_dbv(max(amplitudes[im_lower], amplitudes[im_upper])))] + settling(windows)
+            ("im3_dbv", rms_dbv(max(amplitudes[im_lower], amplitudes[im_upper])))] \
+        + lo_leakage(time, vector(waves, "v(rf_in)"), output, start, stop, products) + settling(windows)
+
+
+def compression(waves):
+    """IF tone of one RF tone over the last two IF periods, against the tone's available power."""
+    time, output = _if_wave(waves)
+    end = float(time[-1])
+    start = end - schedule.COMPRESSION_WINDOW
+    if start < schedule.COMPRESSION_WINDOW:
+        raise MeasureError(f"the run ends at {end * 1e9:.1f} ns, too short to settle and measure two IF periods")
+    window = window_tone(time, output, schedule.IF_HZ, start, end, harmonics=3, others=IF_OTHERS + (2 * schedule.RF_HZ,),
+                         label="IF tone")
+    source = abs(fit(time, vector(waves, "v(rf_drive)"), start, end, [schedule.RF_HZ], step=None)[schedule.RF_HZ])
+    rf = abs(fit(time, vector(waves, "v(rf_in)"), start, end, [schedule.LO_HZ, schedule.RF_HZ])[schedule.RF_HZ])
+    if source <= 0 or rf <= 0:
+        raise MeasureError("the RF tone reads exactly zero")
+    amplitude = abs(window.amplitude)
+    return [("tone_dbm", available_dbm(source)),
+            ("if_50mhz_mv", 1e3 * amplitude),
+            ("if_50mhz_dbv", rms_dbv(amplitude)),
+            ("conversion_gain_db", 20 * np.log10(amplitude / rf)),
+            ("source_gain_db", 20 * np.log10(amplitude / source))] + settling([window])
 
 
 def enable_step(waves):
@@ -231,4 +278,5 @@ BENCHES = {
     "if_leakage": if_leakage,
     "two_tone": two_tone,
     "enable_step": enable_step,
+    "compression": compression,
 }

@@ -27,6 +27,9 @@ TONE_SETTLE = 20e-9
 TONE_WINDOW = 100e-9
 SOURCE_OHM = 50.0
 
+# compression: one tone, the last two IF periods of an 80 ns run
+COMPRESSION_WINDOW = 2 / IF_HZ
+
 # model unit runs: each selector unit alone, then code 0 with either sign, in phase_sweep slots
 UNITS = [(unit, pair) for unit in "ab" for pair in range(9)]
 SIGN_CODES = (0, 16)

@@ -35,7 +35,8 @@ def test_if_error_names_the_bad_code(code):
     assert figures["if_phase_error_max_deg"] == pytest.approx(2.0 * 31 / 32, abs=0.02)
 
 
-def two_tone_waves(im_lower, im_upper, decay=None, tone_dbm=-30.0, second_dbm=None, fundamental=0.01, end=120e-9):
+def two_tone_waves(im_lower, im_upper, decay=None, tone_dbm=-30.0, second_dbm=None, fundamental=0.01, end=120e-9,
+                   lo_rf=(1e-4, 1e-5), lo_if=(2e-3, 3e-4)):
     time = np.linspace(0, end, int(round(end / 2e-12)) + 1)
     envelope = 1.0 if decay is None else 1 + 0.2 * np.exp(-time / decay)
     wave = (fundamental * envelope * np.cos(2 * np.pi * 50e6 * time) + fundamental * np.cos(2 * np.pi * 60e6 * time)
@@ -45,6 +46,11 @@ def two_tone_waves(im_lower, im_upper, decay=None, tone_dbm=-30.0, second_dbm=No
     drive = (peaks[0] * np.cos(2 * np.pi * schedule.RF_HZ * time)
              + peaks[1] * np.cos(2 * np.pi * schedule.RF2_HZ * time + 1.0))
     rf = 0.5 * drive
+
+    # LO and its second harmonic leaking to rf_in and across the IF
+    for freq, at_rf, at_if in zip((schedule.LO_HZ, 2 * schedule.LO_HZ), lo_rf, lo_if):
+        rf = rf + at_rf * np.cos(2 * np.pi * freq * time + 0.3)
+        wave = wave + at_if * np.cos(2 * np.pi * freq * time - 0.7)
     return {"time": time, "v(if_p)": 1 + wave / 2, "v(if_n)": 1 - wave / 2, "v(rf_in)": rf, "v(rf_drive)": drive}
 
 
@@ -243,3 +249,25 @@ def test_two_tone_too_short_run_fails():
     inside = waves["time"] <= 110e-9
     with pytest.raises(MeasureError, match="too short"):
         benches.two_tone({name: values[inside] for name, values in waves.items()})
+
+
+def test_lo_leakage_reads_known_levels():
+    # 1 mV peak into 50 ohm is -50 dBm, 0.1 mV is -70 dBm
+    figures = dict(benches.two_tone(two_tone_waves(1e-4, 1e-5, lo_rf=(1e-3, 1e-4), lo_if=(2e-3, 5e-4))))
+    assert figures["lo_rf_in_dbm"] == pytest.approx(-50.0, abs=0.01)
+    assert figures["lo2_rf_in_dbm"] == pytest.approx(-70.0, abs=0.01)
+    assert figures["lo_if_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["lo2_if_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("first,second", [(1e-3, 2e-4), (2e-4, 1e-3)])
+def test_lo_leakage_keeps_each_harmonic_apart(first, second):
+    figures = dict(benches.two_tone(two_tone_waves(1e-4, 1e-5, lo_rf=(first, second))))
+    assert figures["lo_rf_in_dbm"] - figures["lo2_rf_in_dbm"] == pytest.approx(20 * np.log10(first / second), abs=0.01)
+
+
+def test_lo_leakage_without_rf_in_fails():
+    waves = two_tone_waves(1e-4, 1e-4)
+    del waves["v(rf_in)"]
+    with pytest.raises(RawFileError):
+        benches.two_tone(waves)
