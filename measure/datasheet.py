@@ -16,15 +16,21 @@ from . import schedule
 from .benches import if_sweep, phase_codes
 from .phasor import MeasureError, code_errors, phase_deg
 from .raw import RawFileError, read_raw
-from .runs import list_table
+from .runs import FIGURE, list_table
 
 RUN = os.path.join("build", "signoff", "tandem_vane")
 DOC = os.path.join("doc", "datasheet.rst")
 PHASE_PNG = "datasheet_phase_sweep.png"
 IF_PNG = "datasheet_if_sweep.png"
 TYPICAL = "tt"
-CORE = "selector_core"
-EXTRACTED = "extracted by Magic"
+DRAWN = ("selector_core", "sign_stage", "mixer")
+EXTRACTED = ", extracted by Magic"
+# integration figures of each corner as (bench, figure, heading)
+INTEGRATION = (("rf_match", "s11_worst_db", "rf_in S11, 2.4 to 2.5 GHz (dB)"),
+               ("two_tone", "lo_rf_in_dbm", "LO out of rf_in, 2.4 GHz (dBm)"),
+               ("two_tone", "lo2_rf_in_dbm", "LO out of rf_in, 4.8 GHz (dBm)"),
+               ("two_tone", "lo_if_mv", "LO across the IF, 2.4 GHz (mV peak)"),
+               ("two_tone", "lo2_if_mv", "LO across the IF, 4.8 GHz (mV peak)"))
 SCRIPT = "python3 -m measure.datasheet"
 
 
@@ -117,21 +123,36 @@ def row_status(report, name, stretch, measured=True):
     raise DatasheetError(f"the run's report has no verdict on the row {name}")
 
 
+def drawn_order(cells):
+    """Cells in the order of DRAWN, any others after them by name."""
+    return tuple(cell for cell in DRAWN if cell in cells) + tuple(sorted(set(cells) - set(DRAWN)))
+
+
+def extracted_cells(path):
+    """Cells that a run's cells.spice names as extracted."""
+    with open(path) as handle:
+        return drawn_order({line[1:].split(",")[0].strip() for line in handle
+                            if line.startswith("*") and EXTRACTED in line})
+
+
+def cell_list(cells):
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
+
+
 def bench_source(folder, bench):
-    """What a bench simulated: the extracted core or the schematic, from the cells of its runs."""
+    """What a bench simulated: the extracted blocks or the schematic, from the cells of its runs."""
     runs = os.path.join(folder, "spec", bench)
     cells = [os.path.join(runs, run, "cells.spice") for run in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
     cells = [path for path in cells if os.path.isfile(path)]
     if not cells:
         return "not run"
-    marked = []
-    for path in cells:
-        with open(path) as handle:
-            marked.append(any(EXTRACTED in line and CORE in line for line in handle if line.startswith("*")))
-    if all(marked):
-        source = "extracted core"
+    found = {extracted_cells(path) for path in cells}
+    if found == {()}:
+        source = "schematic"
+    elif len(found) == 1:
+        source = f"extracted {cell_list(found.pop())}"
     else:
-        source = "schematic" if not any(marked) else "extracted core in some runs"
+        source = f"extracted {cell_list(drawn_order({cell for names in found for cell in names}))} in some runs"
     # the model bench fits the model to block runs and sets it beside the transistors
     return f"model, fitted to the {source}" if bench == "model" else source
 
@@ -203,24 +224,65 @@ def rows_block(folder, config, commit, corners, rows, values, report):
     return intro + "\n\n" + "\n".join(list_table(header, lines, widths=[30, 10, 8, 8, 8, 6, 10, 10, 10]))
 
 
-def core_block(folder, commit):
-    """Area, DRC and LVS of the drawn core, from the sign-off run of its own configuration."""
-    core_run = os.path.join(os.path.dirname(os.path.normpath(folder)), CORE)
-    report = read_report(core_run)
-    area = report["figures"].get(f"{CORE}.area_um2")
-    if area is None:
-        raise DatasheetError(f"{core_run}/report.json has no figure {CORE}.area_um2")
-    checks = report["checks"]
-    lines = [["Area (``selector_core.area_um2``)", f"{area:,.1f} µm²", ""]]
-    for check in ("drc", "lvs"):
-        if check not in checks:
-            raise DatasheetError(f"{core_run}/report.json has no {check} check")
-        texts = "; ".join(item["text"] for item in checks[check]["items"])
-        lines.append([check.upper(), checks[check]["status"], texts])
+def drawn_block(folder, commit):
+    """Area, DRC and LVS of each drawn block, from the sign-off run of its own configuration."""
+    lines, verdicts = [], []
+    for cell in DRAWN:
+        cell_run = os.path.join(os.path.dirname(os.path.normpath(folder)), cell)
+        report = read_report(cell_run)
+        area = report["figures"].get(f"{cell}.area_um2")
+        if area is None:
+            raise DatasheetError(f"{cell_run}/report.json has no figure {cell}.area_um2")
+        checks = report["checks"]
+        row = [f"``{cell}``", f"{area:,.1f}"]
+        for check in ("drc", "lvs"):
+            if check not in checks:
+                raise DatasheetError(f"{cell_run}/report.json has no {check} check")
+            texts = "; ".join(item["text"] for item in checks[check]["items"])
+            row.append(f"{checks[check]['status']} ({texts})")
+        lines.append(row + [f"``SIGNOFF {report['verdict']}``"])
+        verdicts.append(cell)
+    intro = paragraph(f"These figures come from the whole sign-off of commit {commit} with the configuration of "
+                      f"each block (``signoff/CELL.toml``, ``signoff run``), read from its ``report.json``.")
+    header = ["Block", "Area (µm²)", "DRC", "LVS", "Verdict"]
+    return intro + "\n\n" + "\n".join(list_table(header, lines, widths=[14, 10, 25, 35, 16]))
+
+
+def run_figures(folder, bench, corner):
+    """Every 'name = value' line that one run of a bench printed, from its run and post logs."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, "spec", bench, corner, name)
+        if not os.path.isfile(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                found = FIGURE.match(line)
+                if found:
+                    try:
+                        figures[found.group(1)] = float(found.group(2))
+                    except ValueError:
+                        pass
+    return figures
+
+
+def integration_block(folder, config, commit, corners):
+    """The RF integrator's figures of each corner, from the benches' own logs."""
+    lines = []
+    for corner in corners:
+        row = [corner]
+        for bench, name, _ in INTEGRATION:
+            figures = run_figures(folder, bench, corner)
+            if name not in figures:
+                raise DatasheetError(f"{bench} at {corner} printed no {name}")
+            row.append(number(figures[name]))
+        lines.append(row)
+    sources = sorted({bench_source(folder, bench) for bench, _, _ in INTEGRATION})
     intro = paragraph(f"These figures come from the whole sign-off of commit {commit} with configuration "
-                      f"``signoff/{CORE}.toml`` (``signoff run``), read from its ``report.json``. Its verdict "
-                      f"was ``SIGNOFF {report['verdict']}``.")
-    return intro + "\n\n" + "\n".join(list_table(["Figure", "Value", "Detail"], lines))
+                      f"``{config}``: S11 from bench ``rf_match``, the LO leakage from the waveforms of bench "
+                      f"``two_tone`` over its measured window. Source: {'; '.join(sources)}.")
+    header = ["Corner"] + [heading for _, _, heading in INTEGRATION]
+    return intro + "\n\n" + "\n".join(list_table(header, lines))
 
 
 def phase_sweep_data(folder, corner):
@@ -333,12 +395,13 @@ def make(folder, doc=DOC):
 
     # draw the plots beside the datasheet
     images = os.path.dirname(doc)
-    title = f"phase_sweep, extracted core, commit {commit}"
+    title = f"phase_sweep, {bench_source(folder, 'phase_sweep')}, commit {commit}"
     shown = {f"{TYPICAL}": sweeps[TYPICAL]}
     if worst != TYPICAL:
         shown[f"{worst} (largest error)"] = sweeps[worst]
     plot_phase_sweep(shown, title, os.path.join(images, PHASE_PNG))
-    plot_if_sweep(if_errors, f"if_sweep, extracted core, {TYPICAL}, commit {commit}", os.path.join(images, IF_PNG))
+    plot_if_sweep(if_errors, f"if_sweep, {bench_source(folder, 'if_sweep')}, {TYPICAL}, commit {commit}",
+                  os.path.join(images, IF_PNG))
     for name in (PHASE_PNG, IF_PNG):
         path = os.path.join(images, name)
         print(f"datasheet: wrote {path} ({os.path.getsize(path) // 1024} kB)")
@@ -350,10 +413,11 @@ def make(folder, doc=DOC):
     sources = {bench: bench_source(folder, bench) for bench in ("phase_sweep", "if_sweep")}
     text = replace_block(text, "figures", figures_block(config, commit, sources, worst, largest[worst],
                                                         largest[TYPICAL], float(np.abs(if_errors).max())))
-    text = replace_block(text, "core", core_block(folder, commit))
+    text = replace_block(text, "integration", integration_block(folder, config, commit, corners))
+    text = replace_block(text, "drawn", drawn_block(folder, commit))
     with open(doc, "w") as handle:
         handle.write(text)
-    print(f"datasheet: wrote the rows, figures and core blocks of {doc}")
+    print(f"datasheet: wrote the rows, figures, integration and drawn blocks of {doc}")
 
 
 def main(argv=None):

@@ -43,8 +43,11 @@ DOC = """Datasheet
 old figures
 .. generated figures: end
 
-.. generated core: begin
-.. generated core: end
+.. generated integration: begin
+.. generated integration: end
+
+.. generated drawn: begin
+.. generated drawn: end
 """
 
 
@@ -93,11 +96,13 @@ def project(tmp_path, monkeypatch):
     (run / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {}, "checks": {"spec": {
         "items": [{"name": "phase_error", "status": "pass", "text": "0.1 deg"}],
         "notes": ["stretch row phase_error_stretch, met on the schematic: 0.1 deg (at most 2)"]}}}))
-    core = tmp_path / "build" / "signoff" / "selector_core"
-    core.mkdir()
-    (core / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"selector_core.area_um2": 1178.13},
-        "checks": {"drc": {"status": "pass", "items": [{"text": "no violation"}]},
-                   "lvs": {"status": "pass", "items": [{"text": "132 devices and 84 ports match"}]}}}))
+    for cell, area in zip(datasheet.DRAWN, (1178.13, 300.5, 9000.25)):
+        block = tmp_path / "build" / "signoff" / cell
+        block.mkdir()
+        (block / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {f"{cell}.area_um2": area},
+            "checks": {"drc": {"status": "pass", "items": [{"text": "no violation"}]},
+                       "lvs": {"status": "pass", "items": [{"text": "132 devices and 84 ports match"}]}}}))
+    write_integration(run, {corner: -27.0 - index for index, corner in enumerate(CORNERS)})
     folder = run / "spec" / "if_sweep" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* The cells of bench if_sweep\n* bias_bank\n")
@@ -106,6 +111,20 @@ def project(tmp_path, monkeypatch):
     doc.parent.mkdir()
     doc.write_text(DOC)
     return run, doc
+
+
+def write_integration(run, s11, skip=None):
+    """Logs of rf_match and two_tone at every corner, with the integration figures."""
+    for corner in CORNERS:
+        for bench, text in (("rf_match", f"s11_db = {s11[corner] + 0.5}\ns11_worst_db = {s11[corner]}\n"),
+                            ("two_tone", "lo_rf_in_dbm = -78.5\nlo2_rf_in_dbm = -51.25\nlo_if_mv = 0.175\n"
+                                         "lo2_if_mv = 0.00590\n")):
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* selector_core, extracted by Magic\n"
+                                                "* mixer, extracted by Magic\n* bias_bank\n")
+            if (bench, corner) != skip:
+                (folder / ("run.log" if bench == "rf_match" else "post.log")).write_text(text)
 
 
 def write_sweeps(run, bumps):
@@ -147,10 +166,12 @@ def test_plots_the_corner_of_largest_error(project, bumps, worst, largest):
     assert found.group(2) == worst
     assert float(found.group(3)) == pytest.approx(largest, abs=0.05)
     assert "old figures" not in text
-    assert "Source: extracted core. Run: whole sign-off of commit abc1234" in text
+    assert "Source: extracted selector_core. Run: whole sign-off of commit abc1234" in text
     assert "Source: schematic. Run: whole sign-off of commit abc1234, configuration ``signoff/tandem_vane.toml``, " \
            "bench ``if_sweep``, corner tt." in text
-    assert "1,178.1 µm²" in text
+    assert "``selector_core`` - 1,178.1" in text and "``mixer`` - 9,000.2" in text
+    assert "- ss_cold - -28.0 - -78.5 - -51.2 - 0.175 - 0.00590" in text
+    assert "Source: extracted selector_core and mixer." in text
     for name in (datasheet.PHASE_PNG, datasheet.IF_PNG):
         assert 0 < (doc.parent / name).stat().st_size < 100_000
 
@@ -166,7 +187,7 @@ def test_table_gives_least_typical_and_greatest(project):
     assert datasheet.main([str(run), "--doc", str(doc)]) == 0
     rows = doc.read_text().split("   * - ")
     assert "Phase error\n     - at most 4\n     - 0.0625\n     - 0.125\n     - 0.500\n     - deg\n" \
-           "     - 4 corners\n     - extracted core\n     - met\n" in rows
+           "     - 4 corners\n     - extracted selector_core\n     - met\n" in rows
     assert any(row.startswith("Phase error, stretch\n") and "met (stretch)" in row for row in rows)
 
 
@@ -182,3 +203,31 @@ def test_missing_raw_file_fails(project, capsys):
 def test_missing_block_fails():
     with pytest.raises(datasheet.DatasheetError, match="generated rows"):
         datasheet.replace_block("no markers here\n", "rows", "body")
+
+
+def test_missing_integration_figure_fails(project, capsys):
+    run, doc = project
+    write_sweeps(run, {})
+    (run / "spec" / "two_tone" / "ff_hot" / "post.log").write_text("iip3_dbm = 0.6\n")
+    assert datasheet.main([str(run), "--doc", str(doc)]) == 1
+    assert "two_tone at ff_hot printed no lo_rf_in_dbm" in capsys.readouterr().err
+    assert doc.read_text() == DOC
+
+
+def test_missing_block_report_fails(project, capsys):
+    run, doc = project
+    write_sweeps(run, {})
+    (run.parent / "sign_stage" / "report.json").unlink()
+    assert datasheet.main([str(run), "--doc", str(doc)]) == 1
+    assert "sign_stage/report.json: missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first,second", [(("selector_core",), ("selector_core", "mixer")),
+                                          (("selector_core", "mixer"), ("selector_core",))])
+def test_source_names_blocks_extracted_in_some_runs(tmp_path, first, second):
+    for corner, cells in zip(("tt", "ss_cold"), (first, second)):
+        folder = tmp_path / "spec" / "two_tone" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench two_tone\n"
+                                            + "".join(f"* {cell}, extracted by Magic\n" for cell in cells))
+    assert datasheet.bench_source(str(tmp_path), "two_tone") == "extracted selector_core and mixer in some runs"
