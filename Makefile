@@ -80,6 +80,7 @@ build/model/tandem_vane.osdi: model/tandem_vane.va
 
 extract: layout
 	python3 layout/capacitance.py
+	python3 layout/sign_stage_wiring.py
 
 layout-image: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)
