@@ -32,9 +32,11 @@ BAR = 0.3
 
 # Straps across the fingers, mirrored about the middle of the row; each lo bar runs straight into the
 # head of its load
+# A sgn bar stands between each lo bar and the sel bar beyond it. Without it sel_p coupled 0.3 fF more to
+# lo_p than to lo_n, a feedthrough that the sign does not invert, and the two sign states differed by 0.35 deg.
 MIDDLE = WIDTH / 2
 RES_PITCH = 3.85
-STRAP_Y = {"lo_p": MIDDLE + RES_PITCH / 2, "sgn_a": MIDDLE + 0.55, "sgn_b": MIDDLE - 0.55,
+STRAP_Y = {"lo_p": MIDDLE + RES_PITCH / 2, "sgn_a": MIDDLE + 2.6, "sgn_b": MIDDLE - 2.6,
            "lo_n": MIDDLE - RES_PITCH / 2}
 GATE_Y = {"sel_p": WIDTH + GATE_CONTACT, "sel_n": -GATE_CONTACT}
 

@@ -27,12 +27,13 @@ def _amplitudes(windows):
     return np.array([window.amplitude for window in windows])
 
 
-def phase_windows(waves):
-    """Sign-stage window of each of the 32 codes."""
+def phase_windows(waves, positive="v(x1.lo_p)", negative="v(x1.lo_n)"):
+    """Window of each of the 32 codes on the difference of two nodes, the element's sign-stage output unless
+    named."""
     time = vector(waves, "time")
-    output = vector(waves, "v(x1.lo_p)") - vector(waves, "v(x1.lo_n)")
+    output = vector(waves, positive) - vector(waves, negative)
     windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
-    return _code_windows(time, output, windows, "sign-stage output")
+    return _code_windows(time, output, windows, f"{positive} - {negative}")
 
 
 def phase_codes(waves):
@@ -90,6 +91,25 @@ def mismatch(waves):
     figures = [(f"error_code{code}_deg", errors[code]) for code in MISMATCH_CODES]
     figures.append(("sample_error_max_deg", float(np.abs(errors).max())))
     return figures + settling(windows)
+
+
+def sign_sweep(waves):
+    """The sign stage alone, fed ideal selector phases, over the 32 codes."""
+    output_windows = phase_windows(waves, "v(lo_p)", "v(lo_n)")
+    input_windows = phase_windows(waves, "v(sel_p)", "v(sel_n)")
+    tones = _amplitudes(output_windows)
+    inputs = _amplitudes(input_windows)
+    errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
+    worst_code, worst_error = worst(errors)
+    gains = np.abs(tones) / np.abs(inputs)
+    figures = [("phase_error_max_deg", abs(worst_error)),
+               ("phase_error_worst_code", worst_code),
+               ("amplitude_spread_db", spread_db(tones)),
+               ("output_amplitude_min_mv", 1e3 * np.abs(tones).min()),
+               ("sel_swing_min_mv", 1e3 * np.abs(inputs).min() / 2),
+               ("gain_min", float(gains.min()))]
+    figures += [(f"error_c{code:02d}_deg", errors[code]) for code in range(schedule.CODES)]
+    return figures + settling(output_windows)
 
 
 def _if_wave(waves):
@@ -231,4 +251,5 @@ BENCHES = {
     "if_leakage": if_leakage,
     "two_tone": two_tone,
     "enable_step": enable_step,
+    "sign_sweep": sign_sweep,
 }

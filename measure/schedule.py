@@ -49,6 +49,11 @@ ENABLE_END = 400e-9
 ENABLE_PERIODS = 10
 
 
+def selector_phase_deg(code):
+    """Ideal phase of the selector output for code c, before the sign stage adds 180 deg."""
+    return (code % (CODES // 2)) * STEP_DEG
+
+
 def phase_window(code):
     stop = LEAD + (code + 1) * PHASE_SLOT
     return stop - PHASE_PERIODS / LO_HZ, stop
