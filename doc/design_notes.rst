@@ -637,3 +637,79 @@ LO pins still creeping after enable falls
    takes the step from its last ten LO periods. It also reports the drift from a window ending at 100 ns,
    0.020 deg to 0.029 deg on the worst line at the four corners (``make enable-step`` at commit 16a1d7d),
    so you can see that the step is not yet final.
+
+Sign stage layout
+-----------------
+
+Capacitances in this section come from ``make extract``, which runs ``signoff extract signoff/sign_stage.toml
+sign_stage`` and reads the netlist with ``layout/sign_stage_wiring.py``. Phases come from ``signoff sim
+signoff/sign_stage.toml sign_sweep --corner tt`` on the extracted sign stage unless a line says otherwise.
+
+Load vias past the end of the lo bars
+   The first drawing (not committed) dropped each lo bar onto its load head through three vias centred on
+   the head, but ended the bar 0.2 um past the head's middle, so the third via stood outside it.
+   ``signoff run signoff/sign_stage.toml --only drc,lvs`` failed with m2.4_a in the KLayout deck (2) and
+   met2.2 (10) and met2.5 - met2.4 (24) in Magic. The bars now end 0.7 um past the head's middle, and both
+   decks are clean at commit 8274f06.
+
+Sign states 0.35 deg apart
+   At commit 8274f06 the sgn bars ran 0.55 um either side of the middle of the row, and each lo bar had only
+   the sel bar of its own side beyond it. sel_p coupled 0.68 fF to lo_p and 0.38 fF to lo_n, and sel_n 0.65 fF
+   to lo_n and 0.39 fF to lo_p. That feedthrough keeps its sign while the pairs invert theirs, so the codes
+   with sign low read +0.175 deg and those with sign high -0.176 deg (phase error 0.180 deg, against
+   0.0024 deg on the schematic with ``--schematic``; both with the drive then at 113 mV). In the element's
+   ``phase_sweep`` at tt the amplitude spread rose from 0.230 dB with the schematic sign stage to 0.293 dB.
+   The sgn bars now run 2.6 um from the middle, between each lo bar and the sel bar beyond it. At commit
+   defad88 sel_p couples 0.37 fF to each lo net, sign_sweep reads 0.0063 deg, and the element's
+   ``phase_sweep`` at tt reads 0.134 deg and 0.233 dB (0.132 deg and 0.230 dB with the schematic sign stage,
+   ``signoff sim signoff/tandem_vane.toml phase_sweep --corner tt`` without and with the sign stage's layout
+   key, commit b39ad2b). The lo wiring stayed at 12.6 fF a side.
+
+Input swing short of the element's
+   The first sign_sweep drive was the element's own swing, 113 mV a side from the source, and the gates swung
+   only 82 mV. In the element the sign-stage gates swing 111 mV to 115 mV at tt (``phase_sweep``, commit
+   b39ad2b), because the core's output pole already includes them. Here the source sees only the 1 kohm load
+   and the gates, whose pole near 2 GHz takes 27 % of the drive. The drive is now 154 mV, which gives 114 mV
+   a side at the gates at tt, 107 mV at ss_hot and 120 mV at ff_hot.
+
+Sign sweep step
+   The step of ``benches/sign_sweep.sp`` comes from runs of the deck at commit defad88 with only its tran
+   line changed, against a 5 ps reference at tt. A 25 ps step keeps every code's error within 0.0028 deg of
+   the reference and a 50 ps step does not (0.036 deg), so the deck steps at 25 ps: 5,354 timepoints and
+   1.5 s to 2.2 s of analysis a corner, and 25 s for the whole ``signoff run signoff/sign_stage.toml`` with
+   its fault.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Worst difference against 5 ps (deg)
+        - Phase error (deg)
+        - Timepoints
+        - Analysis (s)
+      * - 50 ps
+        - 0.036
+        - 0.039
+        - 2,774
+        - 0.7
+      * - 25 ps
+        - 0.0028
+        - 0.0063
+        - 5,354
+        - 1.5
+      * - 10 ps
+        - 0.0004
+        - 0.0038
+        - 13,094
+        - 3.3
+      * - 5 ps
+        - reference
+        - 0.0037
+        - 25,994
+        - 4.9
+
+Quad-gate load of the bench
+   The bench loads each output with the mixer's LO coupling as its netlist gives it, a 0.5 pF MIM to about
+   60 fF of quad gate. A DC operating point of one quad device (W = 24 um, nf = 2) at a gate of 1.5 V, a
+   source of 0.5 V and a drain of 1.2 V gives Cgg = 18.9 fF at 1.43 mA, so the two devices on each quad
+   gate hold about 38 fF and the 60 fF errs towards more load.
