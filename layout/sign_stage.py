@@ -15,8 +15,8 @@ DEVICES = {
 }
 FINGERS = 4
 
-# Diffusion strips left to right. Each gate belongs to the device on the nets of the strips beside it,
-# so the 16 fingers run a p n n p, b n p n a, mirrored about the middle strip.
+# Diffusion strips left to right, mirrored about the middle one. Each gate belongs to the device on the
+# nets of the strips beside it, so the fingers run xa_p xb_n xb_p xa_n xa_n xb_p xb_n xa_p twice.
 HALF = ["sgn_a", "lo_n", "sgn_b", "lo_p", "sgn_a", "lo_p", "sgn_b", "lo_n"]
 STRIPS = HALF + ["sgn_a"] + HALF[::-1]
 
@@ -30,8 +30,7 @@ DUMMY_GAP = 0.2
 GATE_CONTACT = 0.295
 BAR = 0.3
 
-# Straps across the fingers, mirrored about the middle of the row; each lo bar runs straight into the
-# head of its load
+# Straps across the fingers, mirrored about the middle of the row, each lo bar level with its load
 # A sgn bar stands between each lo bar and the sel bar beyond it. Without it sel_p coupled 0.3 fF more to
 # lo_p than to lo_n, a feedthrough that the sign does not invert, and the two sign states differed by 0.35 deg.
 MIDDLE = WIDTH / 2
@@ -52,7 +51,6 @@ RES_WIDTH = 2.85
 RES_LENGTH = 3.4
 RES_HEAD = 2.08
 RES_X = 11.0
-RES_ORDER = ["dummy", "lo_p", "lo_n", "dummy"]
 SLOTS = 4
 SLOT_PITCH = 0.71
 
@@ -67,7 +65,7 @@ def fingers():
             raise SystemExit(f"no device between strips on {left} and {right}")
         names.append(name)
 
-    # every device gets its fingers about the middle of the row
+    # check that every device has its fingers about the middle of the row
     middle = (len(names) - 1) / 2
     for name in DEVICES:
         places = [index for index, other in enumerate(names) if other == name]
@@ -88,7 +86,7 @@ def finger_row(drawing, names):
     for x in (-DUMMY_GAP - GATE, length + DUMMY_GAP):
         drawing.box("poly", x, -ENDCAP, x + GATE, WIDTH + ENDCAP)
 
-    # gates, contacted on the side of their input
+    # contact each gate on the side of its input
     pads = {net: [] for net in GATE_Y}
     for index, name in enumerate(names):
         net = DEVICES[name][0]
@@ -105,7 +103,7 @@ def finger_row(drawing, names):
         drawing.box("npc", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
         drawing.box("met2", PORT_X - 0.14, y - 0.185, max(xs) + 0.14, y + 0.185)
 
-    # strips, each with one via to its bar
+    # strap each strip, with one via to its bar
     for index, net in enumerate(STRIPS):
         x = strip_x(index)
         contact_column(drawing, x, 0.06, WIDTH - 0.06)
@@ -155,7 +153,7 @@ def main():
     print(f"drawing {len(names)} fingers: {' '.join(names)}")
     length = finger_row(drawing, names)
 
-    # bars across the fingers; the sgn bars leave left, the lo bars run right into their loads
+    # run the bars across the fingers, the sgn bars out to the left and the lo bars on to their loads
     lo_end = RES_X + 2 * RES_HEAD + RES_LENGTH - 1.04
     for net, y in STRAP_Y.items():
         if net.startswith("lo"):
@@ -164,13 +162,13 @@ def main():
             x1, x2 = PORT_X - 0.14, strip_x(len(STRIPS) - 1) + 0.2
         drawing.box("met2", x1, y - BAR / 2, x2, y + BAR / 2)
 
-    # taps above and below, joined by the vss bar
+    # tap the substrate above and below the row, and join both taps on the vss bar
     print("drawing substrate taps and the loads")
     for y in TAP_Y:
         tap_strip(drawing, -0.7, length + 0.7, y)
     drawing.box("met1", VSS_X, TAP_Y[0] - 0.225, VSS_X + 0.3, TAP_Y[1] + 0.225)
 
-    # loads between dummies, each beside its bar
+    # place the loads between dummies, each level with its bar
     middles = {"lo_p": STRAP_Y["lo_p"], "lo_n": STRAP_Y["lo_n"]}
     middles["dummy_top"] = middles["lo_p"] + RES_PITCH
     middles["dummy_bottom"] = middles["lo_n"] - RES_PITCH
@@ -182,24 +180,24 @@ def main():
     drawing.box("psdm", RES_X - 0.11, bottom - 0.11, right + 0.11, top + 0.11)
     drawing.box("npc", RES_X - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
 
-    # left heads on the vdd bar, dummies shorted along their outer edges
+    # tie the left heads to the vdd bar, and short the dummies along their outer edges
     drawing.box("met1", VDD_X, bottom, RES_X + 0.2, top)
     drawing.box("met1", RES_X, top, right, top + 0.6)
     drawing.box("met1", RES_X, bottom - 0.6, right, bottom)
 
-    # lo bars down onto the right heads
+    # drop the lo bars onto the right heads
     for net in ("lo_p", "lo_n"):
         x = heads[net][1]
         y = middles[net]
         for index in range(3):
             drawing.square("via", x - 0.36 + index * 0.36, y, 0.15)
 
-    # sel inputs up to met4 at the left edge
+    # take the sel inputs up to met4 at the left edge
     for net, y in GATE_Y.items():
         stack(drawing, PORT_X, y, "met2", "met4")
         drawing.box("met4", PORT_X - 0.8, y - 0.17, PORT_X + 0.17, y + 0.17)
 
-    # port labels
+    # label the ports
     for net, y in GATE_Y.items():
         drawing.label("met4", net, PORT_X - 0.6, y)
     for net in ("sgn_a", "sgn_b"):

@@ -42,7 +42,7 @@ def main():
     capacitors = read_capacitors(NETLIST)
     print(f"sign stage wiring from {NETLIST}, mutual capacitance of each pair counted twice")
 
-    # pair totals
+    # sum each pair
     figures = {}
     sel, sel_mutual = output_wiring(capacitors)
     figures.update(sel)
@@ -57,7 +57,7 @@ def main():
         print(f"{name}_mutual_fF = {farads:.2f}")
     print(f"lo_difference_fF = {figures['lo_p'] - figures['lo_n']:.2f}")
 
-    # split by what each net couples to
+    # split each net by what it couples to
     header = "".join(f"{name:>9}" for name in KNOWN + ("floating",))
     print(f"net    {header}   (fF)")
     for net in KNOWN[2:]:
