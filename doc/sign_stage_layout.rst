@@ -152,8 +152,9 @@ tt``, selector core and sign stage extracted, commit b39ad2b), the phase error r
 spread 0.233 dB, the LO disturbance 0.026 deg and the supply power 20.3 mW, with no unsettled window. The
 element still holds its 20 fF estimate for the route from each sign-stage output to the mixer, beside the
 12.6 fF inside the drawn cell. At commit 603c319, ``two_tone`` at ff_hot gives a conversion gain of 4.83 dB
-(5.04 dB in the CI run of commit 308174a, with the schematic sign stage) and an IIP3 of 2.10 dBm, and the ``model`` bench at tt gives an agreement of 0.183 deg and a model amplitude spread of
-0.302 dB, each with no unsettled window (``signoff sim signoff/tandem_vane.toml BENCH --corner CORNER``).
+(5.04 dB in the CI run of commit 308174a, with the schematic sign stage) and an IIP3 of 2.10 dBm, and the
+``model`` bench at tt gives an agreement of 0.183 deg and a model amplitude spread of 0.302 dB, each with no
+unsettled window (``signoff sim signoff/tandem_vane.toml BENCH --corner CORNER``).
 
 Magic names each load sky130_fd_pr__res_high_po_2p85 with l = 3.4 um, and LVS matches it against the
 schematic's sky130_fd_pr__res_high_po. LVS merges the four fingers of each device into one of W = 24 um and
