@@ -41,19 +41,22 @@ def phase_codes(waves):
     return _amplitudes(phase_windows(waves))
 
 
+def _output_figures(tones):
+    """Each code's phase error and the phase and amplitude figures of the 32 codes' output phasors."""
+    errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
+    worst_code, worst_error = worst(errors)
+    return errors, [("phase_error_max_deg", abs(worst_error)),
+                    ("phase_error_worst_code", worst_code),
+                    ("amplitude_spread_db", spread_db(tones)),
+                    ("output_amplitude_min_mv", 1e3 * np.abs(tones).min())]
+
+
 def phase_sweep(waves):
-    figures = []
     time = vector(waves, "time")
     windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
     output_windows = phase_windows(waves)
     checked = list(output_windows)
-    tones = _amplitudes(output_windows)
-    errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
-    worst_code, worst_error = worst(errors)
-    figures.append(("phase_error_max_deg", abs(worst_error)))
-    figures.append(("phase_error_worst_code", worst_code))
-    figures.append(("amplitude_spread_db", spread_db(tones)))
-    figures.append(("output_amplitude_min_mv", 1e3 * np.abs(tones).min()))
+    errors, figures = _output_figures(_amplitudes(output_windows))
 
     # LO pins as the code steps
     disturbance = []
@@ -99,15 +102,9 @@ def sign_sweep(waves):
     input_windows = phase_windows(waves, "v(sel_p)", "v(sel_n)")
     tones = _amplitudes(output_windows)
     inputs = _amplitudes(input_windows)
-    errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
-    worst_code, worst_error = worst(errors)
-    gains = np.abs(tones) / np.abs(inputs)
-    figures = [("phase_error_max_deg", abs(worst_error)),
-               ("phase_error_worst_code", worst_code),
-               ("amplitude_spread_db", spread_db(tones)),
-               ("output_amplitude_min_mv", 1e3 * np.abs(tones).min()),
-               ("sel_swing_min_mv", 1e3 * np.abs(inputs).min() / 2),
-               ("gain_min", float(gains.min()))]
+    errors, figures = _output_figures(tones)
+    figures += [("sel_swing_min_mv", 1e3 * np.abs(inputs).min() / 2),
+                ("gain_min", float((np.abs(tones) / np.abs(inputs)).min()))]
     figures += [(f"error_c{code:02d}_deg", errors[code]) for code in range(schedule.CODES)]
     return figures + settling(output_windows)
 
