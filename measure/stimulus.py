@@ -14,16 +14,22 @@ def _levels(state):
     return state[0] if isinstance(state[0], dict) else schedule.pins(*state)
 
 
+def _points(starts, values):
+    """Corners of a wave that holds each value from its start time on, each change taking one edge."""
+    points = [(0.0, values[0])]
+    for start, value in zip(starts[1:], values[1:]):
+        if value != points[-1][1]:
+            points.append((start, points[-1][1]))
+            points.append((start + schedule.EDGE, value))
+    return points
+
+
 def sequence(slots):
     """Rows of (start time, code or None[, enable]) or (start time, pin levels) to PWL text for every code pin."""
     lines = []
+    starts = [slot[0] for slot in slots]
     for pin in PIN_ORDER:
-        points = [(0.0, _levels(slots[0][1:])[pin])]
-        for start, *state in slots[1:]:
-            level = _levels(state)[pin]
-            if level != points[-1][1]:
-                points.append((start, points[-1][1]))
-                points.append((start + schedule.EDGE, level))
+        points = _points(starts, [_levels(state)[pin] for _, *state in slots])
         if len(points) == 1:
             wave = "dc {vdd}" if points[0][1] else "dc 0"
         else:
@@ -59,13 +65,8 @@ def sweeps():
 
 def steps(values):
     """PWL text of one value for each phase_sweep code slot, each change taking one edge."""
-    points = [(0.0, values[0])]
-    for code, value in enumerate(values[1:], start=1):
-        if value != points[-1][1]:
-            start = schedule.LEAD + code * schedule.PHASE_SLOT
-            points.append((start, points[-1][1]))
-            points.append((start + schedule.EDGE, value))
-    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points) + ")"
+    starts = [schedule.LEAD + code * schedule.PHASE_SLOT for code in range(len(values))]
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value}" for time, value in _points(starts, values)) + ")"
 
 
 def sign_sweep():
