@@ -78,7 +78,7 @@ the shared LO leads by 0.45° to 0.55°, most on lo7 at ss_hot (*Enable step on 
 enable-step` at commit 0a13853).
 
 The datasheet gives each row's least, typical and greatest value and plots the main curves from the same CI
-run. The layout is described in `doc/selector_core_layout.rst`.
+run. The layouts are described in `doc/selector_core_layout.rst` and `doc/sign_stage_layout.rst`.
 
 ## The constant-load interpolator
 
@@ -133,9 +133,9 @@ with its own verdict line.
 | `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
-| `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
-| `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
-| `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
+| `make layout` | draws the selector core and the sign stage into `build/gds/` (see `doc/selector_core_layout.rst` and `doc/sign_stage_layout.rst`) |
+| `make extract` | draws and extracts the core and the sign stage, and prints the capacitance of each LO line, of sel_p and sel_n, and of the sign stage's nets |
+| `make layout-image` | draws the layouts and writes `doc/selector_core_layout.png` and `doc/sign_stage_layout.png` |
 
 Both `make datasheet` and `make check` set up their own Python environment in `build/venv` from
 `requirements.txt`. CI runs `.ci/run`, which calls `make check`.
@@ -146,7 +146,7 @@ Both `make datasheet` and `make check` set up their own Python environment in `b
 | `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
 | `measure/` | the phase measurement, read from ngspice raw files, the stimulus generator, the sweeps and the datasheet's plots |
 | `model/` | the Verilog-A model, its netlist, the model bench, its mismatch sweep and the array pattern |
-| `layout/` | the klayout.db script of the selector core, its capacitance report and its picture |
+| `layout/` | the klayout.db scripts of the selector core and the sign stage, their capacitance reports and their pictures |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
 | `doc/` | datasheet, design review, design notes and plots |
