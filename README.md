@@ -147,6 +147,6 @@ Both `make datasheet` and `make check` set up their own Python environment in `b
 | `measure/` | the phase measurement, read from ngspice raw files, the stimulus generator, the sweeps and the datasheet's plots |
 | `model/` | the Verilog-A model, its netlist, the model bench, its mismatch sweep and the array pattern |
 | `layout/` | the klayout.db scripts of the selector core and the sign stage, their capacitance reports and their pictures |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (element, selector core, sign stage), the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
 | `doc/` | datasheet, design review, design notes and plots |
