@@ -10,7 +10,7 @@ ARRAY_OUT := build/array
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := selector_core
+LAYOUT_CELLS := selector_core sign_stage
 
 .PHONY: check test signoff datasheet stimulus headroom crossings linearity compression enable-step layout extract layout-image model model-mismatch array lock clean
 
@@ -84,6 +84,7 @@ build/model/tandem_vane.osdi: model/tandem_vane.va
 
 extract: layout
 	python3 layout/capacitance.py
+	python3 layout/sign_stage_wiring.py
 
 layout-image: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)

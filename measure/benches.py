@@ -27,12 +27,13 @@ def _amplitudes(windows):
     return np.array([window.amplitude for window in windows])
 
 
-def phase_windows(waves):
-    """Sign-stage window of each of the 32 codes."""
+def phase_windows(waves, positive="v(x1.lo_p)", negative="v(x1.lo_n)"):
+    """Window of each of the 32 codes on the difference of two nodes, the element's sign-stage output unless
+    named."""
     time = vector(waves, "time")
-    output = vector(waves, "v(x1.lo_p)") - vector(waves, "v(x1.lo_n)")
+    output = vector(waves, positive) - vector(waves, negative)
     windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
-    return _code_windows(time, output, windows, "sign-stage output")
+    return _code_windows(time, output, windows, f"{positive} - {negative}")
 
 
 def phase_codes(waves):
@@ -40,19 +41,22 @@ def phase_codes(waves):
     return _amplitudes(phase_windows(waves))
 
 
+def _output_figures(tones):
+    """Each code's phase error and the phase and amplitude figures of the 32 codes' output phasors."""
+    errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
+    worst_code, worst_error = worst(errors)
+    return errors, [("phase_error_max_deg", abs(worst_error)),
+                    ("phase_error_worst_code", worst_code),
+                    ("amplitude_spread_db", spread_db(tones)),
+                    ("output_amplitude_min_mv", 1e3 * np.abs(tones).min())]
+
+
 def phase_sweep(waves):
-    figures = []
     time = vector(waves, "time")
     windows = [schedule.phase_window(code) for code in range(schedule.CODES)]
     output_windows = phase_windows(waves)
     checked = list(output_windows)
-    tones = _amplitudes(output_windows)
-    errors = code_errors([phase_deg(a) for a in tones], schedule.STEP_DEG)
-    worst_code, worst_error = worst(errors)
-    figures.append(("phase_error_max_deg", abs(worst_error)))
-    figures.append(("phase_error_worst_code", worst_code))
-    figures.append(("amplitude_spread_db", spread_db(tones)))
-    figures.append(("output_amplitude_min_mv", 1e3 * np.abs(tones).min()))
+    errors, figures = _output_figures(_amplitudes(output_windows))
 
     # LO pins as the code steps
     disturbance = []
@@ -90,6 +94,19 @@ def mismatch(waves):
     figures = [(f"error_code{code}_deg", errors[code]) for code in MISMATCH_CODES]
     figures.append(("sample_error_max_deg", float(np.abs(errors).max())))
     return figures + settling(windows)
+
+
+def sign_sweep(waves):
+    """The sign stage alone, fed ideal selector phases, over the 32 codes."""
+    output_windows = phase_windows(waves, "v(lo_p)", "v(lo_n)")
+    input_windows = phase_windows(waves, "v(sel_p)", "v(sel_n)")
+    tones = _amplitudes(output_windows)
+    inputs = _amplitudes(input_windows)
+    errors, figures = _output_figures(tones)
+    figures += [("sel_swing_min_mv", 1e3 * np.abs(inputs).min() / 2),
+                ("gain_min", float((np.abs(tones) / np.abs(inputs)).min()))]
+    figures += [(f"error_c{code:02d}_deg", errors[code]) for code in range(schedule.CODES)]
+    return figures + settling(output_windows)
 
 
 def _if_wave(waves):
@@ -279,4 +296,5 @@ BENCHES = {
     "two_tone": two_tone,
     "enable_step": enable_step,
     "compression": compression,
+    "sign_sweep": sign_sweep,
 }
