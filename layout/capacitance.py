@@ -8,6 +8,7 @@ from collections import defaultdict
 CONFIG = os.path.join("signoff", "selector_core.toml")
 NETLIST = os.path.join("build", "extracted", "selector_core.spice")
 LINES = [f"lo{index}" for index in range(16)]
+TAILS = [f"{kind}_{unit}{index}" for kind in ("tail", "tdum") for unit in "ab" for index in range(16)]
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -60,19 +61,41 @@ def total(capacitors, net):
     return sum(farads for pair, farads in capacitors.items() if net in pair and pair[0] != pair[1])
 
 
-def line_loads(capacitors):
-    """Total capacitance of each LO line in fF; every line must carry some."""
-    loads = {line: total(capacitors, line) * 1e15 for line in LINES}
-    empty = [line for line, load in loads.items() if load <= 0]
+def loads(capacitors, nets):
+    """Total capacitance of each net in fF; every net must carry some."""
+    found = {net: total(capacitors, net) * 1e15 for net in nets}
+    empty = [net for net, load in found.items() if load <= 0]
     if empty:
         raise SystemExit(f"no capacitance on {', '.join(empty)}")
-    return loads
+    return found
+
+
+def line_loads(capacitors):
+    return loads(capacitors, LINES)
+
+
+def tail_loads(capacitors):
+    return loads(capacitors, TAILS)
+
+
+def output_coupling(capacitors):
+    """Coupling of each LO line to sel_p and to sel_n in fF, as (to sel_p, to sel_n)."""
+    return {line: tuple(capacitors.get(tuple(sorted((line, net))), 0.0) * 1e15 for net in ("sel_p", "sel_n"))
+            for line in LINES}
 
 
 def output_wiring(capacitors):
     """Capacitance of sel_p and sel_n in fF, their mutual capacitance counted twice."""
     mutual = capacitors.get(("sel_n", "sel_p"), 0.0)
     return {net: (total(capacitors, net) + mutual) * 1e15 for net in ("sel_p", "sel_n")}, mutual * 1e15
+
+
+def worst(values, size=abs):
+    """The name and value of the largest entry by size; ties go to the first."""
+    if not values:
+        raise SystemExit("nothing to pick a worst from")
+    name = max(values, key=lambda key: size(values[key]))
+    return name, values[name]
 
 
 def main():
@@ -83,24 +106,41 @@ def main():
     capacitors = read_capacitors(NETLIST)
 
     # LO lines
-    loads = line_loads(capacitors)
+    line_fF = line_loads(capacitors)
+    coupling = output_coupling(capacitors)
+    difference = {line: to_n - to_p for line, (to_p, to_n) in coupling.items()}
     print(f"LO line capacitance from {NETLIST}")
-    print("line   total fF   to its pair line fF   to other LO lines fF")
+    print("line   total fF  pair line fF  other LO fF  to sel_p fF  to sel_n fF  n - p fF")
     for index, line in enumerate(LINES):
         partner = f"lo{(index + 8) % 16}"
         paired = capacitors.get(tuple(sorted((line, partner))), 0.0) * 1e15
         others = sum(farads for pair, farads in capacitors.items()
                      if line in pair and (set(pair) - {line, partner}) & set(LINES)) * 1e15
-        print(f"{line:<6} {loads[line]:8.2f}   {paired:8.3f}   {others:8.3f}")
-    print(f"lo_min_fF = {min(loads.values()):.2f}")
-    print(f"lo_max_fF = {max(loads.values()):.2f}")
-    print(f"lo_spread_fF = {max(loads.values()) - min(loads.values()):.2f}")
+        to_p, to_n = coupling[line]
+        print(f"{line:<6} {line_fF[line]:8.2f}  {paired:12.3f}  {others:11.3f}  {to_p:11.4f}  {to_n:11.4f}"
+              f"  {difference[line]:+8.4f}")
+    print(f"lo_min_fF = {min(line_fF.values()):.2f}")
+    print(f"lo_max_fF = {max(line_fF.values()):.2f}")
+    print(f"lo_spread_fF = {max(line_fF.values()) - min(line_fF.values()):.2f}")
+    line, value = worst(difference)
+    print(f"lo_output_difference_worst_line = {line}")
+    print(f"lo_output_difference_worst_fF = {value:+.4f}")
 
     # selector outputs
     wiring, mutual = output_wiring(capacitors)
     for net, farads in wiring.items():
         print(f"{net}_wiring_fF = {farads:.2f}")
     print(f"sel_mutual_fF = {mutual:.2f}")
+
+    # tails, from the source strap through the track to the exit at the core's edge
+    tail_fF = tail_loads(capacitors)
+    print("tail      total fF")
+    for tail in TAILS:
+        print(f"{tail:<9} {tail_fF[tail]:8.2f}")
+    tail, value = worst(tail_fF)
+    print(f"tail_worst_net = {tail}")
+    print(f"tail_max_fF = {value:.2f}")
+    print(f"tail_min_fF = {min(tail_fF.values()):.2f}")
 
     # split each output by what it couples to
     print("output  vss fF  other output fF  LO lines fF  tails fF  dummy poly fF  vdd fF")

@@ -42,9 +42,34 @@ BLOCK_GAP = 2.0
 SEL_WIDTH = 0.3
 DRAIN_STRAP = 0.55
 MIDDLE_Y = 2.0
-SEL_N_Y = 1.2
-SEL_P_Y = 2.8
+SEL_N_Y = 1.45
+SEL_P_Y = 2.55
 STRAP_Y = {"sel_n": SEL_N_Y, "sel_p": SEL_P_Y, "vdd": MIDDLE_Y}
+# Drain contacts stop short of the diffusion's ends, which takes about 3 fF off each output for
+# a drain resistance that is small beside the 1 kohm load
+DRAIN_SPAN = {"sel_n": (0.74, 3.26), "sel_p": (0.74, 3.26), "vdd": (0.06, 3.94)}
+
+# Tail tracks on met2 across the diffusions, four below the sel bars and four above. A source
+# further right takes a track nearer the gate contacts, so no source strap crosses a track.
+TRACK = 0.14
+TRACK_Y = [0.17, 0.53, 0.89, 1.25, 2.75, 3.11, 3.47, 3.83]
+TRACK_ORDER = [4, 3, 5, 2, 6, 1, 7, 0]
+
+# Tail exits at the left edge, eight a row about 0.78 um apart and symmetric about the row's middle,
+# and the three columns of met1 jogs that lead each track to its exit
+EXIT_Y = [MIDDLE_Y + offset for offset in (-2.715, -1.94, -1.165, -0.39, 0.39, 1.165, 1.94, 2.715)]
+JOG_COLUMN = [0, 1, 2, 0, 0, 2, 1, 0]
+JOG_X = [-2.4, -2.9, -3.4]
+EDGE_X = -3.8
+
+# Balance patches: extra width (um) of an output line where it crosses an LO line. A row leaves
+# three unit drains on one output and two on the other, and each bar lies nearer one line, so
+# without them a line couples up to 0.047 fF more to one output. The widths come from make extract.
+BALANCE = {
+    0: ("sel_p", 0.68), 2: ("sel_p", 0.79), 4: ("sel_p", 0.79), 6: ("sel_p", 0.79),
+    1: ("sel_n", 0.1), 3: ("sel_n", 0.1), 5: ("sel_n", 0.1),
+    9: ("sel_n", 0.95), 11: ("sel_n", 0.95), 13: ("sel_n", 0.95), 15: ("sel_n", 1.18),
+}
 
 # Load resistors, res_high_po 1.41 um wide; the marked body is the schematic length
 RES_WIDTH = 1.41
@@ -54,11 +79,12 @@ RES_GAP = 1.0
 RES_ORDER = ["dummy", "p", "n", "n", "p", "dummy"]
 
 
-def block(drawing, x0, y0, pairs, drains):
+def block(drawing, x0, y0, pairs, drains, tail_index, sources):
     """Pairs in one diffusion, neighbours sharing a drain, dummy poly at both ends.
 
     Each pair is (left gate side, right gate side, tail), with the side "top" or "bottom", and
-    drains holds the net of every drain, one more than the pairs."""
+    drains holds the net of every drain, one more than the pairs. tail_index counts the row's
+    sources to the left of this diffusion, and each source is added to sources."""
     length = DRAIN + len(pairs) * PAIR_PITCH
     drawing.box("diff", x0, y0, x0 + length, y0 + WIDTH)
     drawing.box("nsdm", x0 - 0.3, y0 - 0.125, x0 + length + 0.3, y0 + WIDTH + 0.125)
@@ -81,11 +107,12 @@ def block(drawing, x0, y0, pairs, drains):
             drawing.square("via2", x + GATE / 2, y, 0.2)
             contacts[side].append((x + GATE / 2, y))
 
-        # shared source
+        # shared source, strapped only at its tail track
         source = base + GATE + SOURCE / 2
-        middle = y0 + MIDDLE_Y
-        contact_column(drawing, source, y0 + 0.06, y0 + WIDTH - 0.06, (middle - 0.45, middle + 0.45))
-        drawing.label("met1", tail, source, middle)
+        track = y0 + TRACK_Y[TRACK_ORDER[tail_index + index]]
+        contact_column(drawing, source, y0 + 0.06, y0 + WIDTH - 0.06, (track - 0.09, track + 0.09))
+        drawing.box("li1", source - 0.085, track - 0.1, source + 0.085, track + 0.1)
+        sources.append((source, track, tail))
     for places in contacts.values():
         if places:
             xs = [x for x, _ in places]
@@ -97,10 +124,26 @@ def block(drawing, x0, y0, pairs, drains):
     for index, net in enumerate(drains):
         x = x0 + DRAIN / 2 + index * PAIR_PITCH
         y = y0 + STRAP_Y[net]
-        contact_column(drawing, x, y0 + 0.06, y0 + WIDTH - 0.06, (y - DRAIN_STRAP / 2, y + DRAIN_STRAP / 2))
+        low, high = DRAIN_SPAN[net]
+        contact_column(drawing, x, y0 + low, y0 + high, (y - DRAIN_STRAP / 2, y + DRAIN_STRAP / 2))
         drawing.square("via", x, y, 0.15)
         positions.append(x)
     return positions
+
+
+def tail_exit(drawing, source_x, track_y, exit_y, jog_x, tail):
+    """A met2 track from a source to its jog, a met1 jog to the exit height and a met1 exit to the
+    left edge, labelled there."""
+    half = TRACK / 2
+    drawing.box("met1", source_x - 0.13, track_y - 0.16, source_x + 0.13, track_y + 0.16)
+    for x in (source_x, jog_x):
+        drawing.square("via", x, track_y, 0.15)
+        drawing.box("met2", x - 0.16, track_y - 0.13, x + 0.16, track_y + 0.13)
+    drawing.box("met2", jog_x, track_y - half, source_x, track_y + half)
+    low, high = min(track_y, exit_y), max(track_y, exit_y)
+    drawing.box("met1", jog_x - 0.13, low - 0.16, jog_x + 0.13, high + 0.16)
+    drawing.box("met1", EDGE_X, exit_y - half, jog_x, exit_y + half)
+    drawing.label("met1", tail, EDGE_X + 0.1, exit_y)
 
 
 def tap_strip(drawing, x1, x2, y, ties):
@@ -143,7 +186,7 @@ def resistor(drawing, x0, top):
 def main():
     drawing = Drawing("selector_core")
     rows = 8
-    print(f"drawing {sum(len(pairs) for pairs in BLOCKS) * rows} pairs in {rows} rows")
+    print(f"drawing {sum(len(pairs) for pairs in BLOCKS) * rows} pairs in {rows} rows, with their tails out to the left edge")
 
     # blocks of a row, left to right, with the sel_n and sel_p lines in the gaps beside the units
     starts = []
@@ -160,6 +203,7 @@ def main():
     for row in range(rows):
         y0 = row * ROW_PITCH
         drains_of = {}
+        sources = []
         for place, pairs in enumerate(BLOCKS):
             specs, nets = [], []
             for index, (dummy, unit, offset) in enumerate(pairs):
@@ -170,11 +214,12 @@ def main():
                 devices = {line: ("vdd" if dummy else "sel_n" if line == positive else "sel_p")
                            for line in (positive, negative)}
 
-                # units alternate their drains n p n p n; the right dummies mirror the left
+                # units alternate their drains, n p n p n in even rows and p n p n p in odd rows, so that
+                # each output has 20 unit drains; the right dummies mirror the left
                 if dummy:
                     left = row if place == 0 else row + 8
                 else:
-                    wanted = "sel_n" if index % 2 == 0 else "sel_p"
+                    wanted = "sel_n" if (index + row) % 2 == 0 else "sel_p"
                     left = next(line for line, net in devices.items() if net == wanted)
                 right = row + 8 if left == row else row
                 side = {row: "bottom", row + 8: "top"}
@@ -185,7 +230,7 @@ def main():
                 if not nets:
                     nets.append(devices[left])
                 nets.append(devices[right])
-            positions = block(drawing, starts[place], y0, specs, nets)
+            positions = block(drawing, starts[place], y0, specs, nets, len(sources), sources)
             for x, net in zip(positions, nets):
                 drains_of.setdefault((place, net), []).append(x)
 
@@ -200,6 +245,10 @@ def main():
             y = y0 + STRAP_Y[net]
             drawing.box("met2", min(xs + [line_x]) - 0.17, y - 0.13, max(xs + [line_x]) + 0.17, y + 0.13)
             stack(drawing, line_x, y, "met2", "met4")
+
+        # tails out to the left edge
+        for index, (x, y, tail) in enumerate(sources):
+            tail_exit(drawing, x, y, y0 + EXIT_Y[TRACK_ORDER[index]], JOG_X[JOG_COLUMN[TRACK_ORDER[index]]], tail)
 
     # LO lines on met3 between vss shields, each over the gate contacts of its side
     print("drawing LO lines, shields and substrate taps")
@@ -253,9 +302,18 @@ def main():
                 p_bar_y + 0.2)
     stack(drawing, sel_p_x, p_bar_y, "met2", "met4")
 
+    # widen the output lines where they cross an LO line
+    for line, (net, width) in BALANCE.items():
+        x = sel_n_x if net == "sel_n" else sel_p_x
+        y = (line % 8) * ROW_PITCH + (WIDTH + GATE_CONTACT if line >= 8 else -GATE_CONTACT)
+        drawing.box("met4", x - (SEL_WIDTH + width) / 2, y - LINE / 2 - 0.1, x + (SEL_WIDTH + width) / 2,
+                    y + LINE / 2 + 0.1)
+
     # sel_n and sel_p lines up the gaps beside the units
-    drawing.box("met4", sel_n_x - SEL_WIDTH / 2, STRAP_Y["sel_n"] - 0.17, sel_n_x + SEL_WIDTH / 2, jog_y + 0.17)
-    drawing.box("met4", sel_p_x - SEL_WIDTH / 2, STRAP_Y["sel_p"] - 0.17, sel_p_x + SEL_WIDTH / 2, p_bar_y + 0.17)
+    # Start every vertical line below the bottom shield, so that lo0 crosses each as the other lines do.
+    bottom = SHIELD_Y - 0.5
+    drawing.box("met4", sel_n_x - SEL_WIDTH / 2, bottom, sel_n_x + SEL_WIDTH / 2, jog_y + 0.17)
+    drawing.box("met4", sel_p_x - SEL_WIDTH / 2, bottom, sel_p_x + SEL_WIDTH / 2, p_bar_y + 0.17)
 
     # vdd heads, and both heads of each dummy, on a met2 bar to the two vdd lines
     for index, (x0, _, _) in heads.items():
@@ -267,7 +325,7 @@ def main():
         drawing.box("met1", edge, res_bottom, edge + side * 0.6, res_top)
     for x in vdd_x:
         stack(drawing, x, top, "met2", "met4")
-        drawing.box("met4", x - SEL_WIDTH / 2, STRAP_Y["vdd"] - 0.17, x + SEL_WIDTH / 2, top + 0.17)
+        drawing.box("met4", x - SEL_WIDTH / 2, bottom, x + SEL_WIDTH / 2, top + 0.17)
 
     # port labels
     drawing.label("met4", "sel_p", sel_p_x, p_bar_y)
