@@ -37,7 +37,9 @@ def read_capacitors(path):
     capacitors = defaultdict(float)
     for line in lines:
         words = line.split()
-        if words[0][0] in "cC" and len(words) >= 4:
+        if words[0][0] in "cC" and len(words) < 4:
+            raise SystemExit(f"{path}: garbled capacitor line {line!r}")
+        if words[0][0] in "cC":
             first, second = sorted(words[1:3])
             capacitors[(first, second)] += value(words[3])
     if not capacitors:
