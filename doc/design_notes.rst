@@ -227,6 +227,148 @@ Off-grid drain contacts
    Magic (mcon.2, met1.5). The via taps now sit 0.6 um and 3.4 um up each drain, so that a 0.9 um strap
    always lies inside the li1 strip, and both decks are clean.
 
+Tail exits over the output budget
+   The first cut of the tail exits (*Selector core layout*, Tail exits) ran the eight tracks of each row on
+   met1 and kept the drain order n p n p n in every row. ``make extract`` on that script (not committed) gave
+   27.96 fF on sel_p and 32.16 fF on sel_n against 30 fF. The tracks cross the unit drains and add about
+   2.7 fF to tails on sel_n, which already held three of the five drains of every row. Alternating the drain
+   order row by row (20 drains on each output) gave 30.25 fF and 30.04 fF. The unit drain contacts now cover
+   0.74 um to 3.26 um of the 4 um diffusion instead of the whole width, which takes about 3 fF off each
+   output, and the tracks moved to met2. At commit 89395e3 the outputs carry 27.30 fF (sel_p) and 27.71 fF
+   (sel_n).
+
+Tails left open by a rounded contact count
+   The first build of the tail straps asked ``contact_column`` for a strap exactly one mcon high (0.17 um).
+   Its count, int((0.17 + 0.19) / 0.36), rounded down to zero for five of the 64 track heights, so those
+   sources got no mcon. ``signoff extract signoff/selector_core.toml selector_core`` then failed LVS (94 nets
+   against 84, ports tail_a0, tail_a8, tail_a9, tail_b1 and tail_b8 without their source). The strap range is
+   now 0.18 um, which always holds one mcon.
+
+LO lines coupling unevenly to the outputs
+   In the core of commit a2385e0, lines lo0 to lo7 coupled 0.088 fF more to sel_n than to sel_p and lines lo8
+   to lo15 0.020 fF more to sel_p, and the IF leakage with every tail off read 42.6 dB at ss_cold. A trial
+   with every output bar dropped (a direct Magic extraction of a trial layout, not committed) showed that the
+   in-row difference comes from the met2 bars, which couple mostly to the nearer line, and not from the drain
+   contacts. With the tail tracks on met1 the lines still differed by up to 0.086 fF, with the tracks on
+   met2 (between the bars and the gate contacts) by up to 0.047 fF. Both output bars spanning every unit
+   drain cut the rest by a third but cost 1.2 fF on each output, and was dropped. The rest is made up by
+   widening an output's met4 line where it crosses the line, about 0.04 fF for each um (``BALANCE`` in the
+   layout script). At commit 89395e3 every line couples to sel_p and sel_n within 0.0017 fF (``make
+   extract``), and ``signoff sim signoff/tandem_vane.toml if_leakage`` gives 65.6 dB at tt, 62.5 dB at
+   ss_cold, 67.9 dB at ss_hot and 67.9 dB at ff_hot.
+
+Tail exits off the manufacturing grid and outside li1
+   ``signoff run signoff/selector_core.toml --only drc,lvs,pex`` on the first met2 tracks (not committed)
+   failed the KLayout deck with 384 x.1b faults (off-grid met1 vertices at the exits, which stood on a pitch
+   of 0.775 um from half a pitch above the shield) and 16 ct.4 faults (the mcons of the outermost tracks, at
+   0.17 um and 3.83 um, beyond the source li1). The exits now stand at offsets of whole 5 nm steps about the
+   middle of the row, and each source strap has li1 of its own under the mcon. Both decks are clean at commit
+   89395e3.
+
+Sixteen-code phase error from the output imbalance
+   The extracted core of commit b6534bb showed a phase error with a 16-code period that the schematic lacks.
+   ``signoff sim signoff/tandem_vane.toml phase_sweep --corner tt`` at b6534bb read 0.132 deg worst (code 15)
+   on the extracted core against 0.037 deg (code 1) with ``--schematic``, and the difference of the two fits a
+   constant leak at the selector outputs, a sinusoid in the selector phase of 0.220 deg (a leak of 0.0038 of
+   the signal) with a residual of 0.003 deg rms. To confirm the cause, the old core's difference of each line
+   (its coupling to sel_n less its coupling to sel_p, from the same extraction) was put on the schematic as a
+   capacitor from the line to the output that it favoured, in a scratch copy of commit 89395e3 only (its
+   schematic differs from that of b6534bb in the tail loads alone, and the two schematic runs agree within
+   0.002 deg on every code). That run read 0.128 deg worst (code 14), and every code lay within 0.014 deg of
+   the extracted core of b6534bb. With the balanced core of commit 89395e3 the same bench reads 0.028 deg
+   worst (code 1), every code lies within 0.010 deg of the schematic, and the 16-code part of the difference
+   has fallen from 0.220 deg to 0.008 deg.
+
+   .. list-table:: Phase error of each code at tt (deg), ``phase_sweep``; codes 16 to 31 repeat codes 0 to
+      15 within 0.015 deg in every run
+      :header-rows: 1
+
+      * - Code
+        - Schematic, b6534bb
+        - Extracted, b6534bb
+        - Schematic of 89395e3 with the old imbalance
+        - Extracted, 89395e3
+      * - 0
+        - +0.009
+        - +0.101
+        - +0.093
+        - +0.010
+      * - 1
+        - -0.037
+        - +0.014
+        - +0.007
+        - -0.028
+      * - 2
+        - +0.016
+        - +0.023
+        - +0.029
+        - +0.014
+      * - 3
+        - -0.028
+        - -0.052
+        - -0.051
+        - -0.024
+      * - 4
+        - +0.018
+        - -0.031
+        - -0.024
+        - +0.013
+      * - 5
+        - -0.028
+        - -0.096
+        - -0.095
+        - -0.026
+      * - 6
+        - +0.022
+        - -0.055
+        - -0.048
+        - +0.015
+      * - 7
+        - -0.024
+        - -0.103
+        - -0.104
+        - -0.022
+      * - 8
+        - +0.023
+        - -0.051
+        - -0.046
+        - +0.016
+      * - 9
+        - -0.023
+        - -0.082
+        - -0.085
+        - -0.021
+      * - 10
+        - +0.028
+        - -0.011
+        - -0.007
+        - +0.021
+      * - 11
+        - -0.018
+        - -0.028
+        - -0.032
+        - -0.016
+      * - 12
+        - +0.027
+        - +0.049
+        - +0.052
+        - +0.022
+      * - 13
+        - -0.018
+        - +0.042
+        - +0.038
+        - -0.014
+      * - 14
+        - +0.030
+        - +0.126
+        - +0.128
+        - +0.027
+      * - 15
+        - -0.021
+        - +0.132
+        - +0.118
+        - -0.012
+
 Selector output wiring
 ----------------------
 
