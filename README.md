@@ -134,7 +134,7 @@ with its own verdict line.
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
 | `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
-| `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
+| `make extract` | draws and extracts the core, and prints each LO line's capacitance and its coupling to sel_p and sel_n, the wiring of sel_p and sel_n, and each tail's capacitance |
 | `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
 
 Both `make datasheet` and `make check` set up their own Python environment in `build/venv` from
