@@ -90,7 +90,7 @@ Output balance
 
 With every tail off, any difference between an LO line's coupling to sel_p and to sel_n reaches the IF as a
 leak, so each line is balanced to 0.01 fF or better. The met2 tail tracks lie between the output bars and
-the gate contacts and shield most of the difference. What remains comes from the odd drain count of a row
+the gate contacts and take about half of the difference away. What remains comes from the odd drain count of a row
 (three drains on one output, two on the other) and from the bars, each of which lies nearer one line. It is
 made up by widening an output's met4 line where it crosses that LO line, at about 0.04 fF for each um of
 extra width. The widths are in ``BALANCE`` in the layout script and were set with ``make extract``.
@@ -171,6 +171,11 @@ of commit 89395e3).
    * - Tail capacitance in the core, source to exit
      - 1.55 fF to 1.74 fF (tdum_a), 2.33 fF to 2.68 fF (tail_a), 3.01 fF to 3.23 fF (tail_b), 3.36 fF to
        3.55 fF (tdum_b)
+
+``signoff run signoff/selector_core.toml`` on commit 63147af ended ``SIGNOFF PASS``: no violation in the
+KLayout deck or in Magic's full rules, LVS matched, 263.8 fF of extracted wiring in the whole cell
+(selector_core.wiring_fF), lo_disturbance 0.013 deg at worst (ff_hot), and the ``lo_via_missing`` fault
+caught by LVS.
 
 ``signoff sim`` of ``signoff/tandem_vane.toml`` on commit 89395e3, which simulates this layout's extraction
 with the other blocks on their schematics, gives the figures below.

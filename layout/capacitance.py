@@ -133,6 +133,9 @@ def main():
     for net, farads in wiring.items():
         print(f"{net}_wiring_fF = {farads:.2f}")
     print(f"sel_mutual_fF = {mutual:.2f}")
+    net, value = worst(wiring)
+    print(f"sel_wiring_worst_net = {net}")
+    print(f"sel_wiring_max_fF = {value:.2f}")
 
     # tails, from the source strap through the track to the exit at the core's edge
     tail_fF = tail_loads(capacitors)
