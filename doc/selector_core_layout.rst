@@ -209,6 +209,9 @@ with the other blocks on their schematics, gives the figures below.
      - 0.177
      - 0.013
 
+On the same commit, ``two_tone`` gives a conversion gain of 7.65 dB and an IIP3 of 0.66 dBm at tt, and 5.02 dB
+and 2.13 dBm at ff_hot.
+
 Magic names each load sky130_fd_pr__res_high_po_1p41 with l = 7.48 um, which is the marked body from contact
 edge to contact edge, and LVS matches it against the schematic's sky130_fd_pr__res_high_po. LVS drops the two
 shorted dummy resistors, which stay in the simulated netlist between vdd and vdd. Because neighbouring pairs
