@@ -209,8 +209,27 @@ with the other blocks on their schematics, gives the figures below.
      - 0.177
      - 0.013
 
-On the same commit, ``two_tone`` gives a conversion gain of 7.65 dB and an IIP3 of 0.66 dBm at tt, and 5.02 dB
-and 2.13 dBm at ff_hot.
+The same layout and netlists give the ``two_tone`` figures below (``signoff sim`` at commits 08eae8e, 63147af
+and 4eb8da4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conversion gain (dB)
+     - IIP3 (dBm)
+   * - tt
+     - 7.65
+     - 0.66
+   * - ss_cold
+     - 9.13
+     - -0.94
+   * - ss_hot
+     - 7.61
+     - 0.25
+   * - ff_hot
+     - 5.02
+     - 2.13
 
 Magic names each load sky130_fd_pr__res_high_po_1p41 with l = 7.48 um, which is the marked body from contact
 edge to contact edge, and LVS matches it against the schematic's sky130_fd_pr__res_high_po. LVS drops the two
