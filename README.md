@@ -134,7 +134,7 @@ with its own verdict line.
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
 | `make layout` | draws the selector core and the sign stage into `build/gds/` (see `doc/selector_core_layout.rst` and `doc/sign_stage_layout.rst`) |
-| `make extract` | draws and extracts the core and the sign stage, and prints the capacitance of each LO line, of sel_p and sel_n, and of the sign stage's nets |
+| `make extract` | draws and extracts the core and the sign stage, and prints each LO line's capacitance and its coupling to sel_p and sel_n, the wiring of sel_p and sel_n, each tail's capacitance, and the sign stage's nets |
 | `make layout-image` | draws the layouts and writes `doc/selector_core_layout.png` and `doc/sign_stage_layout.png` |
 
 Both `make datasheet` and `make check` set up their own Python environment in `build/venv` from
