@@ -53,26 +53,8 @@ def compression_point(levels, gains, drop=COMPRESSION_DB):
 
 def collect(manifest, corner):
     """Rows of every planned level at one corner, and the failures as (name, reason)."""
-    entries = {entry["name"]: entry for entry in manifest["runs"]}
-    rows, failures = [], []
-    for level in LEVELS_DBM:
-        name = run_name(corner, level)
-        row = {"name": name, "level": level, "figures": None, "cpu": None, "points": None, "exit": None}
-        entry = entries.get(name)
-        if entry is None:
-            failures.append((name, "planned but never run"))
-            rows.append(row)
-            continue
-        figures, cpu, points, problem = runs.read_run(entry, BENCH, WANTED)
-        row.update(cpu=cpu, points=points, exit=entry.get("exit"), command=entry["command"])
-        if problem is None and abs(figures["tone_dbm"] - level) > LEVEL_TOLERANCE_DB:
-            problem = f"the deck ran at {figures['tone_dbm']:.3f} dBm, not the {level:g} dBm asked for"
-        if problem:
-            failures.append((name, problem))
-        else:
-            row["figures"] = figures
-        rows.append(row)
-    return rows, failures
+    return runs.collect_levels(manifest, BENCH, WANTED, [(run_name(corner, level), level) for level in LEVELS_DBM],
+                               LEVEL_TOLERANCE_DB)
 
 
 def corner_point(rows):

@@ -106,6 +106,31 @@ def read_run(entry, bench, wanted):
     return figures, cpu, points, problem
 
 
+def collect_levels(manifest, bench, wanted, names_levels, tolerance_db, unit="dBm"):
+    """Rows of runs planned as (name, tone level), and the failures as (name, reason).
+
+    A run counts only if it printed every wanted figure and ran within tolerance_db of its planned level."""
+    entries = {entry["name"]: entry for entry in manifest["runs"]}
+    rows, failures = [], []
+    for name, level in names_levels:
+        row = {"name": name, "level": level, "figures": None, "cpu": None, "points": None, "exit": None}
+        entry = entries.get(name)
+        if entry is None:
+            failures.append((name, "planned but never run"))
+            rows.append(row)
+            continue
+        figures, cpu, points, problem = read_run(entry, bench, wanted)
+        row.update(cpu=cpu, points=points, exit=entry.get("exit"), command=entry["command"])
+        if problem is None and abs(figures["tone_dbm"] - level) > tolerance_db:
+            problem = f"the deck ran at {figures['tone_dbm']:.3f} {unit}, not the {level:g} dBm asked for"
+        if problem:
+            failures.append((name, problem))
+        else:
+            row["figures"] = figures
+        rows.append(row)
+    return rows, failures
+
+
 def run_logs(entry, bench):
     """The run.log of each run of a bench under an entry's out folder, and the post.log beside each."""
     folder = os.path.join(entry["out"], "spec", bench)
