@@ -184,3 +184,59 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
        recovered on the schematic with that load first (R14).
      - ``make extract`` prints the wiring capacitance of sel_p and sel_n. ``function_corners`` on the
        extracted core at every corner.
+   * - R20
+     - A command bench runs once for each corner, so the logic's bench and flow without ``corners`` would
+       start four OpenROAD flows and four Icarus runs side by side in one work tree.
+     - high
+     - Every row of the logic's bench and flow carries ``corners = ["tt"]`` with its reason, and each run
+       writes under its own ``$SIGNOFF_DIR``.
+     - Not built yet. The control logic comes with its own step, and this row is covered there.
+   * - R21
+     - Once the bias bank is drawn, ``tail_double_width`` would patch only its netlist, the model's block runs
+       would simulate the unpatched extraction, and the fault would no longer be caught.
+     - high
+     - When the bias bank is drawn, the patch widens the tail in the layout script too and builds with
+       ``make layout model``, and a second entry aims it at the bias bank's own amplitude spread.
+     - Not built yet. The bias bank is still a schematic, so ``tail_double_width`` as it stands is still
+       caught by ``model_amplitude_spread``. The two entries come with the drawn bias bank.
+   * - R22
+     - A mixer bench biased by the whole bias bank puts 270 of the element's 408 MOSFETs into a 2 ps, 120 ns
+       run, about 7 minutes for the mixer's configuration alone, and the whole CI passes 30 minutes.
+     - high
+     - The gm replica, the quad-gate Vgs multiplier and the bleed mirror's diode moved from the bias bank
+       into the mixer, which the bias bank feeds with one reference current (``mix_ref``) and one off control
+       (``mix_off``). ``mixer_two_tone`` runs the mixer alone with an ideal reference current.
+     - ``signoff/mixer.toml``. CI prints the wall time of every configuration and the CPU time of every
+       bench and fault run, recorded against the budget in the design notes.
+   * - R23
+     - The 64 tails cannot leave the 18.4 um short edge of the core at a pitch that leaves room for vias,
+       and bringing them out later would redraw the signed-off core beside sel_n.
+     - high
+     - Each row's eight tails leave through the core's long edge at the row's height, about 0.78 um apart,
+       drawn in the same step as the output balance. The tail loads of the element were re-estimated from
+       the drawn exits.
+     - ``make extract`` prints each tail's capacitance from its source to the edge.
+   * - R24
+     - sdo launched and captured on rising sclk edges leaves the chain of eight elements only clock-to-Q of
+       hold margin against the sclk skew between two elements.
+     - high
+     - sdo leaves from a falling-edge flop or a lock-up latch, and the datasheet states the skew allowed.
+     - Not built yet. The control logic comes with its own step, with a gate-level chain run at both signs
+       of skew.
+   * - R25
+     - Each row's sel_n straps lay nearer its lower LO line, so lo0 to lo7 coupled 0.088 fF more to sel_n
+       than to sel_p, and the IF leakage with every tail off fell from 65.7 dB to 42.6 dB at ss_cold.
+     - medium
+     - The sel and vdd lines start below the bottom shield so that every line crosses them alike, alternate
+       rows flip their unit drain order, and each line's remaining difference is trimmed by the width of an
+       output line where it crosses that LO line.
+     - ``make extract`` prints every line's coupling to each output and their difference. ``if_leakage`` at
+       every corner.
+   * - R26
+     - The extracted core showed an error of about +-0.13 deg with a 16-code period that the schematic
+       lacked, which fits a constant LO leak at the selector outputs.
+     - low
+     - The cause was confirmed by putting the old per-line imbalance on the schematic as capacitors, which
+       reproduced every code within 0.014 deg, and the balance of R25 removed it.
+     - ``phase_sweep``'s per-code errors on the extracted core against the schematic, tabled in the design
+       notes (*Design notes*, Selector core layout).
