@@ -3,7 +3,10 @@ Design review
 
 The architecture (*tandem-vane architecture*) was reviewed before any design work, against the specification
 alone. Each finding below came with a failing case computed from the PDK's model files. The architecture was
-then fixed, and each fix is covered by the test or run named in the last column.
+then fixed, and each fix is covered by the test or run named in the last column. R20 to R24 come from a later
+reading of the plan for the rest of the element, the control logic and standby, and R25 and R26 from reading
+the drawn selector core, its layout page and its phase_sweep waveforms. Rows whose part is not built yet say
+so in the last column.
 
 .. list-table::
    :header-rows: 1
