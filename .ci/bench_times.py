@@ -5,7 +5,7 @@ import re
 import sys
 
 BUDGET_MINUTES = {"phase_sweep": 1.2, "mismatch": 1.2, "if_leakage": 0.8, "two_tone": 3.5, "if_sweep": 8.0,
-                  "model": 3.0}
+                  "model": 3.0, "rf_match": 0.1, "sign_sweep": 0.25, "mixer_two_tone": 1.0}
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 POINTS = re.compile(r"Transient timepoints = (\d+)")
 
