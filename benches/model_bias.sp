@@ -13,7 +13,7 @@ xbias vdd vss iref vdd vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 + tail_b0 tail_b1 tail_b2 tail_b3 tail_b4 tail_b5 tail_b6 tail_b7 tail_b8 balance balance balance balance balance balance balance
 + dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy
 + dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy
-+ sign_tail sign_idle vb_rf vb_lo pbias bias_bank
++ sign_tail sign_idle mix_ref mix_off bias_bank
 
 * hold each unit tail where its selector pair holds it
 vhold_a0 tail_a0 vss {hold_a0}
@@ -40,6 +40,9 @@ vhold_balance balance vss {hold_mean}
 vhold_dummy dummy vss {hold_mean}
 vhold_sign sign_tail vss {hold_mean}
 vhold_idle sign_idle vss {hold_mean}
+
+* hold the mixer reference where the mixer's pfet diode holds it
+vhold_mix mix_ref vdd -1.17
 
 .option num_threads=1 klu
 .control

@@ -7,7 +7,7 @@
 + tail_b12 tail_b13 tail_b14 tail_b15 tdum_a0 tdum_a1 tdum_a2 tdum_a3 tdum_a4 tdum_a5 tdum_a6
 + tdum_a7 tdum_a8 tdum_a9 tdum_a10 tdum_a11 tdum_a12 tdum_a13 tdum_a14 tdum_a15 tdum_b0 tdum_b1
 + tdum_b2 tdum_b3 tdum_b4 tdum_b5 tdum_b6 tdum_b7 tdum_b8 tdum_b9 tdum_b10 tdum_b11 tdum_b12
-+ tdum_b13 tdum_b14 tdum_b15 sgn_a sgn_b vb_rf vb_lo pbias
++ tdum_b13 tdum_b14 tdum_b15 sgn_a sgn_b mix_ref mix_off
 
 * buffer enable
 xdisable_p disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -295,34 +295,10 @@ xsign_high_d sign_high disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xbleed_a sgn_a iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
 xbleed_b sgn_b iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mirror into the pfet bias
-xpbias_sink pbias iref vss vss sky130_fd_pr__nfet_01v8 w=7.7 l=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 $ 39 uA
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Vsg 1.17 V at 39 uA
-xpbias_off pbias enabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pfet sources while disabled
-
-* copy the mixer gm device
-* One 6 um finger of a gm device over four of its 160 ohm legs in series, so each 96 um gm device
-* carries sixteen times the 80 uA here. Raising the 80 uA costs the IF common mode at ss, 85 C.
-* The source is sized on 38 uA per 40 um rather than 39 uA because it runs at a lower Vsd than xpbias.
-xrf_source vb_rf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=84.2 l=1 ad=24.4 as=24.4 pd=169 ps=169 $ 80 uA
-xrf_replica vb_rf vb_rf rf_degen vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrf_degen1 rf_degen rf_degen1 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf_degen2 rf_degen1 rf_degen2 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf_degen3 rf_degen2 rf_degen3 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf_degen4 rf_degen3 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf_off vb_rf disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf_decap vb_rf vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
-
-* bias the switching quad
-* A Vgs multiplier run near its zero-tempco current density. Part of its current comes from vdd through
-* xlo_feed, so a low supply pulls vb_lo down just as far as the slow corner pushes the Vgs up.
-xlo_source vb_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 28 uA
-xlo_head lo_head disable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo_feed lo_head vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm
-xlo_multiplier vb_lo lo_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 uA
-xlo_top vb_lo lo_gate vss sky130_fd_pr__res_high_po w=0.35 l=48.7 $ 49.4 kohm, trims vb_lo to 1.5 V
-xlo_bottom lo_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=99.3 $ 100 kohm
-xlo_off vb_lo disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlo_decap vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+* sink the mixer's reference and turn the mixer off with the bank
+* The mixer's own pfet diode takes this 39 uA and sets its replica, quad-gate and bleed currents from it.
+xpbias_sink mix_ref iref vss vss sky130_fd_pr__nfet_01v8 w=7.7 l=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 $ 39 uA
+xmix_off_p mix_off enabled vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the disable buffer
+xmix_off_n mix_off enabled vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_bank

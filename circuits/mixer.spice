@@ -1,6 +1,6 @@
 * Gilbert mixer
 
-.subckt mixer vdd vss rf_in lo_p lo_n vb_rf vb_lo vb_bleed if_p if_n
+.subckt mixer vdd vss rf_in lo_p lo_n mix_ref mix_off if_p if_n
 
 * terminate rf_in, three 150 ohm legs
 xrterm1 rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
@@ -18,7 +18,7 @@ xrgate_p vb_rf gate_p vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrgate_n vb_rf gate_n vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * gm pair, about 1.2 mA a side, sixteen 6 um fingers
-* vb_rf comes from a replica of one finger over four degeneration legs in series, so each
+* vb_rf comes from the replica below, one finger over four degeneration legs in series, so each
 * device carries about 16 times the replica current.
 xmgm_p quad_p gate_p deg_p vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 xmgm_n quad_n gate_n deg_n vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
@@ -49,12 +49,12 @@ xmq2 if_n qg_n quad_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.
 xmq3 if_n qg_p quad_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xmq4 if_p qg_n quad_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* bleed the quad, twelve copies of the bias bank's 39 uA pfet
+* bleed the quad, twelve copies of the 39 uA reference pfet
 * Each pfet supplies about 0.47 mA of its gm device's 1.2 mA, so the quad and its load carry only the
 * rest. The load then doubles to 750 ohm at the same IF common mode, and the quad, at a lower current
 * density, switches harder on the small LO swing of the fast corners.
-xbleed_p quad_p vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
-xbleed_n quad_n vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
+xbleed_p quad_p mix_ref vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
+xbleed_n quad_n mix_ref vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
 
 * load if, 750 ohm a side
 xrload_p vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=11
@@ -64,5 +64,37 @@ xrload_n vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=11
 xcif if_p if_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcif_p if_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcif_n if_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* take the reference
+* The bias bank sinks 39 uA from mix_ref. mix_off high cuts the pfet sources and grounds vb_rf and vb_lo.
+xon_p mix_on mix_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one small gate
+xon_n mix_on mix_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbias mix_ref mix_ref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Vsg 1.17 V at 39 uA
+xpbias_off mix_ref mix_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pfet sources while off
+
+* copy one gm finger
+* One 6 um finger of a gm device over four of its 160 ohm legs in series, so each 96 um gm device
+* carries sixteen times the 80 uA here. Raising the 80 uA costs the IF common mode at ss, 85 C.
+* The source is sized on 38 uA per 40 um rather than 39 uA because it runs at a lower Vsd than xpbias.
+xrf_source vb_rf mix_ref vdd vdd sky130_fd_pr__pfet_01v8 w=84.2 l=1 ad=24.4 as=24.4 pd=169 ps=169 $ 80 uA
+xrf_replica vb_rf vb_rf rf_degen vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one gm finger
+xrf_degen1 rf_degen rf_degen1 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xrf_degen2 rf_degen1 rf_degen2 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xrf_degen3 rf_degen2 rf_degen3 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xrf_degen4 rf_degen3 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xrf_off vb_rf mix_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, only grounds vb_rf
+xrf_decap vb_rf vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+
+* bias the quad gates
+* A Vgs multiplier run near its zero-tempco current density. Part of its current comes from vdd through
+* xlo_feed, so a low supply pulls vb_lo down just as far as the slow corner pushes the Vgs up.
+xlo_source vb_lo mix_ref vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 28 uA
+xlo_head lo_head mix_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch in series with xlo_feed
+xlo_feed lo_head vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm
+xlo_multiplier vb_lo lo_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 uA
+xlo_top vb_lo lo_gate vss sky130_fd_pr__res_high_po w=0.35 l=48.7 $ 49.4 kohm, trims vb_lo to 1.5 V
+xlo_bottom lo_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=99.3 $ 100 kohm
+xlo_off vb_lo mix_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, only grounds vb_lo
+xlo_decap vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 
 .ends mixer

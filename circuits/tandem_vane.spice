@@ -26,16 +26,20 @@ xbias vdd vss iref enable sign en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 e
 + tail_b13 tail_b14 tail_b15 tdum_a0 tdum_a1 tdum_a2 tdum_a3 tdum_a4 tdum_a5 tdum_a6 tdum_a7 tdum_a8
 + tdum_a9 tdum_a10 tdum_a11 tdum_a12 tdum_a13 tdum_a14 tdum_a15 tdum_b0 tdum_b1 tdum_b2 tdum_b3
 + tdum_b4 tdum_b5 tdum_b6 tdum_b7 tdum_b8 tdum_b9 tdum_b10 tdum_b11 tdum_b12 tdum_b13 tdum_b14
-+ tdum_b15 sgn_a sgn_b vb_rf vb_lo vb_bleed bias_bank
++ tdum_b15 sgn_a sgn_b mix_ref mix_off bias_bank
 
 * sign and mixer
 xsign vdd vss sel_p sel_n sgn_a sgn_b lo_p lo_n sign_stage
-xmix vdd vss rf_in lo_p lo_n vb_rf vb_lo vb_bleed if_p if_n mixer
+xmix vdd vss rf_in lo_p lo_n mix_ref mix_off if_p if_n mixer
 
 * The core's own wiring (lo0 to lo15, sel_p, sel_n and the tails inside it) comes from its extraction.
 * estimated wire loads outside the core
 cw_lo_p lo_p vss 20f
 cw_lo_n lo_n vss 20f
+
+* mixer reference and off control from the bias bank
+cw_mix_ref mix_ref vss 5f
+cw_mix_off mix_off vss 5f
 
 * tail routes from the bias bank to the core
 cw_tail_a0 tail_a0 vss 5f

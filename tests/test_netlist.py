@@ -70,3 +70,76 @@ def test_dummies_drain_on_vdd(core_devices):
     dummies = [pins for pins, _params in core_devices if pins[2].startswith("tdum_")]
     assert len(dummies) == 64
     assert all(pins[0] == "vdd" for pins in dummies)
+
+
+def subckt_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for raw in open(path):
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip().lower())
+    return lines
+
+
+def instances(path, name):
+    """{instance: nets} of one subcircuit."""
+    found, inside = {}, False
+    for line in subckt_lines(path):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = words[1] == name
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside and words[0].startswith("x"):
+            found[words[0]] = [word for word in words[1:] if "=" not in word]
+    return found
+
+
+def ports(path, name):
+    for line in subckt_lines(path):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    pytest.fail(f"{path}: no subcircuit {name}")
+
+
+MIXER = os.path.join(ROOT, "circuits", "mixer.spice")
+BIAS = os.path.join(ROOT, "circuits", "bias_bank.spice")
+ELEMENT = os.path.join(ROOT, "circuits", "tandem_vane.spice")
+MIXER_BIAS = ["xpbias", "xpbias_off", "xrf_source", "xrf_replica", "xrf_degen1", "xrf_degen2", "xrf_degen3",
+              "xrf_degen4", "xrf_off", "xrf_decap", "xlo_source", "xlo_head", "xlo_feed", "xlo_multiplier",
+              "xlo_top", "xlo_bottom", "xlo_off", "xlo_decap"]
+
+
+def test_mixer_holds_its_own_bias():
+    print("reading the mixer and the bias bank")
+    assert ports(MIXER, "mixer") == "vdd vss rf_in lo_p lo_n mix_ref mix_off if_p if_n".split()
+    assert ports(BIAS, "bias_bank")[-2:] == ["mix_ref", "mix_off"]
+    mixer, bias = instances(MIXER, "mixer"), instances(BIAS, "bias_bank")
+    assert all(name in mixer for name in MIXER_BIAS), sorted(set(MIXER_BIAS) - set(mixer))
+    assert not any(name in bias for name in MIXER_BIAS)
+
+
+def test_mixer_bias_follows_its_pins():
+    mixer = instances(MIXER, "mixer")
+
+    # the reference diode and every copy of it hang on mix_ref
+    assert mixer["xpbias"][:3] == ["mix_ref", "mix_ref", "vdd"]
+    for name in ("xrf_source", "xlo_source", "xbleed_p", "xbleed_n"):
+        assert mixer[name][1:3] == ["mix_ref", "vdd"], name
+
+    # mix_off high grounds both bias lines and opens the feed
+    assert mixer["xrf_off"][:3] == ["vb_rf", "mix_off", "vss"]
+    assert mixer["xlo_off"][:3] == ["vb_lo", "mix_off", "vss"]
+    assert mixer["xlo_head"][1] == "mix_off"
+    assert mixer["xpbias_off"][1] == "mix_on" and mixer["xon_n"][:2] == ["mix_on", "mix_off"]
+
+
+def test_element_joins_the_mixer_to_the_bias_bank():
+    element = instances(ELEMENT, "tandem_vane")
+    assert element["xmix"][-1] == "mixer" and element["xbias"][-1] == "bias_bank"
+    assert element["xmix"][5:7] == ["mix_ref", "mix_off"]
+    assert element["xbias"][-3:-1] == ["mix_ref", "mix_off"]
