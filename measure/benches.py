@@ -92,8 +92,11 @@ def mismatch(waves):
     return figures + settling(windows)
 
 
-def _if_wave(waves):
-    return vector(waves, "time"), vector(waves, "v(if_p)") - vector(waves, "v(if_n)")
+IF_NODES = ("v(if_p)", "v(if_n)")
+
+
+def _if_wave(waves, nodes=IF_NODES):
+    return vector(waves, "time"), vector(waves, nodes[0]) - vector(waves, nodes[1])
 
 
 IF_OTHERS = (schedule.LO_HZ, schedule.RF_HZ, schedule.LO_HZ + schedule.RF_HZ)
@@ -143,8 +146,9 @@ def rms_dbv(amplitude):
     return float(20 * np.log10(amplitude / np.sqrt(2)))
 
 
-def two_tone(waves):
-    time, output = _if_wave(waves)
+def two_tone(waves, output_nodes=IF_NODES, rf_node="v(rf_in)", source_node="v(rf_drive)"):
+    """IIP3 and conversion gain, the IF across output_nodes and the open-circuit tones at source_node."""
+    time, output = _if_wave(waves, output_nodes)
     start, stop = schedule.tone_window(float(time[-1]))
     if start < schedule.TONE_SETTLE - 1e-12:
         raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, too short to settle "
@@ -157,14 +161,14 @@ def two_tone(waves):
                            others=[f for f in products + others if f != freq], label=f"IF at {freq / 1e6:.0f} MHz")
                for freq in (lower, upper)]
     amplitudes = {f: abs(a) for f, a in fit(time, output, start, stop, products + others).items()}
-    rf = abs(fit(time, vector(waves, "v(rf_in)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ])[schedule.RF_HZ])
+    rf = abs(fit(time, vector(waves, rf_node), start, stop, [schedule.RF_HZ, schedule.RF2_HZ])[schedule.RF_HZ])
     if min(amplitudes[f] for f in products) <= 0 or rf <= 0:
         raise MeasureError("a two-tone product reads exactly zero")
 
     # take the tone level from the source itself, so it always matches the deck
     # Fit the source on its own time points, because interpolating 2.45 GHz between 2 ps points reads
     # about 0.0007 dB low.
-    sources = fit(time, vector(waves, "v(rf_drive)"), start, stop, [schedule.RF_HZ, schedule.RF2_HZ], step=None)
+    sources = fit(time, vector(waves, source_node), start, stop, [schedule.RF_HZ, schedule.RF2_HZ], step=None)
     levels = [available_dbm(abs(sources[f])) if abs(sources[f]) > 0 else -np.inf for f in sources]
     if not np.all(np.isfinite(levels)):
         raise MeasureError("an RF source tone reads exactly zero")
@@ -183,6 +187,21 @@ def two_tone(waves):
             ("im3_40mhz_dbv", rms_dbv(amplitudes[im_lower])),
             ("im3_70mhz_dbv", rms_dbv(amplitudes[im_upper])),
             ("im3_dbv", rms_dbv(max(amplitudes[im_lower], amplitudes[im_upper])))] + settling(windows)
+
+
+def mixer_two_tone(waves):
+    """Two-tone figures of the mixer alone, with the LO swing across its pins and its supply current."""
+    figures = two_tone(waves, IF_NODES, "v(rf_in)", "v(rf_drive)")
+    time = vector(waves, "time")
+    start, stop = schedule.tone_window(float(time[-1]))
+    lo = vector(waves, "v(lo_p)") - vector(waves, "v(lo_n)")
+    swing = abs(fit(time, lo, start, stop, [schedule.LO_HZ])[schedule.LO_HZ])
+    if swing < 1e-6:
+        raise MeasureError(f"the LO across the mixer's pins reads {swing:.3g} V")
+    current = _supply_current(waves)
+    inside = (time >= start) & (time <= stop)
+    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return figures + [("lo_pin_mv", 1e3 * swing), ("supply_ma", 1e3 * float(mean))]
 
 
 def enable_step(waves):
@@ -230,5 +249,6 @@ BENCHES = {
     "if_sweep": if_sweep,
     "if_leakage": if_leakage,
     "two_tone": two_tone,
+    "mixer_two_tone": mixer_two_tone,
     "enable_step": enable_step,
 }

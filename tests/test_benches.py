@@ -243,3 +243,46 @@ def test_two_tone_too_short_run_fails():
     inside = waves["time"] <= 110e-9
     with pytest.raises(MeasureError, match="too short"):
         benches.two_tone({name: values[inside] for name, values in waves.items()})
+
+
+def test_two_tone_reads_the_nodes_it_is_given():
+    waves = two_tone_waves(1e-4, 1e-5)
+    renamed = {"time": waves["time"], "v(out_a)": waves["v(if_n)"], "v(out_b)": waves["v(if_p)"],
+               "v(port)": 2 * waves["v(rf_in)"], "v(source)": waves["v(rf_drive)"]}
+    figures = dict(benches.two_tone(renamed, ("v(out_a)", "v(out_b)"), "v(port)", "v(source)"))
+
+    # the swapped output only turns the IF over, and twice the port swing reads 6 dB less gain
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["conversion_gain_db"] == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(RawFileError):
+        benches.two_tone(renamed)
+
+
+def mixer_waves(lo_mv, supply_ma, **kwargs):
+    waves = two_tone_waves(1e-4, 1e-5, **kwargs)
+    time = waves["time"]
+    lo = 1e-3 * lo_mv / 2 * np.cos(2 * np.pi * schedule.LO_HZ * time + 0.3)
+    waves.update({"v(lo_p)": 1.27 + lo, "v(lo_n)": 1.27 - lo, "i(vvdd)": np.full(time.size, -1e-3 * supply_ma)})
+    return waves
+
+
+def test_mixer_two_tone_reads_lo_swing_and_supply():
+    figures = dict(benches.mixer_two_tone(mixer_waves(380.0, 2.4)))
+    print(f"mixer two-tone figures: {figures['iip3_dbm']:.2f} dBm, {figures['lo_pin_mv']:.1f} mV")
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["lo_pin_mv"] == pytest.approx(380.0, abs=0.1)
+    assert figures["supply_ma"] == pytest.approx(2.4, abs=0.001)
+
+
+def test_mixer_two_tone_without_lo_fails():
+    waves = mixer_waves(380.0, 2.4)
+    del waves["v(lo_n)"]
+    with pytest.raises(RawFileError):
+        benches.mixer_two_tone(waves)
+
+
+def test_mixer_two_tone_with_flat_lo_fails():
+    waves = mixer_waves(380.0, 2.4)
+    waves["v(lo_p)"] = waves["v(lo_n)"] = np.full(waves["time"].size, 1.27)
+    with pytest.raises(MeasureError, match="LO across"):
+        benches.mixer_two_tone(waves)
