@@ -8,7 +8,8 @@ xrterm2 rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrterm3 rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 
 * block dc at rf_in, 2 pF against about 0.1 pF of gate
-xcblock rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* The top plate faces the gate, so the bottom plate's own capacitance loads rf_in and not the gate.
+xcblock gate_p rf_in sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ground the idle gm gate with the same 2 pF
 xcground gate_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -36,8 +37,9 @@ xrdeg_n3 deg_n vss vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 xrdeg_n4 deg_n vss vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 
 * couple lo into quad gates, 0.5 pF against about 60 fF of gate
-xclo_p lo_p qg_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xclo_n lo_n qg_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* The bottom plates are on the driven LO side, for the same reason.
+xclo_p qg_p lo_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xclo_n qg_n lo_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * bias quad gates from vb_lo, 21 kohm each
 xrqg_p vb_lo qg_p vss sky130_fd_pr__res_high_po w=0.35 l=20
