@@ -10,7 +10,7 @@ ARRAY_OUT := build/array
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := selector_core
+LAYOUT_CELLS := selector_core mixer
 
 .PHONY: check test signoff datasheet stimulus headroom crossings linearity enable-step layout extract layout-image model model-mismatch array lock clean
 

@@ -78,3 +78,22 @@ def stack(drawing, x, y, bottom, top):
         return
     drawing.square("via3", x, y, 0.2)
     drawing.box("met4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def mim(drawing, x0, y0, width, length, pitch=1.0):
+    """cap_mim_m3_1 of capm width x length at (x0, y0): met3 bottom plate with a tab of via3s below the
+    capm, top plate on met4 through a via3 array. Returns the heights at which to reach the top plate
+    and the tab."""
+    drawing.box("capm", x0, y0, x0 + width, y0 + length)
+    drawing.box("met3", x0 - 0.2, y0 - 2.0, x0 + width + 0.2, y0 + length + 0.2)
+    drawing.box("met4", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3)
+    drawing.box("met4", x0 + 0.3, y0 - 1.2, x0 + width - 0.3, y0 - 0.8)
+    columns = int((width - 1.0) / pitch) + 1
+    rows = int((length - 1.0) / pitch) + 1
+    left = x0 + (width - (columns - 1) * pitch) / 2
+    bottom = y0 + (length - (rows - 1) * pitch) / 2
+    for column in range(columns):
+        for row in range(rows):
+            drawing.square("via3", left + column * pitch, bottom + row * pitch, 0.2)
+        drawing.square("via3", left + column * pitch, y0 - 1.0, 0.2)
+    return y0 + length / 2, y0 - 1.0

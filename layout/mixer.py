@@ -1,0 +1,397 @@
+# Mixer layout
+
+import os
+
+from draw import Drawing, contact_column, mim
+
+OUTPUT = os.path.join("build", "gds", "mixer.gds")
+
+# Device columns: source and drain width, unit gap
+COLUMN = 0.36
+UNIT_GAP = 0.6
+TRACK_PITCH = 0.6
+TRACK = 0.32
+
+# Resistor heads, res_high_po
+HEAD = 2.08
+BODY_EXTRA = 0.0
+RES_GAP = 1.0
+LINE_PITCH = 2.0
+
+# Routing channel between the devices and the capacitors, one met3 trunk a net
+DEVICES_RIGHT = 48.0
+TRUNKS = ["vss", "gate_p", "gate_n", "rf_in", "deg_p", "deg_n", "rf_degen", "vb_rf", "quad_p", "quad_n",
+          "mix_off", "mix_on", "lo_gate", "lo_head", "vb_lo", "qg_p", "qg_n", "if_p", "if_n", "mix_ref", "vdd"]
+WIDE = {"vss": 1.2, "vdd": 1.2}
+TRUNK_SPACE = 0.4
+CAP_GAP = 4.0
+
+# gm pair in common centroid, sixteen units of two 6 um fingers
+GM_ORDER = "abbabaabbaababba"
+
+# bleed pfets, rows of 32 fingers of 15 um, so 240 um of each device a row
+BLEED_ROWS = 2
+
+# switching quad in common centroid, each device as two single-finger units
+QUAD_ORDER = [1, 3, 4, 2, 2, 4, 3, 1]
+QUAD_NETS = {1: ("if_p", "qg_p", "quad_p"), 2: ("if_n", "qg_n", "quad_p"),
+             3: ("if_n", "qg_p", "quad_n"), 4: ("if_p", "qg_n", "quad_n")}
+
+
+class Router:
+    """met2 tracks from the devices and met4 straps from the capacitors onto met3 trunks."""
+
+    def __init__(self, drawing, left):
+        self.drawing = drawing
+        self.x = {}
+        x = left
+        for net in TRUNKS:
+            width = WIDE.get(net, 0.4)
+            self.x[net] = x + width / 2
+            x += width + TRUNK_SPACE
+        self.right = x - TRUNK_SPACE
+        self.reach = {}
+
+    def mark(self, net, y):
+        low, high = self.reach.get(net, (y, y))
+        self.reach[net] = (min(low, y), max(high, y))
+
+    def track(self, net, y, x_left):
+        """A met2 track from x_left to the net's trunk."""
+        x = self.x[net]
+        self.drawing.box("met2", x_left - 0.17, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        self.drawing.square("via2", x, y, 0.2)
+        self.mark(net, y)
+
+    def strap(self, net, y, x_right, width=0.4):
+        """A met4 strap from x_right back to the net's trunk."""
+        x = self.x[net]
+        self.drawing.box("met4", x - 0.2, y - width / 2, x_right, y + width / 2)
+        self.drawing.square("via3", x, y, 0.2)
+        self.mark(net, y)
+
+    def trunks(self):
+        for net, (low, high) in self.reach.items():
+            width = WIDE.get(net, 0.4)
+            x = self.x[net]
+            self.drawing.box("met3", x - width / 2, low - 0.3, x + width / 2, high + 0.3)
+
+
+def unit_width(unit):
+    columns = len(unit["columns"])
+    return columns * COLUMN + (columns - 1) * unit["l"]
+
+
+def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
+    """Units side by side, gates joined below each unit, sources and drains strapped up to met2 tracks.
+
+    Each unit is {w, l, columns, gate}: one diffusion with a source or drain net for every column. Returns
+    the top of the row's last track."""
+    height = max(unit["w"] for unit in units)
+    gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+    top_y = {net: y0 + height + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets)}
+    left = {}
+    x = x0
+    for unit in units:
+        w, l = unit["w"], unit["l"]
+        right = x + unit_width(unit)
+        drawing.box("diff", x, y0, right, y0 + w)
+
+        # gates, joined by a poly bar below the diffusion
+        gates = [x + COLUMN + index * (COLUMN + l) for index in range(len(unit["columns"]) - 1)]
+        for gate in gates:
+            drawing.box("poly", gate, y0 - 0.6, gate + l, y0 + w + 0.13)
+        bar_left = min(gates[0] + l / 2 - 0.185, gates[0])
+        bar_right = max(gates[-1] + l / 2 + 0.185, gates[-1] + l)
+        drawing.box("poly", bar_left, y0 - 0.6, bar_right, y0 - 0.27)
+        bar_y = y0 - 0.435
+        contacts = [gate + l / 2 for gate in gates]
+        for place in contacts:
+            drawing.square("licon", place, bar_y, 0.17)
+            drawing.square("mcon", place, bar_y, 0.17)
+        drawing.box("npc", contacts[0] - 0.185, bar_y - 0.185, contacts[-1] + 0.185, bar_y + 0.185)
+        drawing.box("li1", contacts[0] - 0.085, bar_y - 0.165, contacts[-1] + 0.085, bar_y + 0.165)
+        drawing.box("met1", contacts[0] - 0.145, bar_y - 0.16, contacts[-1] + 0.145, bar_y + 0.16)
+
+        # gate down to its track
+        drop = contacts[0]
+        target = gate_y[unit["gate"]]
+        drawing.box("met1", drop - 0.13, target - 0.16, drop + 0.13, bar_y)
+        drawing.square("via", drop, target, 0.15)
+        left[unit["gate"]] = min(left.get(unit["gate"], drop), drop)
+
+        # sources and drains up to their tracks
+        for index, net in enumerate(unit["columns"]):
+            column = x + COLUMN / 2 + index * (COLUMN + l)
+            contact_column(drawing, column, y0 + 0.06, y0 + w - 0.06)
+            target = top_y[net]
+            drawing.box("met1", column - 0.13, y0 + w - 0.3, column + 0.13, target + 0.16)
+            drawing.square("via", column, target, 0.15)
+            left[net] = min(left.get(net, column), column)
+        x = right + UNIT_GAP
+
+    # implant, and the tracks to the trunks
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    drawing.box(implant, x0 - 0.125, y0 - 0.125, x - UNIT_GAP + 0.125, y0 + height + 0.125)
+    for net, y in list(gate_y.items()) + list(top_y.items()):
+        router.track(net, y, left[net])
+    return max(top_y.values()) + TRACK / 2
+
+
+def tap_strip(drawing, router, x1, x2, y, net):
+    """A substrate (vss) or well (vdd) tap along a row, with its track to the trunk."""
+    height = 0.41
+    drawing.box("tap", x1, y - height / 2, x2, y + height / 2)
+    implant = "psdm" if net == "vss" else "nsdm"
+    drawing.box(implant, x1 - 0.125, y - height / 2 - 0.125, x2 + 0.125, y + height / 2 + 0.125)
+    count = int((x2 - x1 - 0.24) / 0.5)
+    for index in range(count):
+        x = x1 + 0.2 + index * 0.5
+        drawing.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
+        drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
+    drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
+    drawing.box("met1", x1, y - 0.225, x2, y + 0.225)
+    drawing.square("via", x2 - 0.3, y, 0.15)
+    router.track(net, y, x2 - 0.3)
+
+
+def slots(width):
+    """Left edges of the head contact slots across a resistor of this width."""
+    count = max(1, int((width - 0.35) / 0.71) + 1)
+    span = (count - 1) * 0.71 + 0.19
+    start = (width - span) / 2
+    return [start + index * 0.71 for index in range(count)]
+
+
+def head(drawing, x0, width, inner, sign, vertical):
+    """Contact head of a res_high_po from the body edge at inner outwards; returns its middle."""
+    for offset in slots(width):
+        for row in range(5):
+            along = inner + sign * (0.1 + row * 0.36)
+            if vertical:
+                drawing.box("mcon", x0 + offset + 0.01, along, x0 + offset + 0.18, along + sign * 0.17)
+            else:
+                drawing.box("mcon", along, x0 + offset + 0.01, along + sign * 0.17, x0 + offset + 0.18)
+        if vertical:
+            drawing.box("licon", x0 + offset, inner, x0 + offset + 0.19, inner + sign * 2.0)
+        else:
+            drawing.box("licon", inner, x0 + offset, inner + sign * 2.0, x0 + offset + 0.19)
+    for layer in ("li1", "met1"):
+        if vertical:
+            drawing.box(layer, x0, inner - sign * 0.08, x0 + width, inner + sign * 2.08)
+        else:
+            drawing.box(layer, inner - sign * 0.08, x0, inner + sign * 2.08, x0 + width)
+    return inner + sign * 1.04
+
+
+def resistor(drawing, x0, y0, width, length, vertical=True):
+    """A res_high_po of the schematic's length from (x0, y0); returns the middles of its two heads."""
+    body = length - BODY_EXTRA
+    if vertical:
+        drawing.box("poly", x0, y0, x0 + width, y0 + 2 * HEAD + body)
+        drawing.box("polyres", x0, y0 + HEAD, x0 + width, y0 + HEAD + body)
+        return head(drawing, x0, width, y0 + HEAD, -1, True), head(drawing, x0, width, y0 + HEAD + body, 1, True)
+    drawing.box("poly", x0, y0, x0 + 2 * HEAD + body, y0 + width)
+    drawing.box("polyres", x0 + HEAD, y0, x0 + HEAD + body, y0 + width)
+    return head(drawing, y0, width, x0 + HEAD, -1, False), head(drawing, y0, width, x0 + HEAD + body, 1, False)
+
+
+def resistor_marks(drawing, x1, y1, x2, y2):
+    drawing.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    drawing.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    drawing.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def resistor_row(drawing, router, x0, y0, width, length, heads, links=()):
+    """Vertical resistors side by side. heads gives each one's (bottom, top) net, or None where a met1
+    link joins it to its neighbour (links: (index, "bottom" or "top"), joined to index + 1)."""
+    places = []
+    for index in range(len(heads)):
+        x = x0 + index * (width + RES_GAP)
+        places.append((x, *resistor(drawing, x, y0, width, length)))
+    top = y0 + 2 * HEAD + length - BODY_EXTRA
+    resistor_marks(drawing, x0, y0, places[-1][0] + width, top)
+    for index, side in links:
+        x, bottom_y, top_y = places[index]
+        y = bottom_y if side == "bottom" else top_y
+        drawing.box("met1", x + width / 2, y - 0.3, places[index + 1][0] + width / 2, y + 0.3)
+
+    # one track a net on each side, at its own height within the heads
+    for side in (0, 1):
+        nets = []
+        for (bottom, top_net) in heads:
+            net = (bottom, top_net)[side]
+            if net and net not in nets:
+                nets.append(net)
+        for order, net in enumerate(nets):
+            offset = (order - (len(nets) - 1) / 2) * TRACK_PITCH
+            xs = []
+            for (x, bottom_y, top_y), names in zip(places, heads):
+                if names[side] == net:
+                    y = (bottom_y, top_y)[side] + offset
+                    drawing.square("via", x + width / 2, y, 0.15)
+                    xs.append(x + width / 2)
+            router.track(net, (places[0][1], places[0][2])[side] + offset, min(xs))
+    return top
+
+
+def resistor_lines(drawing, router, x0, y0, lines):
+    """Horizontal res_high_po 0.35 um wide, one a line: (left net, right net, length, link), where link
+    ("left" or "right") joins that head to the same head of the next line.
+
+    The right head's track runs at the line, the left head's 0.7 um above it."""
+    width = 0.35
+    ends = []
+    right_end = x0
+    for index, (left_net, right_net, length, _) in enumerate(lines):
+        y = y0 + index * LINE_PITCH
+        left_head, right_head = resistor(drawing, x0, y, width, length, vertical=False)
+        middle = y + width / 2
+        ends.append((left_head, right_head, middle))
+        right_end = max(right_end, x0 + 2 * HEAD + length - BODY_EXTRA)
+        if right_net:
+            drawing.square("via", right_head, middle, 0.15)
+            router.track(right_net, middle, right_head)
+        if left_net:
+            drawing.square("via", left_head, middle, 0.15)
+            drawing.box("met2", left_head - 0.16, middle - 0.16, left_head + 0.16, middle + 0.86)
+            router.track(left_net, middle + 0.7, left_head)
+    for index, (_, _, _, link) in enumerate(lines):
+        if link:
+            x = ends[index][0 if link == "left" else 1]
+            drawing.box("met1", x - 0.2, ends[index][2], x + 0.2, ends[index + 1][2])
+    top = y0 + (len(lines) - 1) * LINE_PITCH + width
+    resistor_marks(drawing, x0, y0, right_end, top)
+    return top + 0.7 + TRACK / 2
+
+
+def unit(w, l, columns, gate):
+    return {"w": w, "l": l, "columns": columns, "gate": gate}
+
+
+def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right):
+    """A substrate tap strip, then a row of nfets above it."""
+    y += 1.0
+    tap_strip(drawing, router, x0, tap_right, y, "vss")
+    return row(drawing, router, x0, y + 3.0, units, "nfet", top_nets, gate_nets)
+
+
+def main():
+    drawing = Drawing("mixer")
+    router = Router(drawing, DEVICES_RIGHT + 1.5)
+    x0 = 0.0
+
+    # termination, replica degeneration in series, and the gm degeneration legs in common centroid
+    print("drawing the termination and the degeneration")
+    y = 0.0
+    term = [("vss", "rf_in")] * 3
+    y = resistor_row(drawing, router, x0, y, 5.73, 1.36, term) + 2.0
+    chain = [("rf_degen", None), (None, None), (None, None), ("vss", None)]
+    y = resistor_row(drawing, router, x0, y, 5.73, 1.54, chain, [(0, "top"), (1, "bottom"), (2, "top")]) + 2.0
+    for order in ("abba", "baab"):
+        legs = [("vss", f"deg_{'p' if side == 'a' else 'n'}") for side in order]
+        y = resistor_row(drawing, router, x0, y, 5.73, 1.54, legs) + 2.0
+
+    # gm gate bias, then the gm pair with its replica at the end of the row
+    print("drawing the gm pair and its replica")
+    y = resistor_lines(drawing, router, x0, y, [("vb_rf", "gate_p", 10.0, None), ("vb_rf", "gate_n", 10.0, None)])
+    gm = []
+    for side in GM_ORDER:
+        name = "p" if side == "a" else "n"
+        gm.append(unit(6.0, 0.15, [f"deg_{name}", f"quad_{name}", f"deg_{name}"], f"gate_{name}"))
+    gm.append(unit(6.0, 0.15, ["rf_degen", "vb_rf"], "vb_rf"))
+    y = nfet_row(drawing, router, x0, y, gm, ["deg_p", "deg_n", "quad_p", "quad_n", "rf_degen", "vb_rf"],
+                 ["gate_p", "gate_n", "vb_rf"], 36.0)
+
+    # quad gate bias, then the switching quad
+    print("drawing the switching quad")
+    y = resistor_lines(drawing, router, x0, y + 1.5, [("vb_lo", "qg_p", 20.0, None), ("vb_lo", "qg_n", 20.0, None)])
+    quad = []
+    for index, device in enumerate(QUAD_ORDER):
+        drain, gate, source = QUAD_NETS[device]
+        columns = [source, drain] if index < len(QUAD_ORDER) / 2 else [drain, source]
+        quad.append(unit(12.0, 0.15, columns, gate))
+    y = nfet_row(drawing, router, x0, y, quad, ["quad_p", "quad_n", "if_p", "if_n"], ["qg_p", "qg_n"], 20.0)
+
+    # pfets in one nwell: the bleeds in rows of 15 um fingers, drains alternating p and n and every
+    # second row turned over, then the reference and its copies
+    print("drawing the pfets")
+    y += 1.0
+    tap_strip(drawing, router, x0, 46.5, y, "vss")
+    well_bottom = y + 1.5
+    y = well_bottom + 0.5
+    for index in range(BLEED_ROWS):
+        first, second = ("quad_p", "quad_n") if index % 2 == 0 else ("quad_n", "quad_p")
+        tap_strip(drawing, router, x0 + 1.0, 46.5, y, "vdd")
+        columns = ["vdd"]
+        for index in range(16):
+            columns += [first if index % 2 == 0 else second, "vdd"]
+        y = row(drawing, router, x0 + 1.0, y + 3.0, [unit(15.0, 1.0, columns, "mix_ref")], "pfet",
+                ["vdd", "quad_p", "quad_n"], ["mix_ref"]) + 1.0
+    tap_strip(drawing, router, x0 + 1.0, 46.5, y, "vdd")
+    mirror = [unit(10.0, 1.0, ["vdd", "mix_ref", "vdd", "mix_ref", "vdd"], "mix_ref"),
+              unit(10.52, 1.0, ["vdd"] + ["vb_rf", "vdd"] * 4, "mix_ref"),
+              unit(10.0, 1.0, ["vdd", "vb_lo", "vdd", "vb_lo"], "mix_ref"),
+              unit(0.42, 0.15, ["vdd", "mix_ref"], "mix_on"),
+              unit(2.0, 0.15, ["vdd", "mix_on"], "mix_off"),
+              unit(2.0, 0.15, ["vdd", "lo_head"], "mix_off")]
+    y = row(drawing, router, x0 + 1.0, y + 3.0, mirror, "pfet",
+            ["vdd", "mix_ref", "vb_rf", "vb_lo", "mix_on", "lo_head"], ["mix_ref", "mix_on", "mix_off"]) + 1.0
+    tap_strip(drawing, router, x0 + 1.0, 46.5, y, "vdd")
+    drawing.box("nwell", x0, well_bottom, 47.5, y + 1.0)
+    y += 1.5
+
+    # bias switches and the Vgs multiplier with its divider
+    print("drawing the bias switches and the multiplier")
+    small = [unit(1.0, 0.15, ["vss", "mix_on"], "mix_off"), unit(0.42, 0.15, ["vss", "vb_rf"], "mix_off"),
+             unit(1.0, 0.5, ["vss", "vb_lo"], "lo_gate"), unit(0.42, 0.15, ["vss", "vb_lo"], "mix_off")]
+    y = nfet_row(drawing, router, x0, y, small, ["vss", "mix_on", "vb_rf", "vb_lo"], ["mix_off", "lo_gate"], 20.0)
+
+    # The two long resistors are drawn as straight pieces in series, which LVS adds up.
+    lines = [("lo_head", "vb_lo", 19.1, None),
+             ("vb_lo", None, 48.7 / 2, "right"), ("lo_gate", None, 48.7 / 2, None),
+             ("lo_gate", None, 99.3 / 3, "right"), (None, None, 99.3 / 3, "left"), (None, "vss", 99.3 / 3, None)]
+    y = resistor_lines(drawing, router, x0, y + 1.5, lines)
+
+    # IF loads
+    print("drawing the IF loads")
+    y = resistor_row(drawing, router, x0, y + 1.5, 5.73, 11.0, [("if_p", "vdd"), ("if_n", "vdd")]) + 1.0
+    devices_top = y
+
+    reach = max(drawing.cell.dbbox_per_layer(drawing.index[layer]).right for layer in ("poly", "met1", "nwell"))
+    if reach > DEVICES_RIGHT:
+        raise SystemExit(f"the devices reach x = {reach:.2f} um, past the channel at {DEVICES_RIGHT} um")
+
+    # capacitors beside the channel, each near what it serves
+    print("drawing the MIM capacitors")
+    cap_x = router.right + 2.0
+    caps = [("cground", 32.0, "gate_n", "vss"), ("cblock", 32.0, "gate_p", "rf_in"),
+            ("clo_p", 16.0, "qg_p", "lo_p"), ("clo_n", 16.0, "qg_n", "lo_n"),
+            ("rf_decap", 15.0, "vb_rf", "vss"), ("lo_decap", 15.0, "vb_lo", "vss"),
+            ("cif", 12.0, "if_p", "if_n"), ("cif_p", 12.0, "if_p", "vss"), ("cif_n", 12.0, "if_n", "vss")]
+    y = 2.0
+    plates = {}
+    for name, size, top, bottom in caps:
+        top_y, bottom_y = mim(drawing, cap_x, y, size, size)
+        router.strap(top, top_y, cap_x + 0.3)
+        if bottom in router.x:
+            router.strap(bottom, bottom_y, cap_x + size - 0.3, 1.0 if bottom == "rf_in" else 0.4)
+        else:
+            plates[bottom] = (cap_x + size / 2, bottom_y)
+        y += size + CAP_GAP
+    router.trunks()
+
+    # port labels, and the quad gates for probing
+    for net in ("vdd", "vss", "rf_in", "if_p", "if_n", "mix_ref", "mix_off", "qg_p", "qg_n"):
+        low, high = router.reach[net]
+        drawing.label("met3", net, router.x[net], (low + high) / 2)
+    for net, (x, y) in plates.items():
+        drawing.label("met4", net, x, y)
+
+    drawing.write(OUTPUT)
+    box = drawing.cell.dbbox()
+    print(f"wrote {OUTPUT}, {box.width():.2f} um x {box.height():.2f} um, devices to {devices_top:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
