@@ -637,3 +637,104 @@ LO pins still creeping after enable falls
    takes the step from its last ten LO periods. It also reports the drift from a window ending at 100 ns,
    0.020 deg to 0.029 deg on the worst line at the four corners (``make enable-step`` at commit 16a1d7d),
    so you can see that the step is not yet final.
+
+Mixer bias
+----------
+
+The mixer's bias generator (the gm replica, the Vgs multiplier of the quad gates and the reference pfet of
+the bleeds) moved from the bias bank into the mixer, which now takes one reference current on mix_ref and one
+off control on mix_off. The bias bank keeps the nfet sink xpbias_sink and drives mix_off from its disable
+line through an inverter of its own. No size changed, so the element's figures stayed where they were. The
+table gives the runs of ``signoff sim signoff/tandem_vane.toml BENCH --corner C`` on the tree of commit
+4e9f03c, with the selector core extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 (dBm)
+     - Conversion gain (dB)
+     - IF leakage (dB)
+     - Phase error (deg)
+     - Amplitude spread (dB)
+     - Power (mW)
+   * - tt
+     - 0.64
+     - 7.65
+     - 45.0
+     - 0.132
+     - 0.230
+     - 20.3
+   * - ss_cold
+     - -0.94
+     - 9.13
+     - 42.6
+     - 0.132
+     - 0.222
+     - 19.1
+   * - ss_hot
+     - 0.23
+     - 7.62
+     - 46.4
+     - 0.139
+     - 0.221
+     - 19.4
+   * - ff_hot
+     - 2.12
+     - 5.04
+     - 47.5
+     - 0.142
+     - 0.240
+     - 21.7
+
+Every window settled. The model bench at tt gave a model agreement of 0.184 deg and a model amplitude spread
+of 0.302 dB. ``make headroom`` on the same tree put the least Vds - Vdsat at 73.7 mV (ss_cold) and 22.5 mV
+(ss_hot), both on xlo_source, which was the worst device before the move as well.
+
+Model bias run with mix_ref open
+   ``benches/model_bias.sp`` runs the bias bank alone. With the reference pfet gone from the bank, mix_ref
+   would only hang on the drain of xpbias_sink, so the deck now holds mix_ref 1.17 V below vdd, where the
+   mixer's own diode holds it. The tail weights do not depend on it.
+
+Mixer layout
+------------
+
+Figures in this section come from ``signoff run signoff/mixer.toml --only drc,lvs`` and ``signoff sim
+signoff/mixer.toml mixer_two_tone``, on versions of ``layout/mixer.py`` before commit ff37c41 that were not
+committed, and on that commit.
+
+Resistor bodies drawn 0.16 um short
+   The first cut drew each res_high_po body 0.16 um shorter than the schematic's length, because Magic's
+   technology file adds 0.16 um to the length that it reads. LVS then reported every resistor short by
+   0.16 um (L = 1.2 um against 1.36 um for the termination, 9.84 um against 10 um for the gate bias), so
+   the length that LVS compares is the drawn body. The bodies are now drawn at the schematic length, and the
+   extraction names them sky130_fd_pr__res_high_po_0p35 and _5p73 with that length.
+
+Gate straps too close to the tall source and drain straps
+   With the poly gate bar 0.19 um below the diffusion, the met1 gate strap came 0.135 um from the source and
+   drain straps of the 21 um fingers, whose contacts start lower in the diffusion (three m1.2 faults in the
+   KLayout deck, twelve met1.2 in Magic). The bar now sits 0.27 um below the diffusion.
+
+P diffusion too far from its well tap
+   The first pfet rows used 30 um bleed fingers and 20 um and 21 um mirror fingers with one well tap at the
+   top of the nwell, and Magic reported 50 LU.3 faults (P-diff more than 15 um from an N-tap). The bleeds are
+   now two rows of 15 um fingers and the mirror fingers are 10 um to 10.52 um, each row between two well tap
+   strips.
+
+Off-grid contacts in xrf_source
+   Eight fingers of 10.525 um put the contact columns 2.5 nm off the manufacturing grid (1,116 licon, 1,044
+   mcon, 36 li and 18 met1 vertices in the KLayout deck). The fingers are 10.52 um, 84.16 um in all against
+   the schematic's 84.2 um, which LVS accepts.
+
+Conversion gain lost to the mixer's wiring
+   The first floorplan put the pfets at the top and the quad in the middle, so quad_p and quad_n ran about
+   150 um from the gm row to the bleeds and carried 163 fF and 159 fF of wiring. The extracted mixer then
+   gave 4.10 dB of conversion gain at tt against 6.90 dB on the schematic, and 1.66 dB at ff_hot against
+   4.80 dB, with the LO pins at 363 mV against 413 mV. The rows were reordered so that the quad stands just
+   above the gm pair and the bleeds just above the quad, which brought quad_p and quad_n to 146 fF and
+   141 fF and the gain to 4.55 dB at tt and 2.16 dB at ff_hot. Turning the DC block and the LO couplers so
+   that their bottom plates face rf_in and the LO pins took gate_p from 131 fF to 117 fF and changed no
+   figure by more than 0.02 dB. At commit ff37c41 the extracted mixer still gives about 2.3 dB less gain than
+   its schematic at tt and 2.6 dB less at ff_hot. Most of the rest comes from the quad gates (49 fF and 52 fF
+   of wiring on qg_p and qg_n beside about 60 fF of gate) and the LO pins (30 fF each), which together drop
+   the LO at the pins from 413 mV to about 366 mV behind the 530 ohm source. IIP3 rises by 0.7 dB to 1.1 dB.

@@ -1,0 +1,155 @@
+Mixer layout
+============
+
+The mixer (``circuits/mixer.spice``: the Gilbert cell, its RF termination and DC block, its IF load and filter,
+and its own bias generator) is drawn by ``layout/mixer.py`` with klayout.db into ``build/gds/mixer.gds``. The
+picture below is made from that file by ``layout/plot.py``.
+
+.. image:: mixer_layout.png
+   :width: 60%
+
+Floorplan
+---------
+
+The devices stand in rows on the left, a routing channel of met3 trunks runs up the middle, and the MIM
+capacitors are stacked on the right. Every source, drain, gate and resistor head reaches its trunk on a met2
+track, and every capacitor plate on a met4 strap, so no two nets cross on one metal.
+
+From the bottom, the rows are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Content
+   * - resistors
+     - the three 150 ohm termination legs, the replica's four 160 ohm legs in series, and the eight
+       degeneration legs in two rows (p n n p over n p p n)
+   * - gm gate bias
+     - xrgate_p and xrgate_n, each straight on a line of its own
+   * - gm pair
+     - 16 diffusions of two 6 um fingers (source, drain, source), in the order a b b a b a a b b a a b a b b a,
+       so that both devices share one centroid, and the replica finger xrf_replica at the right end
+   * - quad gate bias
+     - xrqg_p and xrqg_n
+   * - switching quad
+     - eight single-finger diffusions of 12 um in the order q1 q3 q4 q2 q2 q4 q3 q1, the right half mirrored
+   * - pfets, in one nwell tied to vdd
+     - the two bleed pfets in two rows of 32 fingers of 15 um, their drains alternating p and n and the second
+       row turned over, then the reference diode xpbias with its copies xrf_source and xlo_source and the
+       small pfets, each row between well tap strips
+   * - bias switches
+     - xon_n, xrf_off, xlo_multiplier and xlo_off
+   * - multiplier resistors
+     - xlo_feed and the divider xlo_top and xlo_bottom
+   * - IF loads
+     - the two 750 ohm loads
+
+The quad stands just above the gm pair and the bleeds just above the quad, so that quad_p and quad_n stay
+short. The capacitors, from the bottom, are the gate ground xcground, the DC block xcblock, the two LO
+couplers, the two bias decaps and the three IF filter capacitors. Each capacitor's bottom plate (met3) has a
+tab of via3 below its capm, and its top plate is contacted through a via3 array to met4. The DC block and
+the LO couplers have their top plates on the gates (gate_p, qg_p and qg_n), so that the bottom plate's own
+capacitance loads the driven side. The termination and the DC block sit at the bottom beside the gm rows,
+and the rf_in trunk runs only between them, below the LO couplers and the IF. The pfets and their bias line
+mix_ref lie above the quad, away from the RF input.
+
+Long resistors are drawn as straight pieces in series: xlo_top in two and xlo_bottom in three. LVS adds
+their lengths, and the extracted netlist keeps each piece with its own contact heads. Each res_high_po body
+is drawn at the schematic's length, and Magic names the pieces by their standard width
+(sky130_fd_pr__res_high_po_0p35 and _5p73).
+
+Ports
+-----
+
+Every port is labelled in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd, vss, rf_in, if_p, if_n, mix_ref, mix_off
+     - met3
+     - middle of the net's trunk
+   * - lo_p, lo_n
+     - met4
+     - bottom-plate tab of the LO coupling capacitor
+
+qg_p and qg_n are labelled on their trunks as well, so that a testbench can probe the quad gates of the
+extracted mixer as ``xmix.qg_p``.
+
+Results
+-------
+
+Every figure below comes from ``signoff run signoff/mixer.toml`` at commit 94ab3d1, which simulates the
+extracted mixer in ``benches/mixer_two_tone.sp``. That testbench feeds the mixer alone with 39 uA into
+mix_ref, mix_off low, two tones of -30 dBm available at 2.45 GHz and 2.46 GHz from 50 ohm, 0.3 pF on each IF
+pin, and an ideal 2.4 GHz LO behind 530 ohm a side whose open-circuit swing gives 412 mV differential at the
+pins of the schematic mixer (the least sign-stage output of the corners, at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 101.90 um by 196.40 um, 20,013 um² (mixer.area_um2), of which the capm takes 3,442 um²
+   * - DRC
+     - no violation in the KLayout deck or in Magic's full rules
+   * - LVS
+     - match
+   * - IIP3, least of the four corners
+     - -0.17 dBm at ss_cold (0.89 dBm at tt, -0.01 dBm at ss_hot, 2.03 dBm at ff_hot)
+   * - Unsettled windows
+     - 0 at every corner
+
+On the schematic the same testbench gives 6.90 dB of conversion gain at tt and 4.80 dB at ff_hot. The
+extracted mixer gives 4.56 dB and 2.17 dB, and its LO pins carry about 366 mV against 413 mV, because the
+quad gates, the quad sources and the LO pins carry their wiring (see *Design notes*, Mixer layout). With the
+extracted mixer and the extracted selector core in the element, ``signoff sim signoff/tandem_vane.toml
+two_tone --corner tt`` gives an IIP3 of 1.41 dBm and a conversion gain of 5.64 dB, against 0.64 dBm and
+7.65 dB with the schematic mixer.
+
+Using it
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make layout``
+     - draws ``build/gds/mixer.gds`` (and the selector core) with ``$PYTHON_EXE``
+   * - ``signoff extract signoff/mixer.toml mixer``
+     - runs the LVS match and writes ``build/extracted/mixer.spice`` in a few seconds
+   * - ``$PYTHON_EXE layout/plot.py mixer``
+     - writes ``doc/mixer_layout.png``
+   * - ``signoff run signoff/mixer.toml``
+     - DRC, LVS, extraction, the IIP3 row on the extracted mixer and the planted fault
+
+Run ``signoff extract`` after every change to the layout script.
+
+Planted fault
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Fails
+   * - ``tests/faults/bleed_whole_current.patch``
+     - the bleed pfets sized for the gm device's whole current (1200 um a side, five bleed rows), in the
+       netlist and in ``BLEED_ROWS`` alike
+     - iip3, while LVS still matches (-9.28 dBm at ss_cold in ``signoff sim`` of ``mixer_two_tone`` on a
+       patched copy of commit c79bb66, against -0.17 dBm clean)
+
+Open items
+----------
+
+- The MIM capacitors take about a sixth of the cell, not most of it, because the devices, the routing channel
+  and the capacitors stand side by side.
+- The extracted mixer loses about 2.3 dB to 2.6 dB of conversion gain against its schematic.
+- Only ``two_tone`` at tt has been run on the element with the extracted mixer.

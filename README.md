@@ -20,7 +20,7 @@ via 100 ohm    │ dummy_array: a dummy beside each unit, │         └──�
                │ seven balance pairs                    │               │ sign tails      │   │ rf_in (50 ohm)
                └───────────────────▲────────────────────┘               │                 │   │
 iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴─────────────────┘
-en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer bias
+en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer reference
 sign           └──────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -133,9 +133,9 @@ with its own verdict line.
 | `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
-| `make layout` | draws the selector core into `build/gds/selector_core.gds` (see `doc/selector_core_layout.rst`) |
+| `make layout` | draws the selector core and the mixer into `build/gds/` (see `doc/selector_core_layout.rst` and `doc/mixer_layout.rst`) |
 | `make extract` | draws and extracts the core, and prints the capacitance of each LO line and of sel_p and sel_n |
-| `make layout-image` | draws the core and writes `doc/selector_core_layout.png` |
+| `make layout-image` | draws the layout and writes `doc/CELL_layout.png` for each drawn cell |
 
 Both `make datasheet` and `make check` set up their own Python environment in `build/venv` from
 `requirements.txt`. CI runs `.ci/run`, which calls `make check`.
