@@ -14,7 +14,6 @@ TRACK = 0.32
 
 # Resistor heads, res_high_po
 HEAD = 2.08
-BODY_EXTRA = 0.0
 RES_GAP = 1.0
 LINE_PITCH = 2.0
 
@@ -186,7 +185,7 @@ def head(drawing, x0, width, inner, sign, vertical):
 
 def resistor(drawing, x0, y0, width, length, vertical=True):
     """A res_high_po of the schematic's length from (x0, y0); returns the middles of its two heads."""
-    body = length - BODY_EXTRA
+    body = length
     if vertical:
         drawing.box("poly", x0, y0, x0 + width, y0 + 2 * HEAD + body)
         drawing.box("polyres", x0, y0 + HEAD, x0 + width, y0 + HEAD + body)
@@ -209,7 +208,7 @@ def resistor_row(drawing, router, x0, y0, width, length, heads, links=()):
     for index in range(len(heads)):
         x = x0 + index * (width + RES_GAP)
         places.append((x, *resistor(drawing, x, y0, width, length)))
-    top = y0 + 2 * HEAD + length - BODY_EXTRA
+    top = y0 + 2 * HEAD + length
     resistor_marks(drawing, x0, y0, places[-1][0] + width, top)
     for index, side in links:
         x, bottom_y, top_y = places[index]
@@ -248,7 +247,7 @@ def resistor_lines(drawing, router, x0, y0, lines):
         left_head, right_head = resistor(drawing, x0, y, width, length, vertical=False)
         middle = y + width / 2
         ends.append((left_head, right_head, middle))
-        right_end = max(right_end, x0 + 2 * HEAD + length - BODY_EXTRA)
+        right_end = max(right_end, x0 + 2 * HEAD + length)
         if right_net:
             drawing.square("via", right_head, middle, 0.15)
             router.track(right_net, middle, right_head)
