@@ -733,8 +733,8 @@ Conversion gain lost to the mixer's wiring
    4.80 dB, with the LO pins at 363 mV against 413 mV. The rows were reordered so that the quad stands just
    above the gm pair and the bleeds just above the quad, which brought quad_p and quad_n to 146 fF and
    141 fF and the gain to 4.55 dB at tt and 2.16 dB at ff_hot. Turning the DC block and the LO couplers so
-   that their bottom plates face rf_in and the LO pins took gate_p from 131 fF to 117 fF and changed no
-   figure by more than 0.02 dB. At commit ff37c41 the extracted mixer still gives about 2.3 dB less gain than
+   that their bottom plates face rf_in and the LO pins took gate_p from 131 fF to 117 fF and moved the gain
+   by less than 0.02 dB. At commit ff37c41 the extracted mixer still gives about 2.3 dB less gain than
    its schematic at tt and 2.6 dB less at ff_hot. Most of the rest comes from the quad gates (49 fF and 52 fF
    of wiring on qg_p and qg_n beside about 60 fF of gate) and the LO pins (30 fF each), which together drop
-   the LO at the pins from 413 mV to about 366 mV behind the 530 ohm source. IIP3 rises by 0.7 dB to 1.1 dB.
+   the LO at the pins from 413 mV to about 366 mV behind the 530 ohm source. IIP3 rises by 0.3 dB to 1.0 dB.
