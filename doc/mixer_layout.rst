@@ -109,8 +109,8 @@ On the schematic the same testbench gives 6.90 dB of conversion gain at tt and 4
 extracted mixer gives 4.56 dB and 2.17 dB, and its LO pins carry about 366 mV against 413 mV, because the
 quad gates, the quad sources and the LO pins carry their wiring (see *Design notes*, Mixer layout). With the
 extracted mixer and the extracted selector core in the element, ``signoff sim signoff/tandem_vane.toml
-two_tone --corner tt`` gives an IIP3 of 1.41 dBm and a conversion gain of 5.64 dB, against 0.64 dBm and
-7.65 dB with the schematic mixer.
+two_tone`` gives an IIP3 of 1.41 dBm and a conversion gain of 5.64 dB at tt, against 0.64 dBm and 7.65 dB
+with the schematic mixer, and 2.21 dBm and 2.64 dB at ff_hot, against 2.12 dBm and 5.04 dB.
 
 Using it
 --------
@@ -152,4 +152,5 @@ Open items
 - The MIM capacitors take about a sixth of the cell, not most of it, because the devices, the routing channel
   and the capacitors stand side by side.
 - The extracted mixer loses about 2.3 dB to 2.6 dB of conversion gain against its schematic.
-- Only ``two_tone`` at tt has been run on the element with the extracted mixer.
+- Only ``two_tone`` at tt and ff_hot has been run on the element with the extracted mixer. The conversion
+  gain there keeps 2.64 dB of margin at ff_hot, against 5.04 dB with the schematic mixer.
