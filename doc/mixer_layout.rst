@@ -111,6 +111,9 @@ quad gates, the quad sources and the LO pins carry their wiring (see *Design not
 extracted mixer and the extracted selector core in the element, ``signoff sim signoff/tandem_vane.toml
 two_tone`` gives an IIP3 of 1.41 dBm and a conversion gain of 5.64 dB at tt, against 0.64 dBm and 7.65 dB
 with the schematic mixer, and 2.21 dBm and 2.64 dB at ff_hot, against 2.12 dBm and 5.04 dB.
+``phase_sweep`` at tt on the same element gives a phase error of 0.150 deg (0.132 deg with the schematic
+mixer), and the sign-stage output falls to 471 mV (525 mV) and the quad-gate swing to 201 mV (236 mV) a
+side, because the extracted mixer loads the LO lines more.
 
 Using it
 --------
@@ -152,5 +155,6 @@ Open items
 - The MIM capacitors take about a sixth of the cell, not most of it, because the devices, the routing channel
   and the capacitors stand side by side.
 - The extracted mixer loses about 2.3 dB to 2.6 dB of conversion gain against its schematic.
-- Only ``two_tone`` at tt and ff_hot has been run on the element with the extracted mixer. The conversion
+- Only ``two_tone`` at tt and ff_hot and ``phase_sweep`` at tt have been run on the element with the
+  extracted mixer. The conversion
   gain there keeps 2.64 dB of margin at ff_hot, against 5.04 dB with the schematic mixer.
