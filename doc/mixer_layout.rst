@@ -112,8 +112,8 @@ extracted mixer and the extracted selector core in the element, ``signoff sim si
 two_tone`` gives an IIP3 of 1.41 dBm and a conversion gain of 5.64 dB at tt, against 0.64 dBm and 7.65 dB
 with the schematic mixer, and 2.21 dBm and 2.64 dB at ff_hot, against 2.12 dBm and 5.04 dB.
 ``phase_sweep`` at tt on the same element gives a phase error of 0.150 deg (0.132 deg with the schematic
-mixer), and the sign-stage output falls to 471 mV (525 mV) and the quad-gate swing to 201 mV (236 mV) a
-side, because the extracted mixer loads the LO lines more.
+mixer), and the sign-stage output falls to 471 mV differential (525 mV) and the quad-gate swing to 201 mV
+a side (236 mV), because the extracted mixer loads the LO lines more.
 
 Using it
 --------
