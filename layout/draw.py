@@ -11,6 +11,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nwell": (64, 20), "capm": (89, 44),
 }
+TAP_HEIGHT = 0.41
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 
@@ -97,3 +98,16 @@ def mim(drawing, x0, y0, width, length, pitch=1.0):
             drawing.square("via3", left + column * pitch, bottom + row * pitch, 0.2)
         drawing.square("via3", left + column * pitch, y0 - 1.0, 0.2)
     return y0 + length / 2, y0 - 1.0
+
+
+def tap(drawing, x1, x2, y, implant="psdm"):
+    """A tap strip along a row with its licons, mcons and li1; the met1 over it is the caller's."""
+    y1, y2 = y - TAP_HEIGHT / 2, y + TAP_HEIGHT / 2
+    drawing.box("tap", x1, y1, x2, y2)
+    drawing.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    count = int((x2 - x1 - 0.24) / 0.5)
+    for index in range(count):
+        x = x1 + 0.2 + index * 0.5
+        drawing.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
+        drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
+    drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)

@@ -2,7 +2,7 @@
 
 import os
 
-from draw import Drawing, contact_column, gate_contact, stack
+from draw import TAP_HEIGHT, Drawing, contact_column, gate_contact, stack, tap
 
 OUTPUT = os.path.join("build", "gds", "selector_core.gds")
 
@@ -37,7 +37,6 @@ ROW_PITCH = 6.2
 SHIELD_Y = -1.1
 SHIELD = 0.34
 LINE = 0.36
-TAP_HEIGHT = 0.41
 BLOCK_GAP = 2.0
 SEL_WIDTH = 0.3
 DRAIN_STRAP = 0.55
@@ -148,16 +147,8 @@ def tail_exit(drawing, source_x, track_y, exit_y, jog_x, tail):
 
 def tap_strip(drawing, x1, x2, y, ties):
     """Substrate tap along a row, tied up to the met3 shield above it."""
-    y1, y2 = y - TAP_HEIGHT / 2, y + TAP_HEIGHT / 2
-    drawing.box("tap", x1, y1, x2, y2)
-    drawing.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    count = int((x2 - x1 - 0.24) / 0.5)
-    for index in range(count):
-        x = x1 + 0.2 + index * 0.5
-        drawing.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
-        drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
-    drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
-    drawing.box("met1", x1, y1 - 0.02, x2, y2 + 0.02)
+    tap(drawing, x1, x2, y)
+    drawing.box("met1", x1, y - TAP_HEIGHT / 2 - 0.02, x2, y + TAP_HEIGHT / 2 + 0.02)
     for x in ties:
         stack(drawing, x, y, "met1", "met3")
 

@@ -2,7 +2,7 @@
 
 import os
 
-from draw import Drawing, contact_column, gate_contact, stack
+from draw import TAP_HEIGHT, Drawing, contact_column, gate_contact, stack, tap
 
 OUTPUT = os.path.join("build", "gds", "sign_stage.gds")
 
@@ -42,7 +42,6 @@ GATE_Y = {"sel_p": WIDTH + GATE_CONTACT, "sel_n": -GATE_CONTACT}
 # Inputs on the left, taps above and below, supplies in the gap before the loads
 PORT_X = -1.2
 TAP_Y = (-1.1, WIDTH + 1.1)
-TAP_HEIGHT = 0.41
 VSS_X = 9.5
 VDD_X = 10.3
 
@@ -113,16 +112,8 @@ def finger_row(drawing, names):
 
 def tap_strip(drawing, x1, x2, y):
     """Substrate tap along the row, strapped on met1."""
-    y1, y2 = y - TAP_HEIGHT / 2, y + TAP_HEIGHT / 2
-    drawing.box("tap", x1, y1, x2, y2)
-    drawing.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    count = int((x2 - x1 - 0.24) / 0.5)
-    for index in range(count):
-        x = x1 + 0.2 + index * 0.5
-        drawing.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
-        drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
-    drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
-    drawing.box("met1", x1, y1 - 0.02, VSS_X + 0.3, y2 + 0.02)
+    tap(drawing, x1, x2, y)
+    drawing.box("met1", x1, y - TAP_HEIGHT / 2 - 0.02, VSS_X + 0.3, y + TAP_HEIGHT / 2 + 0.02)
 
 
 def resistor(drawing, x0, middle):
