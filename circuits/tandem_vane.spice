@@ -32,10 +32,13 @@ xbias vdd vss iref enable sign en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 e
 xsign vdd vss sel_p sel_n sgn_a sgn_b lo_p lo_n sign_stage
 xmix vdd vss rf_in lo_p lo_n mix_ref mix_off if_p if_n mixer
 
-* The core's own wiring (lo0 to lo15, sel_p, sel_n and the tails inside it) comes from its extraction.
-* estimated wire loads outside the core
-cw_lo_p lo_p vss 20f
-cw_lo_n lo_n vss 20f
+* The wiring inside the core, the sign stage and the mixer comes from their extractions, so only the routes
+* between the blocks are estimated here.
+
+* Sign stage to mixer, on met4 beside the sign stage's lo bars. The budget of 20 fF a side for the whole of
+* lo_p and lo_n less the 12.6 fF that the drawn sign stage holds leaves about 40 um of route.
+cw_lo_p lo_p vss 8f
+cw_lo_n lo_n vss 8f
 
 * mixer reference and off control from the bias bank
 cw_mix_ref mix_ref vss 5f
