@@ -9,21 +9,22 @@ brings a 2.45 GHz RF signal down to a 50 MHz IF. The 32 codes give LO phases on 
 is trimmed.
 
 The circuit uses the PDK's nfet_01v8 and pfet_01v8 at 1.8 V, res_high_po loads and MIM capacitors. The
-selector core (the selector, its dummy array and its load) is drawn, and the bias bank, the sign stage and the
-mixer are schematics.
+selector core (the selector, its dummy array and its load), the sign stage and the mixer are drawn, and the
+bias bank is a schematic. Every figure of the element is taken with the three drawn blocks as extracted by
+Magic and the bias bank from its netlist, with estimated loads on the routes between the blocks.
 
 Block diagram
 -------------
 
 ::
 
-   lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
-   16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer ├──► if_p, if_n
-   via 100 ohm    │ dummy_array: a dummy beside each unit, │         └─────▲──────┘        └─▲───▲─┘
-                  │ seven balance pairs                    │               │ sign tails      │   │ rf_in (50 ohm)
-                  └───────────────────▲────────────────────┘               │                 │   │
-   iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴─────────────────┘
-   en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer bias
+   lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────────────┐
+   16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer (drawn) ├──► if_p, if_n
+   via 100 ohm    │ dummy_array: a dummy beside each unit, │         │  (drawn)   │        │ with its own  │
+                  │ seven balance pairs                    │         └─────▲──────┘        │ bias          │◄── rf_in (50 ohm)
+                  └───────────────────▲────────────────────┘               │ sign tails    └───────▲───────┘
+   iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴──────────────────────┘ mix_ref, mix_off
+   en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer reference
    sign           └──────────────────────────────────────────────────────────────────────────────
 
 Each of the 18 selector units has a dummy twin on the same two LO lines, and one tail source of 0.2 mA
@@ -160,11 +161,11 @@ errors) is removed. At the IF output the error of code c is its phase plus c × 
 settled only if its two halves agree within 0.1° and 0.05 dB, and the project's own rows hold the count of
 unsettled windows at zero.
 
-In the Source column, "extracted core" means that the selector core was simulated as extracted by Magic
-(capacitance only), with the bias bank, the sign stage and the mixer from their schematics. The column is
-read from the cells that each run simulated. Note that the sign-off's own ``table.md`` and ``values.csv``
-label every row "schematic". The specification states the mismatch rows on the schematic transistors. They
-run here on the extracted core, whose devices carry the same mismatch.
+The Source column names the blocks that each run simulated as extracted by Magic (capacitance only). The
+blocks it does not name, and the bias bank always, come from their schematics. The column is read from the
+cells that each run simulated. Note that the sign-off's own ``table.md`` and ``values.csv`` label every row
+"schematic" while any listed block has no layout. The specification states the mismatch rows on the
+schematic transistors. They run here on the extracted blocks, whose devices carry the same mismatch.
 
 .. generated rows: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
@@ -410,14 +411,22 @@ The figures below show the main curves of the same run.
 
 .. generated figures: end
 
-Drawn core
-----------
+Drawn blocks
+------------
 
-The selector core is drawn in eight rows of eight differential pairs, each row between its two LO lines, with
-the load of four interleaved res_high_po above the array (*Selector core layout*, Floorplan). Every port is
-labelled on metal in the top cell.
+Three blocks are drawn with klayout.db scripts, each checked on its own in a configuration of its own and
+simulated as extracted in every bench of the element. Every port is labelled on metal in each block's top
+cell.
 
-.. generated core: begin
+- The selector core stands in eight rows of eight differential pairs, each row between its two LO lines, with
+  the load of four interleaved res_high_po above the array. Its 64 tails leave through its left edge, each
+  row's eight at the row's height, and the LO pins sit on its right edge (*Selector core layout*).
+- The sign stage holds its straight and crossed pairs interdigitated in one diffusion about one centre, with
+  the two loads side by side (*Sign stage layout*).
+- The mixer holds the gm pair and the switching quad in common-centroid rows, its own bias generator, the
+  bleed pfets in an nwell away from the RF input, and the MIM capacitors (*Mixer layout*).
+
+.. generated drawn: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
 These figures come from the whole sign-off of commit 308174a with configuration ``signoff/selector_core.toml``
@@ -439,7 +448,7 @@ These figures come from the whole sign-off of commit 308174a with configuration 
      - pass
      - 132 devices and 84 ports match
 
-.. generated core: end
+.. generated drawn: end
 
 Each LO line carries 5.04 fF to 5.33 fF of extracted capacitance, a spread of 0.29 fF, and sel_p and sel_n
 carry 26.4 fF and 29.7 fF of wiring against a budget of 30 fF (``make extract`` at commit a2385e0,
@@ -575,6 +584,18 @@ commit 16a1d7d, *Two-tone linearity*).
      - −69.53 dBV
      - 7.52 dB
      - 1.99 dBm
+
+RF port and LO leakage
+----------------------
+
+The RF port is terminated on chip in 50 Ω behind a 2 pF MIM DC block. The table gives the match that a 50 Ω
+source sees at code 0, from a small-signal run at the operating point (bench ``rf_match``), and the LO that
+leaks back out of ``rf_in`` into that source and across the IF, taken from the two-tone run's own waveforms.
+A row of the project's own holds the reflection at −10 dB or less from 2.4 GHz to 2.5 GHz, and another holds
+the 2.4 GHz LO out of ``rf_in`` at −60 dBm or less, at every corner.
+
+.. generated integration: begin
+.. generated integration: end
 
 Verilog-A model
 ---------------
