@@ -691,6 +691,10 @@ Every window settled. The model bench at tt gave a model agreement of 0.184 deg 
 of 0.302 dB. ``make headroom`` on the same tree put the least Vds - Vdsat at 73.7 mV (ss_cold) and 22.5 mV
 (ss_hot), both on xlo_source, which was the worst device before the move as well.
 
+``make crossings`` on the same commit (*Crossed corners*) met every limit at every crossing. The least
+conversion gain is 4.45 dB (ff, 1.71 V, 85 C, res and cap low, 225 mV of LO) and the least IIP3 -1.72 dBm
+(ff, 1.89 V, -40 C, res and cap high), as before the move.
+
 Model bias run with mix_ref open
    ``benches/model_bias.sp`` runs the bias bank alone. With the reference pfet gone from the bank, mix_ref
    would only hang on the drain of xpbias_sink, so the deck now holds mix_ref 1.17 V below vdd, where the
