@@ -80,20 +80,42 @@ def stack(drawing, x, y, bottom, top):
     drawing.box("met4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
 
 
-def mim(drawing, x0, y0, width, length, pitch=1.0):
+def mim(drawing, x0, y0, width, length, pitch=1.0, comb=None):
     """cap_mim_m3_1 of capm width x length at (x0, y0): met3 bottom plate with a tab of via3s below the
     capm, top plate on met4 through a via3 array. Returns the heights at which to reach the top plate
-    and the tab."""
+    and the tab.
+
+    With comb (a column pitch in um) the top plate is contacted by via3 columns at that pitch, each under
+    a 0.4 um met4 finger, and along a met4 bar across the middle that joins them. Magic counts met4 over the bottom plate
+    as wiring, so a full met4 plate adds about 0.09 fF/um2 across the capacitor."""
     drawing.box("capm", x0, y0, x0 + width, y0 + length)
     drawing.box("met3", x0 - 0.2, y0 - 2.0, x0 + width + 0.2, y0 + length + 0.2)
-    drawing.box("met4", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3)
     drawing.box("met4", x0 + 0.3, y0 - 1.2, x0 + width - 0.3, y0 - 0.8)
-    columns = int((width - 1.0) / pitch) + 1
+    column_pitch = comb or pitch
+    columns = int((width - 1.0) / column_pitch) + 1
     rows = int((length - 1.0) / pitch) + 1
-    left = x0 + (width - (columns - 1) * pitch) / 2
+    left = x0 + (width - (columns - 1) * column_pitch) / 2
     bottom = y0 + (length - (rows - 1) * pitch) / 2
+    if comb:
+        for column in range(columns):
+            x = left + column * column_pitch
+            drawing.box("met4", x - 0.2, y0 + 0.3, x + 0.2, y0 + length - 0.3)
+        drawing.box("met4", x0 + 0.3, y0 + length / 2 - 0.2, x0 + width - 0.3, y0 + length / 2 + 0.2)
+    else:
+        drawing.box("met4", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3)
     for column in range(columns):
         for row in range(rows):
-            drawing.square("via3", left + column * pitch, bottom + row * pitch, 0.2)
-        drawing.square("via3", left + column * pitch, y0 - 1.0, 0.2)
+            drawing.square("via3", left + column * column_pitch, bottom + row * pitch, 0.2)
+    if comb:
+        middle = y0 + length / 2
+        fingers = [left + column * column_pitch for column in range(columns)]
+        place = x0 + 0.5 + 0.2
+        while place < x0 + width - 0.5 - 0.2:
+            if all(abs(place - finger) >= 0.6 for finger in fingers):
+                drawing.square("via3", place, middle, 0.2)
+            place += pitch
+    tab_columns = int((width - 1.0) / pitch) + 1
+    tab_left = x0 + (width - (tab_columns - 1) * pitch) / 2
+    for column in range(tab_columns):
+        drawing.square("via3", tab_left + column * pitch, y0 - 1.0, 0.2)
     return y0 + length / 2, y0 - 1.0

@@ -19,11 +19,20 @@ LINE_PITCH = 2.0
 
 # Routing channel between the devices and the capacitors, one met3 trunk a net
 DEVICES_RIGHT = 48.0
-TRUNKS = ["vss", "gate_p", "gate_n", "rf_in", "deg_p", "deg_n", "rf_degen", "vb_rf", "quad_p", "quad_n",
-          "mix_off", "mix_on", "lo_gate", "lo_head", "vb_lo", "qg_p", "qg_n", "if_p", "if_n", "mix_ref", "vdd"]
+TRUNKS = ["vss", "gate_p", "gate_n", "rf_in", "deg_p", "deg_n", "rf_degen", "vb_rf", "mix_off", "mix_on",
+          "lo_gate", "lo_head", "vb_lo", "if_p", "if_n", "mix_ref", "vdd"]
 WIDE = {"vss": 1.2, "vdd": 1.2}
 TRUNK_SPACE = 0.4
 CAP_GAP = 4.0
+
+# MIM top plates contacted by met4 fingers at this pitch
+COMB = 16.0
+
+# RF core, wired on short met3 spines inside the device column rather than in the channel
+QUAD_LEFT = 17.8
+LO_CAP = 16.0
+QUAD = ("quad_p", "quad_n")
+SPINES = {"quad_p": 20.3, "quad_n": 22.9, "qg_p": QUAD_LEFT - 0.8, "qg_n": QUAD_LEFT + 12.0}
 
 # gm pair in common centroid, sixteen units of two 6 um fingers
 GM_ORDER = "abbabaabbaababba"
@@ -40,9 +49,9 @@ QUAD_NETS = {1: ("if_p", "qg_p", "quad_p"), 2: ("if_n", "qg_n", "quad_p"),
 class Router:
     """met2 tracks from the devices and met4 straps from the capacitors onto met3 trunks."""
 
-    def __init__(self, drawing, left):
+    def __init__(self, drawing, left, spines):
         self.drawing = drawing
-        self.x = {}
+        self.x = dict(spines)
         x = left
         for net in TRUNKS:
             width = WIDE.get(net, 0.4)
@@ -55,17 +64,19 @@ class Router:
         low, high = self.reach.get(net, (y, y))
         self.reach[net] = (min(low, y), max(high, y))
 
-    def track(self, net, y, x_left):
-        """A met2 track from x_left to the net's trunk."""
+    def track(self, net, y, x_left, x_right=None):
+        """A met2 track over x_left to x_right and on to the net's trunk or spine."""
         x = self.x[net]
-        self.drawing.box("met2", x_left - 0.17, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        x_right = x_left if x_right is None else x_right
+        low, high = min(x_left - 0.17, x - 0.2), max(x_right + 0.17, x + 0.2)
+        self.drawing.box("met2", low, y - TRACK / 2, high, y + TRACK / 2)
         self.drawing.square("via2", x, y, 0.2)
         self.mark(net, y)
 
     def strap(self, net, y, x_right, width=0.4):
-        """A met4 strap from x_right back to the net's trunk."""
+        """A met4 strap from x_right to the net's trunk or spine."""
         x = self.x[net]
-        self.drawing.box("met4", x - 0.2, y - width / 2, x_right, y + width / 2)
+        self.drawing.box("met4", min(x - 0.2, x_right), y - width / 2, max(x + 0.2, x_right), y + width / 2)
         self.drawing.square("via3", x, y, 0.2)
         self.mark(net, y)
 
@@ -84,12 +95,14 @@ def unit_width(unit):
 def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
     """Units side by side, gates joined below each unit, sources and drains strapped up to met2 tracks.
 
-    Each unit is {w, l, columns, gate}: one diffusion with a source or drain net for every column. Returns
-    the top of the row's last track."""
+    Each unit is {w, l, columns, gate, short}: one diffusion with a source or drain net for every column.
+    Columns on a net in short get met1 only at their top and carry the rest on li1. An empty top net
+    leaves its track free. Returns the top of the row's last track."""
     height = max(unit["w"] for unit in units)
     gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
-    top_y = {net: y0 + height + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets)}
+    top_y = {net: y0 + height + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets) if net}
     left = {}
+    rightmost = {}
     x = x0
     for unit in units:
         w, l = unit["w"], unit["l"]
@@ -118,22 +131,25 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
         drawing.box("met1", drop - 0.13, target - 0.16, drop + 0.13, bar_y)
         drawing.square("via", drop, target, 0.15)
         left[unit["gate"]] = min(left.get(unit["gate"], drop), drop)
+        rightmost[unit["gate"]] = max(rightmost.get(unit["gate"], drop), drop)
 
         # sources and drains up to their tracks
         for index, net in enumerate(unit["columns"]):
             column = x + COLUMN / 2 + index * (COLUMN + l)
-            contact_column(drawing, column, y0 + 0.06, y0 + w - 0.06)
+            strap = (y0 + w - 1.2, y0 + w - 0.06) if net in unit.get("short", ()) else None
+            contact_column(drawing, column, y0 + 0.06, y0 + w - 0.06, strap)
             target = top_y[net]
             drawing.box("met1", column - 0.13, y0 + w - 0.3, column + 0.13, target + 0.16)
             drawing.square("via", column, target, 0.15)
             left[net] = min(left.get(net, column), column)
+            rightmost[net] = max(rightmost.get(net, column), column)
         x = right + UNIT_GAP
 
     # implant, and the tracks to the trunks
     implant = "nsdm" if kind == "nfet" else "psdm"
     drawing.box(implant, x0 - 0.125, y0 - 0.125, x - UNIT_GAP + 0.125, y0 + height + 0.125)
     for net, y in list(gate_y.items()) + list(top_y.items()):
-        router.track(net, y, left[net])
+        router.track(net, y, left[net], rightmost[net])
     return max(top_y.values()) + TRACK / 2
 
 
@@ -230,7 +246,7 @@ def resistor_row(drawing, router, x0, y0, width, length, heads, links=()):
                     y = (bottom_y, top_y)[side] + offset
                     drawing.square("via", x + width / 2, y, 0.15)
                     xs.append(x + width / 2)
-            router.track(net, (places[0][1], places[0][2])[side] + offset, min(xs))
+            router.track(net, (places[0][1], places[0][2])[side] + offset, min(xs), max(xs))
     return top
 
 
@@ -264,8 +280,8 @@ def resistor_lines(drawing, router, x0, y0, lines):
     return top + 0.7 + TRACK / 2
 
 
-def unit(w, l, columns, gate):
-    return {"w": w, "l": l, "columns": columns, "gate": gate}
+def unit(w, l, columns, gate, short=()):
+    return {"w": w, "l": l, "columns": columns, "gate": gate, "short": short}
 
 
 def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right):
@@ -277,7 +293,7 @@ def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right):
 
 def main():
     drawing = Drawing("mixer")
-    router = Router(drawing, DEVICES_RIGHT + 1.5)
+    router = Router(drawing, DEVICES_RIGHT + 1.5, SPINES)
     x0 = 0.0
 
     # termination, replica degeneration in series, and the gm degeneration legs in common centroid
@@ -297,20 +313,31 @@ def main():
     gm = []
     for side in GM_ORDER:
         name = "p" if side == "a" else "n"
-        gm.append(unit(6.0, 0.15, [f"deg_{name}", f"quad_{name}", f"deg_{name}"], f"gate_{name}"))
+        gm.append(unit(6.0, 0.15, [f"deg_{name}", f"quad_{name}", f"deg_{name}"], f"gate_{name}", QUAD))
     gm.append(unit(6.0, 0.15, ["rf_degen", "vb_rf"], "vb_rf"))
-    y = nfet_row(drawing, router, x0, y, gm, ["deg_p", "deg_n", "quad_p", "quad_n", "rf_degen", "vb_rf"],
+    y = nfet_row(drawing, router, x0, y, gm, ["deg_p", "deg_n", "rf_degen", "vb_rf", "quad_p", "", "quad_n"],
                  ["gate_p", "gate_n", "vb_rf"], 36.0)
 
-    # quad gate bias, then the switching quad
-    print("drawing the switching quad")
+    # quad gate bias, then the switching quad between its two LO couplers
+    print("drawing the switching quad and the LO couplers")
     y = resistor_lines(drawing, router, x0, y + 1.5, [("vb_lo", "qg_p", 20.0, None), ("vb_lo", "qg_n", 20.0, None)])
+    cap_y = y + 2.5
+    couplers = [("qg_p", "lo_p", x0 + 0.2, x0 + 0.2 + LO_CAP - 0.3),
+                ("qg_n", "lo_n", SPINES["qg_n"] + 0.8, SPINES["qg_n"] + 1.1)]
+    lo_pins = {}
+    for gate, pin, cap_x, reach in couplers:
+        top_y, bottom_y = mim(drawing, cap_x, cap_y, LO_CAP, LO_CAP, comb=COMB)
+        router.strap(gate, top_y, reach)
+        lo_pins[pin] = (cap_x + LO_CAP / 2, bottom_y)
+
+    # The quad's IF tracks leave over the right coupler, so the row stands clear of its plate.
     quad = []
     for index, device in enumerate(QUAD_ORDER):
         drain, gate, source = QUAD_NETS[device]
         columns = [source, drain] if index < len(QUAD_ORDER) / 2 else [drain, source]
         quad.append(unit(12.0, 0.15, columns, gate))
-    y = nfet_row(drawing, router, x0, y, quad, ["quad_p", "quad_n", "if_p", "if_n"], ["qg_p", "qg_n"], 20.0)
+    y = nfet_row(drawing, router, QUAD_LEFT, cap_y + 3.5 - 4.0, quad, ["quad_p", "quad_n", "if_p", "if_n"],
+                 ["qg_p", "qg_n"], QUAD_LEFT + 11.5)
 
     # pfets in one nwell: the bleeds in rows of 15 um fingers, drains alternating p and n and every
     # second row turned over, then the reference and its copies
@@ -325,8 +352,8 @@ def main():
         columns = ["vdd"]
         for index in range(16):
             columns += [first if index % 2 == 0 else second, "vdd"]
-        y = row(drawing, router, x0 + 1.0, y + 3.0, [unit(15.0, 1.0, columns, "mix_ref")], "pfet",
-                ["vdd", "quad_p", "quad_n"], ["mix_ref"]) + 1.0
+        y = row(drawing, router, x0 + 1.0, y + 3.0, [unit(15.0, 1.0, columns, "mix_ref", QUAD)], "pfet",
+                ["vdd", "", "quad_p", "", "quad_n"], ["mix_ref"]) + 1.0
     tap_strip(drawing, router, x0 + 1.0, 46.5, y, "vdd")
     mirror = [unit(10.0, 1.0, ["vdd", "mix_ref", "vdd", "mix_ref", "vdd"], "mix_ref"),
               unit(10.52, 1.0, ["vdd"] + ["vb_rf", "vdd"] * 4, "mix_ref"),
@@ -365,13 +392,12 @@ def main():
     print("drawing the MIM capacitors")
     cap_x = router.right + 2.0
     caps = [("cground", 32.0, "gate_n", "vss"), ("cblock", 32.0, "gate_p", "rf_in"),
-            ("clo_p", 16.0, "qg_p", "lo_p"), ("clo_n", 16.0, "qg_n", "lo_n"),
             ("rf_decap", 15.0, "vb_rf", "vss"), ("lo_decap", 15.0, "vb_lo", "vss"),
             ("cif", 12.0, "if_p", "if_n"), ("cif_p", 12.0, "if_p", "vss"), ("cif_n", 12.0, "if_n", "vss")]
     y = 2.0
-    plates = {}
+    plates = dict(lo_pins)
     for name, size, top, bottom in caps:
-        top_y, bottom_y = mim(drawing, cap_x, y, size, size)
+        top_y, bottom_y = mim(drawing, cap_x, y, size, size, comb=COMB)
         router.strap(top, top_y, cap_x + 0.3)
         if bottom in router.x:
             router.strap(bottom, bottom_y, cap_x + size - 0.3, 1.0 if bottom == "rf_in" else 0.4)
