@@ -29,9 +29,13 @@ CAP_GAP = 4.0
 COMB = 16.0
 
 # RF core, wired on short met3 spines inside the device column rather than in the channel
+# The gm and bleed drains are contacted only at their top, because li1 and met1 along a whole finger
+# would load quad_p and quad_n. Their diffusion then lies in series with a current-source output, so
+# it costs no gain.
 QUAD_LEFT = 17.8
 LO_CAP = 16.0
 QUAD = ("quad_p", "quad_n")
+CONTACTED = 1.5
 SPINES = {"quad_p": 20.3, "quad_n": 22.9, "qg_p": QUAD_LEFT - 0.8, "qg_n": QUAD_LEFT + 12.0}
 
 # gm pair in common centroid, sixteen units of two 6 um fingers
@@ -96,7 +100,7 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
     """Units side by side, gates joined below each unit, sources and drains strapped up to met2 tracks.
 
     Each unit is {w, l, columns, gate, short}: one diffusion with a source or drain net for every column.
-    Columns on a net in short get met1 only at their top and carry the rest on li1. An empty top net
+    Columns on a net in short are contacted only at their top. An empty top net
     leaves its track free. Returns the top of the row's last track."""
     height = max(unit["w"] for unit in units)
     gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
@@ -136,8 +140,8 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
         # sources and drains up to their tracks
         for index, net in enumerate(unit["columns"]):
             column = x + COLUMN / 2 + index * (COLUMN + l)
-            strap = (y0 + w - 1.2, y0 + w - 0.06) if net in unit.get("short", ()) else None
-            contact_column(drawing, column, y0 + 0.06, y0 + w - 0.06, strap)
+            bottom = y0 + w - CONTACTED if net in unit["short"] else y0 + 0.06
+            contact_column(drawing, column, bottom, y0 + w - 0.06)
             target = top_y[net]
             drawing.box("met1", column - 0.13, y0 + w - 0.3, column + 0.13, target + 0.16)
             drawing.square("via", column, target, 0.15)
@@ -153,8 +157,9 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
     return max(top_y.values()) + TRACK / 2
 
 
-def tap_strip(drawing, router, x1, x2, y, net):
-    """A substrate (vss) or well (vdd) tap along a row, with its track to the trunk."""
+def tap_strip(drawing, router, x1, x2, y, net, drop=None):
+    """A substrate (vss) or well (vdd) tap along a row, with its track to the trunk, taken down on met1 to
+    the height drop first where given."""
     height = 0.41
     drawing.box("tap", x1, y - height / 2, x2, y + height / 2)
     implant = "psdm" if net == "vss" else "nsdm"
@@ -166,6 +171,9 @@ def tap_strip(drawing, router, x1, x2, y, net):
         drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
     drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
     drawing.box("met1", x1, y - 0.225, x2, y + 0.225)
+    if drop is not None:
+        drawing.box("met1", x2 - 0.43, drop - 0.16, x2 - 0.17, y)
+        y = drop
     drawing.square("via", x2 - 0.3, y, 0.15)
     router.track(net, y, x2 - 0.3)
 
@@ -284,10 +292,10 @@ def unit(w, l, columns, gate, short=()):
     return {"w": w, "l": l, "columns": columns, "gate": gate, "short": short}
 
 
-def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right):
+def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right, drop=None):
     """A substrate tap strip, then a row of nfets above it."""
     y += 1.0
-    tap_strip(drawing, router, x0, tap_right, y, "vss")
+    tap_strip(drawing, router, x0, tap_right, y, "vss", drop)
     return row(drawing, router, x0, y + 3.0, units, "nfet", top_nets, gate_nets)
 
 
@@ -321,7 +329,7 @@ def main():
     # quad gate bias, then the switching quad between its two LO couplers
     print("drawing the switching quad and the LO couplers")
     y = resistor_lines(drawing, router, x0, y + 1.5, [("vb_lo", "qg_p", 20.0, None), ("vb_lo", "qg_n", 20.0, None)])
-    cap_y = y + 2.5
+    cap_y = y + 3.0
     couplers = [("qg_p", "lo_p", x0 + 0.2, x0 + 0.2 + LO_CAP - 0.3),
                 ("qg_n", "lo_n", SPINES["qg_n"] + 0.8, SPINES["qg_n"] + 1.1)]
     lo_pins = {}
@@ -330,14 +338,14 @@ def main():
         router.strap(gate, top_y, reach)
         lo_pins[pin] = (cap_x + LO_CAP / 2, bottom_y)
 
-    # The quad's IF tracks leave over the right coupler, so the row stands clear of its plate.
+    # The quad's IF tracks and its tap's track leave past the right coupler, above and below its plate.
     quad = []
     for index, device in enumerate(QUAD_ORDER):
         drain, gate, source = QUAD_NETS[device]
         columns = [source, drain] if index < len(QUAD_ORDER) / 2 else [drain, source]
         quad.append(unit(12.0, 0.15, columns, gate))
-    y = nfet_row(drawing, router, QUAD_LEFT, cap_y + 3.5 - 4.0, quad, ["quad_p", "quad_n", "if_p", "if_n"],
-                 ["qg_p", "qg_n"], QUAD_LEFT + 11.5)
+    y = nfet_row(drawing, router, QUAD_LEFT, cap_y + 2.5 - 4.0, quad, ["quad_p", "", "quad_n", "", "if_p", "if_n"],
+                 ["qg_p", "qg_n"], QUAD_LEFT + 11.5, cap_y - 2.65)
 
     # pfets in one nwell: the bleeds in rows of 15 um fingers, drains alternating p and n and every
     # second row turned over, then the reference and its copies
