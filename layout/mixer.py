@@ -36,7 +36,10 @@ QUAD_LEFT = 17.8
 LO_CAP = 16.0
 QUAD = ("quad_p", "quad_n")
 CONTACTED = 1.5
-SPINES = {"quad_p": 20.3, "quad_n": 22.9, "qg_p": QUAD_LEFT - 0.8, "qg_n": QUAD_LEFT + 12.0}
+SPINES = {"quad_p": 20.3, "quad_n": 22.9, "qg_p": QUAD_LEFT + 0.1, "qg_n": QUAD_LEFT + 11.2}
+
+# met3 from a MIM's bottom plate, capm.2b in the KLayout deck and capm.11 in Magic
+PLATE_SPACE = 1.2
 
 # gm pair in common centroid, sixteen units of two 6 um fingers
 GM_ORDER = "abbabaabbaababba"
@@ -330,8 +333,9 @@ def main():
     print("drawing the switching quad and the LO couplers")
     y = resistor_lines(drawing, router, x0, y + 1.5, [("vb_lo", "qg_p", 20.0, None), ("vb_lo", "qg_n", 20.0, None)])
     cap_y = y + 3.0
-    couplers = [("qg_p", "lo_p", x0 + 0.2, x0 + 0.2 + LO_CAP - 0.3),
-                ("qg_n", "lo_n", SPINES["qg_n"] + 0.8, SPINES["qg_n"] + 1.1)]
+    left_cap = SPINES["qg_p"] - 0.2 - PLATE_SPACE - 0.2 - LO_CAP
+    right_cap = SPINES["qg_n"] + 0.2 + PLATE_SPACE + 0.2
+    couplers = [("qg_p", "lo_p", left_cap, left_cap + LO_CAP - 0.3), ("qg_n", "lo_n", right_cap, right_cap + 0.3)]
     lo_pins = {}
     for gate, pin, cap_x, reach in couplers:
         top_y, bottom_y = mim(drawing, cap_x, cap_y, LO_CAP, LO_CAP, comb=COMB)
