@@ -35,8 +35,8 @@ COMB = 16.0
 QUAD_LEFT = 17.8
 LO_CAP = 16.0
 QUAD = ("quad_p", "quad_n")
-CONTACTED = 1.5
-SPINES = {"quad_p": 20.3, "quad_n": 22.9, "qg_p": QUAD_LEFT + 0.1, "qg_n": QUAD_LEFT + 11.2}
+CONTACTED = 0.8
+SPINES = {"quad_p": 20.3, "quad_n": 26.0, "qg_p": QUAD_LEFT + 0.1, "qg_n": QUAD_LEFT + 11.2}
 
 # met3 from a MIM's bottom plate, capm.2b in the KLayout deck and capm.11 in Magic
 PLATE_SPACE = 1.2
