@@ -28,10 +28,10 @@ CAP_GAP = 4.0
 # MIM top plates contacted by met4 fingers at this pitch
 COMB = 16.0
 
-# RF core, wired on short met3 spines inside the device column rather than in the channel
-# The gm and bleed drains are contacted only at their top, because li1 and met1 along a whole finger
-# would load quad_p and quad_n. Their diffusion then lies in series with a current-source output, so
-# it costs no gain.
+# RF core on met3 spines inside the device column, clear of the channel
+# The gm and bleed drains are contacted over their top 0.8 um only, because li1 and met1 along the
+# whole finger load quad_p and quad_n. The uncontacted diffusion lies in series with a current-source
+# output and costs no gain.
 QUAD_LEFT = 17.8
 LO_CAP = 16.0
 QUAD = ("quad_p", "quad_n")
@@ -54,7 +54,7 @@ QUAD_NETS = {1: ("if_p", "qg_p", "quad_p"), 2: ("if_n", "qg_n", "quad_p"),
 
 
 class Router:
-    """met2 tracks from the devices and met4 straps from the capacitors onto met3 trunks."""
+    """met2 tracks from the devices and met4 straps from the capacitors onto met3 trunks or spines."""
 
     def __init__(self, drawing, left, spines):
         self.drawing = drawing
