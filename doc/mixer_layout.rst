@@ -11,9 +11,11 @@ picture below is made from that file by ``layout/plot.py``.
 Floorplan
 ---------
 
-The devices stand in rows on the left, a routing channel of met3 trunks runs up the middle, and the MIM
-capacitors are stacked on the right. Every source, drain, gate and resistor head reaches its trunk on a met2
-track, and every capacitor plate on a met4 strap, so no two nets cross on one metal.
+The devices stand in rows on the left, and the MIM capacitors other than the LO couplers are stacked on the
+right beyond a channel of met3 trunks. The channel carries the bias, supply and IF nets, and rf_in and the
+gm gates between the termination, the DC block and the gm row. The RF core (quad_p, quad_n, qg_p, qg_n
+and the LO pins) never enters it. Every other source, drain, gate and resistor head reaches its trunk on a
+met2 track, and every capacitor plate on a met4 strap, so no two nets cross on one metal.
 
 From the bottom, the rows are:
 
@@ -32,8 +34,9 @@ From the bottom, the rows are:
        so that both devices share one centroid, and the replica finger xrf_replica at the right end
    * - quad gate bias
      - xrqg_p and xrqg_n
-   * - switching quad
-     - eight single-finger diffusions of 12 um in the order q1 q3 q4 q2 q2 q4 q3 q1, the right half mirrored
+   * - switching quad and LO couplers
+     - xclo_p, then eight single-finger diffusions of 12 um in the order q1 q3 q4 q2 q2 q4 q3 q1 (the right
+       half mirrored), then xclo_n
    * - pfets, in one nwell tied to vdd
      - the two bleed pfets in two rows of 32 fingers of 15 um, their drains alternating p and n and the second
        row turned over, then the reference diode xpbias with its copies xrf_source and xlo_source and the
@@ -45,14 +48,35 @@ From the bottom, the rows are:
    * - IF loads
      - the two 750 ohm loads
 
-The quad stands just above the gm pair and the bleeds just above the quad, so that quad_p and quad_n stay
-short. The capacitors, from the bottom, are the gate ground xcground, the DC block xcblock, the two LO
-couplers, the two bias decaps and the three IF filter capacitors. Each capacitor's bottom plate (met3) has a
-tab of via3 below its capm, and its top plate is contacted through a via3 array to met4. The DC block and
-the LO couplers have their top plates on the gates (gate_p, qg_p and qg_n), so that the bottom plate's own
-capacitance loads the driven side. The termination and the DC block sit at the bottom beside the gm rows,
-and the rf_in trunk runs only between them, below the LO couplers and the IF. The pfets and their bias line
-mix_ref lie above the quad, away from the RF input.
+The capacitors on the right are, from the bottom, the gate ground xcground, the DC block xcblock, the two
+bias decaps and the three IF filter capacitors. The termination and the DC block sit at the bottom beside
+the gm rows, and the rf_in trunk runs only between them, far below the LO couplers and the IF. The pfets and
+their bias line mix_ref lie above the quad, away from the RF input.
+
+Each capacitor's bottom plate (met3) has a tab of via3 below its capm. Its top plate is contacted by a
+met4 cross (one finger for 12 um to 16 um capacitors, two for the 32 um ones, joined by a bar across the
+middle) with via3 under it, instead of a met4 plate over the whole capm. Magic counts met4 over the bottom
+plate as wiring at about 0.09 fF/um², which put 23 fF on each LO coupler and 89 fF on the DC block. The
+DC block and the LO couplers have their top plates on the gates (gate_p, qg_p and qg_n), so that the
+bottom plate's own capacitance loads the driven side.
+
+Wiring of the RF core
+---------------------
+
+quad_p and quad_n run on two met3 spines, 5.7 um apart, that rise from the gm row through the quad row to
+the two bleed rows. In each of these rows a met2 track no longer than the row joins the net's drains or
+sources to its spine, and the quad_p and quad_n tracks are one free track apart. The gm and bleed drains
+are contacted over their top 0.8 um only. li1 and met1 along the whole finger coupled them to the sources
+and gates beside them. The uncontacted diffusion is in series with a current-source output and costs no
+gain. By estimate (about 120 ohm/sq, 75 uA a gm drain column) it drops about 40 mV on average at the gm
+drains, against about 0.25 V of saturation margin. The extraction holds no resistance, so no simulated
+figure includes that drop.
+
+The LO couplers stand on either side of the quad row, 1.2 um of met3 spacing from the quad-gate spines
+(capm.2b in the KLayout deck, capm.11 in Magic). Each quad gate's spine takes its gate track, its bias
+resistor's head and a short met4 strap to its coupler's top plate. The quad's tap strip drops on met1
+below the right coupler before its track leaves for the channel, and the quad's IF tracks pass above that
+coupler, so neither runs under an LO plate.
 
 Long resistors are drawn as straight pieces in series: xlo_top in two and xlo_bottom in three. LVS adds
 their lengths, and the extracted netlist keeps each piece with its own contact heads. Each res_high_po body
@@ -77,7 +101,7 @@ Every port is labelled in the top cell.
      - met4
      - bottom-plate tab of the LO coupling capacitor
 
-qg_p and qg_n are labelled on their trunks as well, so that a testbench can probe the quad gates of the
+qg_p and qg_n are labelled on their spines as well, so that a testbench can probe the quad gates of the
 extracted mixer as ``xmix.qg_p``.
 
 Results

@@ -8,6 +8,7 @@ OUTPUT = os.path.join("build", "gds", "mixer.gds")
 
 # Device columns: source and drain width, unit gap
 COLUMN = 0.36
+NARROW = 0.29
 UNIT_GAP = 0.6
 TRACK_PITCH = 0.6
 TRACK = 0.32
@@ -29,8 +30,8 @@ CAP_GAP = 4.0
 COMB = 16.0
 
 # RF core on met3 spines inside the device column, clear of the channel
-# The gm and bleed drains are contacted over their top 0.8 um only, because li1 and met1 along the
-# whole finger load quad_p and quad_n. The uncontacted diffusion lies in series with a current-source
+# The gm and bleed drains are narrower and contacted over their top 0.8 um only, because li1 and met1
+# along the whole finger load quad_p and quad_n, and Magic counts drain area as wiring too. The uncontacted diffusion lies in series with a current-source
 # output and costs no gain.
 QUAD_LEFT = 17.8
 LO_CAP = 16.0
@@ -95,18 +96,30 @@ class Router:
 
 
 def unit_width(unit):
-    columns = len(unit["columns"])
-    return columns * COLUMN + (columns - 1) * unit["l"]
+    return sum(column_widths(unit)) + (len(unit["columns"]) - 1) * unit["l"]
+
+
+def column_widths(unit):
+    return [NARROW if net in unit["short"] else COLUMN for net in unit["columns"]]
+
+
+def column_edges(unit, x):
+    """Left edge of each source or drain column of a unit whose diffusion starts at x."""
+    edges = []
+    for width in column_widths(unit):
+        edges.append(x)
+        x += width + unit["l"]
+    return edges
 
 
 def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
     """Units side by side, gates joined below each unit, sources and drains strapped up to met2 tracks.
 
     Each unit is {w, l, columns, gate, short}: one diffusion with a source or drain net for every column.
-    Columns on a net in short are contacted only at their top. An empty top net
+    Columns on a net in short are narrower and contacted only at their top. An empty top or gate net
     leaves its track free. Returns the top of the row's last track."""
     height = max(unit["w"] for unit in units)
-    gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+    gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets) if net}
     top_y = {net: y0 + height + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets) if net}
     left = {}
     rightmost = {}
@@ -117,7 +130,9 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
         drawing.box("diff", x, y0, right, y0 + w)
 
         # gates, joined by a poly bar below the diffusion
-        gates = [x + COLUMN + index * (COLUMN + l) for index in range(len(unit["columns"]) - 1)]
+        widths = column_widths(unit)
+        edges = column_edges(unit, x)
+        gates = [edge + width for edge, width in zip(edges[:-1], widths[:-1])]
         for gate in gates:
             drawing.box("poly", gate, y0 - 0.6, gate + l, y0 + w + 0.13)
         bar_left = min(gates[0] + l / 2 - 0.185, gates[0])
@@ -142,7 +157,7 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
 
         # sources and drains up to their tracks
         for index, net in enumerate(unit["columns"]):
-            column = x + COLUMN / 2 + index * (COLUMN + l)
+            column = edges[index] + widths[index] / 2
             bottom = y0 + w - CONTACTED if net in unit["short"] else y0 + 0.06
             contact_column(drawing, column, bottom, y0 + w - 0.06)
             target = top_y[net]
@@ -349,7 +364,7 @@ def main():
         columns = [source, drain] if index < len(QUAD_ORDER) / 2 else [drain, source]
         quad.append(unit(12.0, 0.15, columns, gate))
     y = nfet_row(drawing, router, QUAD_LEFT, cap_y + 2.5 - 4.0, quad, ["quad_p", "", "quad_n", "", "if_p", "if_n"],
-                 ["qg_p", "qg_n"], QUAD_LEFT + 11.5, cap_y - 2.65)
+                 ["qg_p", "", "qg_n"], QUAD_LEFT + 11.5, cap_y - 2.65)
 
     # pfets in one nwell: the bleeds in rows of 15 um fingers, drains alternating p and n and every
     # second row turned over, then the reference and its copies
