@@ -956,3 +956,33 @@ Conversion gain lost to the mixer's wiring
    its schematic at tt and 2.6 dB less at ff_hot. Most of the rest comes from the quad gates (49 fF and 52 fF
    of wiring on qg_p and qg_n beside about 60 fF of gate) and the LO pins (30 fF each), which together drop
    the LO at the pins from 413 mV to about 366 mV behind the 530 ohm source. IIP3 rises by 0.3 dB to 1.0 dB.
+
+MIM spacing to the quad-gate spines
+   The first drawing of the compact quad put the qg_p and qg_n spines 0.4 um and 0.6 um from the LO
+   couplers' bottom plates. The KLayout deck reported two capm.2b_a faults (1.2 um from a bottom plate to
+   other met3) and Magic 51 capm.11 faults (1.34 um from capm to unrelated met3). The couplers now stand
+   1.2 um of met3 spacing from the spines (commit 5ea0f9d and later).
+
+Gain lost to the first cut's routing channel, and its fix
+   The first cut (commit ff37c41) carried every net on the channel of met3 trunks, so quad_p and quad_n
+   held 146 fF and 141 fF, qg_p and qg_n 49 fF and 52 fF, and each LO pin 30 fF by ``signoff extract
+   signoff/mixer.toml mixer`` at commit 9e94ffc. The extracted mixer gave 4.56 dB of conversion gain at tt
+   and 2.17 dB at ff_hot against 6.90 dB and 4.80 dB on the schematic, and the element's ``two_tone`` at
+   ff_hot fell under the 3 dB that the design review asks.
+
+   Three changes brought the RF core back. quad_p and quad_n now run on local met3 spines from the gm row
+   through the quad to the bleeds, with tracks no longer than each row, and the LO couplers stand on either
+   side of the quad with the quad-gate spines between. The gm and bleed drains are contacted over their top
+   0.8 um and drawn 0.29 um wide, against 0.36 um for every other column. The MIM top plates are contacted
+   by a met4 cross, because Magic counts a full met4 plate over the bottom plate as about 0.09 fF/um² of
+   wiring (23 fF on each LO coupler, 89 fF on the DC block).
+
+   At commit bfae216 the extraction gives quad_p 53.6 fF, quad_n 55.7 fF, qg_p and qg_n 13.1 fF, lo_p
+   13.3 fF, lo_n 13.8 fF and gate_p 42.0 fF. ``signoff sim signoff/mixer.toml mixer_two_tone --corner
+   ff_hot`` then gives 3.85 dB, 0.95 dB under the schematic, with the LO pins at 396 mV against 413 mV.
+   The quad nets stay above 40 fF. About 15 fF of each lies against vdd and 6 fF against vss, 9 fF between
+   quad_p and quad_n, and about 10 fF against the IF inside the quad. Contacting the drains over 0.8 um
+   rather than 1.5 um, and narrowing them, moved the vdd and vss parts by only about 2 fF, so most of them
+   do not come from the drain straps. On the extraction of commit b3bb59b, deleting every capacitor on quad_p and quad_n
+   raised the ff_hot gain by 0.57 dB, and deleting those on the LO pins and quad gates by 0.32 dB (ngspice
+   on copies of that run's own deck).
