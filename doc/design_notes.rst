@@ -979,7 +979,10 @@ Gain lost to the first cut's routing channel, and its fix
 
    At commit bfae216 the extraction gives quad_p 53.6 fF, quad_n 55.7 fF, qg_p and qg_n 13.1 fF, lo_p
    13.3 fF, lo_n 13.8 fF and gate_p 42.0 fF. ``signoff sim signoff/mixer.toml mixer_two_tone --corner
-   ff_hot`` then gives 3.85 dB, 0.95 dB under the schematic, with the LO pins at 396 mV against 413 mV.
+   ff_hot`` then gives 3.85 dB, 0.95 dB under the schematic, with the LO pins at 396 mV against 413 mV,
+   and ``signoff run signoff/mixer.toml`` at commit 297b329 gives 6.08 dB at tt, 0.82 dB under it. With
+   this mixer the element's ``two_tone`` at ff_hot gives 3.90 dB (``signoff sim signoff/tandem_vane.toml
+   two_tone --corner ff_hot`` at commit 297b329).
    The quad nets stay above 40 fF. About 15 fF of each lies against vdd and 6 fF against vss, 9 fF between
    quad_p and quad_n, and about 10 fF against the IF inside the quad. Contacting the drains over 0.8 um
    rather than 1.5 um, and narrowing them, moved the vdd and vss parts by only about 2 fF, so most of them

@@ -107,7 +107,7 @@ extracted mixer as ``xmix.qg_p``.
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/mixer.toml`` at commit 94ab3d1, which simulates the
+Every figure below comes from ``signoff run signoff/mixer.toml`` at commit 297b329, which simulates the
 extracted mixer in ``benches/mixer_two_tone.sp``. That testbench feeds the mixer alone with 39 uA into
 mix_ref, mix_off low, two tones of -30 dBm available at 2.45 GHz and 2.46 GHz from 50 ohm, 0.3 pF on each IF
 pin, and an ideal 2.4 GHz LO behind 530 ohm a side whose open-circuit swing gives 412 mV differential at the
@@ -119,25 +119,63 @@ pins of the schematic mixer (the least sign-stage output of the corners, at ff_h
    * - Figure
      - Value
    * - Size
-     - 101.90 um by 196.40 um, 20,013 um² (mixer.area_um2), of which the capm takes 3,442 um²
+     - 98.70 um by 178.59 um, 17,627 um² (mixer.area_um2), of which the capm takes 3,442 um²
    * - DRC
      - no violation in the KLayout deck or in Magic's full rules
    * - LVS
      - match
    * - IIP3, least of the four corners
-     - -0.17 dBm at ss_cold (0.89 dBm at tt, -0.01 dBm at ss_hot, 2.03 dBm at ff_hot)
+     - -1.05 dBm at ss_cold (0.20 dBm at tt, -0.42 dBm at ss_hot, 1.88 dBm at ff_hot)
+   * - Conversion gain
+     - 7.84 dB at ss_cold, 6.08 dB at tt, 5.92 dB at ss_hot, 3.85 dB at ff_hot
    * - Unsettled windows
      - 0 at every corner
 
-On the schematic the same testbench gives 6.90 dB of conversion gain at tt and 4.80 dB at ff_hot. The
-extracted mixer gives 4.56 dB and 2.17 dB, and its LO pins carry about 366 mV against 413 mV, because the
-quad gates, the quad sources and the LO pins carry their wiring (see *Design notes*, Mixer layout). With the
-extracted mixer and the extracted selector core in the element, ``signoff sim signoff/tandem_vane.toml
-two_tone`` gives an IIP3 of 1.41 dBm and a conversion gain of 5.64 dB at tt, against 0.64 dBm and 7.65 dB
-with the schematic mixer, and 2.21 dBm and 2.64 dB at ff_hot, against 2.12 dBm and 5.04 dB.
-``phase_sweep`` at tt on the same element gives a phase error of 0.150 deg (0.132 deg with the schematic
-mixer), and the sign-stage output falls to 471 mV differential (525 mV) and the quad-gate swing to 201 mV
-a side (236 mV), because the extracted mixer loads the LO lines more.
+The table below sets this layout beside its schematic and the first cut. The schematic's gain comes from
+``signoff sim signoff/mixer.toml mixer_two_tone --schematic`` at commit 9e94ffc, the first cut's gain
+from ``signoff run signoff/mixer.toml`` at commit 94ab3d1, and this layout's gain from the run above. The
+wiring is every extracted capacitor on the net (``total`` of ``layout/capacitance.py``), from ``signoff
+extract signoff/mixer.toml mixer`` at commit 9e94ffc for the first cut and bfae216 for this layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - First cut
+     - This layout
+   * - Conversion gain at tt
+     - 6.90 dB
+     - 4.56 dB
+     - 6.08 dB
+   * - Conversion gain at ff_hot
+     - 4.80 dB
+     - 2.17 dB
+     - 3.85 dB
+   * - LO at the pins, differential, ff_hot
+     - 413 mV
+     - about 366 mV
+     - 396 mV
+   * - quad_p, quad_n
+     -
+     - 145.8 fF, 140.9 fF
+     - 53.6 fF, 55.7 fF
+   * - qg_p, qg_n
+     -
+     - 49.0 fF, 51.5 fF
+     - 13.1 fF, 13.1 fF
+   * - lo_p, lo_n
+     -
+     - 30.4 fF, 30.4 fF
+     - 13.3 fF, 13.8 fF
+   * - gate_p
+     -
+     - 117.4 fF
+     - 42.0 fF
+
+With the extracted selector core, sign stage and mixer in the element (the bias bank as its schematic),
+``signoff sim signoff/tandem_vane.toml two_tone --corner ff_hot`` at commit 297b329 gives a conversion gain
+of 3.90 dB and an IIP3 of 1.99 dBm, against 5.04 dB and 2.12 dBm with the schematic mixer.
 
 Using it
 --------
@@ -170,15 +208,20 @@ Planted fault
    * - ``tests/faults/bleed_whole_current.patch``
      - the bleed pfets sized for the gm device's whole current (1200 um a side, five bleed rows), in the
        netlist and in ``BLEED_ROWS`` alike
-     - iip3, while LVS still matches (-9.28 dBm at ss_cold in ``signoff sim`` of ``mixer_two_tone`` on a
-       patched copy of commit c79bb66, against -0.17 dBm clean)
+     - iip3, while LVS still matches (-8.98 dBm at ss_cold in ``signoff sim`` of ``mixer_two_tone`` on a
+       patched copy of commit bfae216, against -1.05 dBm clean)
 
 Open items
 ----------
 
-- The MIM capacitors take about a sixth of the cell, not most of it, because the devices, the routing channel
-  and the capacitors stand side by side.
-- The extracted mixer loses about 2.3 dB to 2.6 dB of conversion gain against its schematic.
-- Only ``two_tone`` at tt and ff_hot and ``phase_sweep`` at tt have been run on the element with the
-  extracted mixer. The conversion
-  gain there keeps 2.64 dB of margin at ff_hot, against 5.04 dB with the schematic mixer.
+- quad_p and quad_n still carry about 54 fF and 56 fF. Most of it lies against vdd and vss in the bleed
+  and gm rows, between the two nets, and against the IF inside the quad (see *Design notes*, Mixer
+  layout).
+- The channel still carries rf_in, gate_p, gate_n and the degeneration nets between the termination, the
+  DC block and the gm row, beside the bias, supply and IF nets.
+- The extracted mixer gives 0.95 dB less conversion gain than its schematic at ff_hot and 0.82 dB less at
+  tt. The drop across the uncontacted gm and bleed drains is an estimate, because the extraction holds no
+  resistance.
+- The MIM capacitors take about a fifth of the cell, not most of it, because the devices, the routing
+  channel and the capacitors stand side by side.
+- On the element with this mixer only ``two_tone`` at ff_hot has been run.
