@@ -8,6 +8,7 @@ OUTPUT = os.path.join("build", "gds", "mixer.gds")
 
 # Device columns: source and drain width, unit gap
 COLUMN = 0.36
+NARROW = 0.29
 UNIT_GAP = 0.6
 TRACK_PITCH = 0.6
 TRACK = 0.32
@@ -19,11 +20,27 @@ LINE_PITCH = 2.0
 
 # Routing channel between the devices and the capacitors, one met3 trunk a net
 DEVICES_RIGHT = 48.0
-TRUNKS = ["vss", "gate_p", "gate_n", "rf_in", "deg_p", "deg_n", "rf_degen", "vb_rf", "quad_p", "quad_n",
-          "mix_off", "mix_on", "lo_gate", "lo_head", "vb_lo", "qg_p", "qg_n", "if_p", "if_n", "mix_ref", "vdd"]
+TRUNKS = ["vss", "gate_p", "gate_n", "rf_in", "deg_p", "deg_n", "rf_degen", "vb_rf", "mix_off", "mix_on",
+          "lo_gate", "lo_head", "vb_lo", "if_p", "if_n", "mix_ref", "vdd"]
 WIDE = {"vss": 1.2, "vdd": 1.2}
 TRUNK_SPACE = 0.4
 CAP_GAP = 4.0
+
+# MIM top plates contacted by met4 fingers at this pitch
+COMB = 16.0
+
+# RF core on met3 spines inside the device column, clear of the channel
+# The gm and bleed drains are narrower and contacted over their top 0.8 um only, because li1 and met1
+# along the whole finger load quad_p and quad_n, and Magic counts drain area as wiring too. The uncontacted diffusion lies in series with a current-source
+# output and costs no gain.
+QUAD_LEFT = 17.8
+LO_CAP = 16.0
+QUAD = ("quad_p", "quad_n")
+CONTACTED = 0.8
+SPINES = {"quad_p": 20.3, "quad_n": 26.0, "qg_p": QUAD_LEFT + 0.1, "qg_n": QUAD_LEFT + 11.2}
+
+# met3 from a MIM's bottom plate, capm.2b in the KLayout deck and capm.11 in Magic
+PLATE_SPACE = 1.2
 
 # gm pair in common centroid, sixteen units of two 6 um fingers
 GM_ORDER = "abbabaabbaababba"
@@ -38,11 +55,11 @@ QUAD_NETS = {1: ("if_p", "qg_p", "quad_p"), 2: ("if_n", "qg_n", "quad_p"),
 
 
 class Router:
-    """met2 tracks from the devices and met4 straps from the capacitors onto met3 trunks."""
+    """met2 tracks from the devices and met4 straps from the capacitors onto met3 trunks or spines."""
 
-    def __init__(self, drawing, left):
+    def __init__(self, drawing, left, spines):
         self.drawing = drawing
-        self.x = {}
+        self.x = dict(spines)
         x = left
         for net in TRUNKS:
             width = WIDE.get(net, 0.4)
@@ -55,17 +72,19 @@ class Router:
         low, high = self.reach.get(net, (y, y))
         self.reach[net] = (min(low, y), max(high, y))
 
-    def track(self, net, y, x_left):
-        """A met2 track from x_left to the net's trunk."""
+    def track(self, net, y, x_left, x_right=None):
+        """A met2 track over x_left to x_right and on to the net's trunk or spine."""
         x = self.x[net]
-        self.drawing.box("met2", x_left - 0.17, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        x_right = x_left if x_right is None else x_right
+        low, high = min(x_left - 0.17, x - 0.2), max(x_right + 0.17, x + 0.2)
+        self.drawing.box("met2", low, y - TRACK / 2, high, y + TRACK / 2)
         self.drawing.square("via2", x, y, 0.2)
         self.mark(net, y)
 
     def strap(self, net, y, x_right, width=0.4):
-        """A met4 strap from x_right back to the net's trunk."""
+        """A met4 strap from x_right to the net's trunk or spine."""
         x = self.x[net]
-        self.drawing.box("met4", x - 0.2, y - width / 2, x_right, y + width / 2)
+        self.drawing.box("met4", min(x - 0.2, x_right), y - width / 2, max(x + 0.2, x_right), y + width / 2)
         self.drawing.square("via3", x, y, 0.2)
         self.mark(net, y)
 
@@ -77,19 +96,33 @@ class Router:
 
 
 def unit_width(unit):
-    columns = len(unit["columns"])
-    return columns * COLUMN + (columns - 1) * unit["l"]
+    return sum(column_widths(unit)) + (len(unit["columns"]) - 1) * unit["l"]
+
+
+def column_widths(unit):
+    return [NARROW if net in unit["short"] else COLUMN for net in unit["columns"]]
+
+
+def column_edges(unit, x):
+    """Left edge of each source or drain column of a unit whose diffusion starts at x."""
+    edges = []
+    for width in column_widths(unit):
+        edges.append(x)
+        x += width + unit["l"]
+    return edges
 
 
 def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
     """Units side by side, gates joined below each unit, sources and drains strapped up to met2 tracks.
 
-    Each unit is {w, l, columns, gate}: one diffusion with a source or drain net for every column. Returns
-    the top of the row's last track."""
+    Each unit is {w, l, columns, gate, short}: one diffusion with a source or drain net for every column.
+    Columns on a net in short are narrower and contacted only at their top. An empty top or gate net
+    leaves its track free. Returns the top of the row's last track."""
     height = max(unit["w"] for unit in units)
-    gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
-    top_y = {net: y0 + height + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets)}
+    gate_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(gate_nets) if net}
+    top_y = {net: y0 + height + 0.6 + index * TRACK_PITCH for index, net in enumerate(top_nets) if net}
     left = {}
+    rightmost = {}
     x = x0
     for unit in units:
         w, l = unit["w"], unit["l"]
@@ -97,7 +130,9 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
         drawing.box("diff", x, y0, right, y0 + w)
 
         # gates, joined by a poly bar below the diffusion
-        gates = [x + COLUMN + index * (COLUMN + l) for index in range(len(unit["columns"]) - 1)]
+        widths = column_widths(unit)
+        edges = column_edges(unit, x)
+        gates = [edge + width for edge, width in zip(edges[:-1], widths[:-1])]
         for gate in gates:
             drawing.box("poly", gate, y0 - 0.6, gate + l, y0 + w + 0.13)
         bar_left = min(gates[0] + l / 2 - 0.185, gates[0])
@@ -118,27 +153,31 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
         drawing.box("met1", drop - 0.13, target - 0.16, drop + 0.13, bar_y)
         drawing.square("via", drop, target, 0.15)
         left[unit["gate"]] = min(left.get(unit["gate"], drop), drop)
+        rightmost[unit["gate"]] = max(rightmost.get(unit["gate"], drop), drop)
 
         # sources and drains up to their tracks
         for index, net in enumerate(unit["columns"]):
-            column = x + COLUMN / 2 + index * (COLUMN + l)
-            contact_column(drawing, column, y0 + 0.06, y0 + w - 0.06)
+            column = edges[index] + widths[index] / 2
+            bottom = y0 + w - CONTACTED if net in unit["short"] else y0 + 0.06
+            contact_column(drawing, column, bottom, y0 + w - 0.06)
             target = top_y[net]
             drawing.box("met1", column - 0.13, y0 + w - 0.3, column + 0.13, target + 0.16)
             drawing.square("via", column, target, 0.15)
             left[net] = min(left.get(net, column), column)
+            rightmost[net] = max(rightmost.get(net, column), column)
         x = right + UNIT_GAP
 
     # implant, and the tracks to the trunks
     implant = "nsdm" if kind == "nfet" else "psdm"
     drawing.box(implant, x0 - 0.125, y0 - 0.125, x - UNIT_GAP + 0.125, y0 + height + 0.125)
     for net, y in list(gate_y.items()) + list(top_y.items()):
-        router.track(net, y, left[net])
+        router.track(net, y, left[net], rightmost[net])
     return max(top_y.values()) + TRACK / 2
 
 
-def tap_strip(drawing, router, x1, x2, y, net):
-    """A substrate (vss) or well (vdd) tap along a row, with its track to the trunk."""
+def tap_strip(drawing, router, x1, x2, y, net, drop=None):
+    """A substrate (vss) or well (vdd) tap along a row, with its track to the trunk, taken down on met1 to
+    the height drop first where given."""
     height = 0.41
     drawing.box("tap", x1, y - height / 2, x2, y + height / 2)
     implant = "psdm" if net == "vss" else "nsdm"
@@ -150,6 +189,9 @@ def tap_strip(drawing, router, x1, x2, y, net):
         drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
     drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
     drawing.box("met1", x1, y - 0.225, x2, y + 0.225)
+    if drop is not None:
+        drawing.box("met1", x2 - 0.43, drop - 0.16, x2 - 0.17, y)
+        y = drop
     drawing.square("via", x2 - 0.3, y, 0.15)
     router.track(net, y, x2 - 0.3)
 
@@ -230,7 +272,7 @@ def resistor_row(drawing, router, x0, y0, width, length, heads, links=()):
                     y = (bottom_y, top_y)[side] + offset
                     drawing.square("via", x + width / 2, y, 0.15)
                     xs.append(x + width / 2)
-            router.track(net, (places[0][1], places[0][2])[side] + offset, min(xs))
+            router.track(net, (places[0][1], places[0][2])[side] + offset, min(xs), max(xs))
     return top
 
 
@@ -264,20 +306,20 @@ def resistor_lines(drawing, router, x0, y0, lines):
     return top + 0.7 + TRACK / 2
 
 
-def unit(w, l, columns, gate):
-    return {"w": w, "l": l, "columns": columns, "gate": gate}
+def unit(w, l, columns, gate, short=()):
+    return {"w": w, "l": l, "columns": columns, "gate": gate, "short": short}
 
 
-def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right):
+def nfet_row(drawing, router, x0, y, units, top_nets, gate_nets, tap_right, drop=None):
     """A substrate tap strip, then a row of nfets above it."""
     y += 1.0
-    tap_strip(drawing, router, x0, tap_right, y, "vss")
+    tap_strip(drawing, router, x0, tap_right, y, "vss", drop)
     return row(drawing, router, x0, y + 3.0, units, "nfet", top_nets, gate_nets)
 
 
 def main():
     drawing = Drawing("mixer")
-    router = Router(drawing, DEVICES_RIGHT + 1.5)
+    router = Router(drawing, DEVICES_RIGHT + 1.5, SPINES)
     x0 = 0.0
 
     # termination, replica degeneration in series, and the gm degeneration legs in common centroid
@@ -297,20 +339,32 @@ def main():
     gm = []
     for side in GM_ORDER:
         name = "p" if side == "a" else "n"
-        gm.append(unit(6.0, 0.15, [f"deg_{name}", f"quad_{name}", f"deg_{name}"], f"gate_{name}"))
+        gm.append(unit(6.0, 0.15, [f"deg_{name}", f"quad_{name}", f"deg_{name}"], f"gate_{name}", QUAD))
     gm.append(unit(6.0, 0.15, ["rf_degen", "vb_rf"], "vb_rf"))
-    y = nfet_row(drawing, router, x0, y, gm, ["deg_p", "deg_n", "quad_p", "quad_n", "rf_degen", "vb_rf"],
+    y = nfet_row(drawing, router, x0, y, gm, ["deg_p", "deg_n", "rf_degen", "vb_rf", "quad_p", "", "quad_n"],
                  ["gate_p", "gate_n", "vb_rf"], 36.0)
 
-    # quad gate bias, then the switching quad
-    print("drawing the switching quad")
+    # quad gate bias, then the switching quad between its two LO couplers
+    print("drawing the switching quad and the LO couplers")
     y = resistor_lines(drawing, router, x0, y + 1.5, [("vb_lo", "qg_p", 20.0, None), ("vb_lo", "qg_n", 20.0, None)])
+    cap_y = y + 3.0
+    left_cap = SPINES["qg_p"] - 0.2 - PLATE_SPACE - 0.2 - LO_CAP
+    right_cap = SPINES["qg_n"] + 0.2 + PLATE_SPACE + 0.2
+    couplers = [("qg_p", "lo_p", left_cap, left_cap + LO_CAP - 0.3), ("qg_n", "lo_n", right_cap, right_cap + 0.3)]
+    lo_pins = {}
+    for gate, pin, cap_x, reach in couplers:
+        top_y, bottom_y = mim(drawing, cap_x, cap_y, LO_CAP, LO_CAP, comb=COMB)
+        router.strap(gate, top_y, reach)
+        lo_pins[pin] = (cap_x + LO_CAP / 2, bottom_y)
+
+    # The quad's IF tracks and its tap's track leave past the right coupler, above and below its plate.
     quad = []
     for index, device in enumerate(QUAD_ORDER):
         drain, gate, source = QUAD_NETS[device]
         columns = [source, drain] if index < len(QUAD_ORDER) / 2 else [drain, source]
         quad.append(unit(12.0, 0.15, columns, gate))
-    y = nfet_row(drawing, router, x0, y, quad, ["quad_p", "quad_n", "if_p", "if_n"], ["qg_p", "qg_n"], 20.0)
+    y = nfet_row(drawing, router, QUAD_LEFT, cap_y + 2.5 - 4.0, quad, ["quad_p", "", "quad_n", "", "if_p", "if_n"],
+                 ["qg_p", "", "qg_n"], QUAD_LEFT + 11.5, cap_y - 2.65)
 
     # pfets in one nwell: the bleeds in rows of 15 um fingers, drains alternating p and n and every
     # second row turned over, then the reference and its copies
@@ -325,8 +379,8 @@ def main():
         columns = ["vdd"]
         for index in range(16):
             columns += [first if index % 2 == 0 else second, "vdd"]
-        y = row(drawing, router, x0 + 1.0, y + 3.0, [unit(15.0, 1.0, columns, "mix_ref")], "pfet",
-                ["vdd", "quad_p", "quad_n"], ["mix_ref"]) + 1.0
+        y = row(drawing, router, x0 + 1.0, y + 3.0, [unit(15.0, 1.0, columns, "mix_ref", QUAD)], "pfet",
+                ["vdd", "", "quad_p", "", "quad_n"], ["mix_ref"]) + 1.0
     tap_strip(drawing, router, x0 + 1.0, 46.5, y, "vdd")
     mirror = [unit(10.0, 1.0, ["vdd", "mix_ref", "vdd", "mix_ref", "vdd"], "mix_ref"),
               unit(10.52, 1.0, ["vdd"] + ["vb_rf", "vdd"] * 4, "mix_ref"),
@@ -365,13 +419,12 @@ def main():
     print("drawing the MIM capacitors")
     cap_x = router.right + 2.0
     caps = [("cground", 32.0, "gate_n", "vss"), ("cblock", 32.0, "gate_p", "rf_in"),
-            ("clo_p", 16.0, "qg_p", "lo_p"), ("clo_n", 16.0, "qg_n", "lo_n"),
             ("rf_decap", 15.0, "vb_rf", "vss"), ("lo_decap", 15.0, "vb_lo", "vss"),
             ("cif", 12.0, "if_p", "if_n"), ("cif_p", 12.0, "if_p", "vss"), ("cif_n", 12.0, "if_n", "vss")]
     y = 2.0
-    plates = {}
+    plates = dict(lo_pins)
     for name, size, top, bottom in caps:
-        top_y, bottom_y = mim(drawing, cap_x, y, size, size)
+        top_y, bottom_y = mim(drawing, cap_x, y, size, size, comb=COMB)
         router.strap(top, top_y, cap_x + 0.3)
         if bottom in router.x:
             router.strap(bottom, bottom_y, cap_x + size - 0.3, 1.0 if bottom == "rf_in" else 0.4)
