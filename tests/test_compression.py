@@ -73,6 +73,7 @@ def compression_post(level, gain):
 
 def test_compression_table_gives_each_corner_and_lists_failures(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(compression, "CORNERS", ("tt", "ss_cold", "ss_hot", "ff_hot"))
     out = tmp_path / "out"
     entries = []
     for corner in compression.CORNERS:
