@@ -2,7 +2,7 @@
 
 import os
 
-from draw import Drawing, contact_column, mim
+from draw import Drawing, contact_column, mim, tap
 
 OUTPUT = os.path.join("build", "gds", "mixer.gds")
 
@@ -178,16 +178,7 @@ def row(drawing, router, x0, y0, units, kind, top_nets, gate_nets):
 def tap_strip(drawing, router, x1, x2, y, net, drop=None):
     """A substrate (vss) or well (vdd) tap along a row, with its track to the trunk, taken down on met1 to
     the height drop first where given."""
-    height = 0.41
-    drawing.box("tap", x1, y - height / 2, x2, y + height / 2)
-    implant = "psdm" if net == "vss" else "nsdm"
-    drawing.box(implant, x1 - 0.125, y - height / 2 - 0.125, x2 + 0.125, y + height / 2 + 0.125)
-    count = int((x2 - x1 - 0.24) / 0.5)
-    for index in range(count):
-        x = x1 + 0.2 + index * 0.5
-        drawing.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
-        drawing.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
-    drawing.box("li1", x1 + 0.12, y - 0.17, x2 - 0.12, y + 0.17)
+    tap(drawing, x1, x2, y, "psdm" if net == "vss" else "nsdm")
     drawing.box("met1", x1, y - 0.225, x2, y + 0.225)
     if drop is not None:
         drawing.box("met1", x2 - 0.43, drop - 0.16, x2 - 0.17, y)
