@@ -669,7 +669,8 @@ Making this datasheet
 
 The tables marked as generated, and the plots ``datasheet_phase_sweep.png`` and ``datasheet_if_sweep.png``,
 are written by ``make datasheet`` from the folder of a whole sign-off run, which is
-``build/signoff/tandem_vane`` after ``make check``. The drawn core's figures are read from the sibling folder
-``build/signoff/selector_core``. To use another run, give its folder, for example ``make datasheet
-RUN=../clean/build/signoff/tandem_vane``. The command reads the raw files of ``phase_sweep`` at every corner
-and of ``if_sweep`` at tt, and fails if any of them is missing or unreadable.
+``build/signoff/tandem_vane`` after ``make check``. The drawn blocks' figures are read from the sibling
+folders ``build/signoff/selector_core``, ``build/signoff/sign_stage`` and ``build/signoff/mixer``. To use
+another run, give its folder, for example ``make datasheet RUN=../clean/build/signoff/tandem_vane``. The
+command reads the raw files of ``phase_sweep`` at every corner and of ``if_sweep`` at tt, and the logs of
+``rf_match`` and ``two_tone`` at every corner, and fails if any of them is missing or unreadable.
