@@ -14,12 +14,12 @@ ports, the code map, the operating conditions and every row of the specification
 greatest value.
 
 ```
-lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────┐
-16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer ├──► if_p, if_n
-via 100 ohm    │ dummy_array: a dummy beside each unit, │         └─────▲──────┘        └─▲───▲─┘
-               │ seven balance pairs                    │               │ sign tails      │   │ rf_in (50 ohm)
-               └───────────────────▲────────────────────┘               │                 │   │
-iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴─────────────────┘
+lo0..lo15 ────►┌──────── selector_core (drawn) ────────┐ sel_p/n ┌────────────┐ lo_p/n ┌───────────────┐
+16 phases      │ selector: 9 pairs x 2 units, 1 kohm    ├────────►│ sign_stage ├───────►│ mixer (drawn) ├──► if_p, if_n
+via 100 ohm    │ dummy_array: a dummy beside each unit, │         │  (drawn)   │        │ with its own  │
+               │ seven balance pairs                    │         └─────▲──────┘        │ bias          │◄── rf_in (50 ohm)
+               └───────────────────▲────────────────────┘               │ sign tails    └───────▲───────┘
+iref, enable ─►┌───────────────────┴───────── bias_bank ──────────────────┴──────────────────────┘ mix_ref, mix_off
 en_a, en_b,    │ iref mirror, 32 steered unit tails, steering logic, sign tail, mixer reference
 sign           └──────────────────────────────────────────────────────────────────────────────
 ```
@@ -131,6 +131,7 @@ with its own verdict line.
 | `make model-mismatch` | fits the model to 30 mismatch samples of the block runs at tt, runs it over 32 codes for 1,000 draws of each kind beside the transistors' own 30 samples, and writes `doc/model_mismatch.rst` |
 | `make array` | runs the model bench at the four corners and writes the eight-element array pattern to `doc/array.rst` |
 | `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
+| `make compression` | runs one RF tone at tt and ss_cold from -30 dBm to 0 dBm and writes `doc/compression.rst` (gain against level and the input 1 dB compression point) |
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
 | `make layout` | draws the selector core, the sign stage and the mixer into `build/gds/` (see `doc/selector_core_layout.rst`, `doc/sign_stage_layout.rst` and `doc/mixer_layout.rst`) |
@@ -142,11 +143,11 @@ Both `make datasheet` and `make check` set up their own Python environment in `b
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | the blocks and the element netlist with the estimated wire loads outside the drawn core |
+| `circuits/` | the blocks and the element netlist with the estimated wire loads on the routes between the blocks |
 | `benches/` | ngspice decks, the shared harness and the code-pin stimulus |
 | `measure/` | the phase measurement, read from ngspice raw files, the stimulus generator, the sweeps and the datasheet's plots |
 | `model/` | the Verilog-A model, its netlist, the model bench, its mismatch sweep and the array pattern |
-| `layout/` | the klayout.db scripts of the selector core and the sign stage, their capacitance reports and their pictures |
-| `signoff/` | the sign-off configurations (element, selector core, sign stage), the locked limits and the pending list |
+| `layout/` | the klayout.db scripts of the selector core, the sign stage and the mixer, their shared primitives, the capacitance reports and the pictures |
+| `signoff/` | the sign-off configurations (element, selector core, sign stage, mixer), the locked limits and the pending list |
 | `tests/` | pytest cases; inputs written by the project are in `tests/cases/` |
 | `doc/` | datasheet, design review, design notes and plots |
