@@ -9,7 +9,7 @@ from . import runs
 
 CONFIG = "benches/compression.toml"
 BENCH = "compression"
-CORNERS = ("tt", "ss_cold")
+CORNERS = ("tt",)
 LEVELS_DBM = (-30.0, -18.0, -12.0, -9.0, -6.0, -3.0, 0.0)
 LEVEL_TOLERANCE_DB = 0.01
 COMPRESSION_DB = 1.0

@@ -131,7 +131,7 @@ with its own verdict line.
 | `make model-mismatch` | fits the model to 30 mismatch samples of the block runs at tt, runs it over 32 codes for 1,000 draws of each kind beside the transistors' own 30 samples, and writes `doc/model_mismatch.rst` |
 | `make array` | runs the model bench at the four corners and writes the eight-element array pattern to `doc/array.rst` |
 | `make linearity` | runs `two_tone` and the longer `two_tone_settled` at tt from -40 dBm to -20 dBm a tone and writes `doc/linearity.rst` (IF tone and IM3 against level, with their slopes) |
-| `make compression` | runs one RF tone at tt and ss_cold from -30 dBm to 0 dBm and writes `doc/compression.rst` (gain against level and the input 1 dB compression point) |
+| `make compression` | runs one RF tone at tt from -30 dBm to 0 dBm and writes `doc/compression.rst` (gain against level and the input 1 dB compression point) |
 | `make enable-step` | lowers `enable` with code 0 held at each locked corner and writes `doc/enable_step.rst` (phase and amplitude step of every LO line) |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/tandem_vane.osdi` |
 | `make layout` | draws the selector core, the sign stage and the mixer into `build/gds/` (see `doc/selector_core_layout.rst`, `doc/sign_stage_layout.rst` and `doc/mixer_layout.rst`) |
