@@ -423,8 +423,10 @@ cell.
   row's eight at the row's height, and the LO pins sit on its right edge (*Selector core layout*).
 - The sign stage holds its straight and crossed pairs interdigitated in one diffusion about one centre, with
   the two loads side by side (*Sign stage layout*).
-- The mixer holds the gm pair and the switching quad in common-centroid rows, its own bias generator, the
-  bleed pfets in an nwell away from the RF input, and the MIM capacitors (*Mixer layout*).
+- The mixer holds the gm pair and the switching quad in common-centroid rows wired on short local spines,
+  with the LO coupling MIMs on either side of the quad, its own bias generator, the bleed pfets in an nwell
+  away from the RF input, and the other MIMs beside a channel that carries the bias and RF-input nets
+  (*Mixer layout*).
 
 .. generated drawn: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
