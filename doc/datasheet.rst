@@ -170,7 +170,7 @@ schematic transistors. They run here on the extracted blocks, whose devices carr
 .. generated rows: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-Every figure in this table comes from the whole sign-off of commit 308174a with configuration
+Every figure in this table comes from the whole sign-off of commit 25f3121 with configuration
 ``signoff/tandem_vane.toml`` (``signoff run``), read from its ``spec/values.csv``. The least and greatest
 values are taken over the runs named in the Runs column, and the typical value is the one at tt. The status is
 the sign-off's own verdict on the row.
@@ -191,83 +191,83 @@ the sign-off's own verdict on the row.
    * - Whole element: IF phase over 32 codes, common offset removed
      - at most 4
      -
-     - 0.377
+     - 0.246
      -
      - deg
      - tt
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Two-tone IIP3, available power, tones at 2.45 and 2.46 GHz
      - at least -8
-     - -0.943
-     - 0.644
-     - 2.12
+     - -0.617
+     - 0.763
+     - 1.98
      - dBm
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Two-tone IIP3, stretch goal
      - at least -3
-     - -0.943
-     - 0.644
-     - 2.12
+     - -0.617
+     - 0.763
+     - 1.98
      - dBm
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met (stretch)
    * - Whole element: conversion gain, RF port to differential IF
      - at least 0
-     - 5.04
-     - 7.65
-     - 9.13
+     - 4.05
+     - 6.89
+     - 8.46
      - dB
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Verilog-A model against the transistors, phase for each of 32 codes
      - at most 1.5
-     - 0.177
-     - 0.185
-     - 0.199
+     - 0.0230
+     - 0.0277
+     - 0.0407
      - deg
      - 4 corners
-     - model, fitted to the extracted core
+     - model, fitted to the extracted selector_core, sign_stage and mixer
      - met
    * - Phase error over 32 codes, common offset removed (sign-stage output)
      - at most 4
-     - 0.132
-     - 0.132
-     - 0.142
+     - 0.0207
+     - 0.0259
+     - 0.0397
      - deg
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Phase error over 32 codes, stretch goal
      - at most 2
-     - 0.132
-     - 0.132
-     - 0.142
+     - 0.0207
+     - 0.0259
+     - 0.0397
      - deg
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met (stretch)
    * - Output amplitude spread over 32 codes (sign-stage output)
      - at most 1
-     - 0.221
-     - 0.230
-     - 0.240
+     - 0.166
+     - 0.172
+     - 0.178
      - dB
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Phase disturbance at the LO inputs over all code steps, worst input
      - at most 0.5
-     - 0.0228
-     - 0.0275
-     - 0.0284
+     - 0.00743
+     - 0.0113
+     - 0.0125
      - deg
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Supply power, worst code, typical
      - at most 36
@@ -276,52 +276,52 @@ the sign-off's own verdict on the row.
      -
      - mW
      - tt
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - IF output with all tails off, below the on level
      - at least 30
-     - 42.6
-     - 45.0
-     - 47.5
+     - 63.8
+     - 67.1
+     - 69.3
      - dB
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Mismatch sigma of the phase error, code 1, offset over 32 codes
      - at most 1.5
      -
-     - 0.0377
+     - 0.0399
      -
      - deg
      - tt, sigma of 30 samples
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Mismatch sigma of the phase error, code 10, offset over 32 codes
      - at most 1.5
      -
-     - 0.0242
+     - 0.0183
      -
      - deg
      - tt, sigma of 30 samples
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Mismatch sigma of the phase error, code 19, offset over 32 codes
      - at most 1.5
      -
-     - 0.0452
+     - 0.0401
      -
      - deg
      - tt, sigma of 30 samples
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Mismatch sigma of the phase error, code 28, offset over 32 codes
      - at most 1.5
      -
-     - 0.0370
+     - 0.0216
      -
      - deg
      - tt, sigma of 30 samples
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - IF sweep windows whose halves differ by more than 0.1 deg or 0.05 dB
      - at most 0
@@ -330,7 +330,7 @@ the sign-off's own verdict on the row.
      -
      - windows
      - tt
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Two-tone windows whose halves differ by more than 0.1 deg or 0.05 dB
      - at most 0
@@ -339,7 +339,7 @@ the sign-off's own verdict on the row.
      - 0
      - windows
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Mismatch sample windows whose halves differ by more than 0.1 deg or 0.05 dB
      - at most 0
@@ -348,7 +348,7 @@ the sign-off's own verdict on the row.
      - 0
      - windows
      - tt, 30 samples
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Phase sweep windows, output and LO pins, whose halves differ by more than 0.1 deg or 0.05 dB
      - at most 0
@@ -357,7 +357,7 @@ the sign-off's own verdict on the row.
      - 0
      - windows
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - IF leakage window with code 0 whose halves differ by more than 0.1 deg or 0.05 dB
      - at most 0
@@ -366,7 +366,7 @@ the sign-off's own verdict on the row.
      - 0
      - windows
      - 4 corners
-     - extracted core
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Model bench windows, block runs, transistors and model, whose halves differ by more than 0.1 deg or 0.05 dB
      - at most 0
@@ -375,16 +375,34 @@ the sign-off's own verdict on the row.
      - 0
      - windows
      - 4 corners
-     - model, fitted to the extracted core
+     - model, fitted to the extracted selector_core, sign_stage and mixer
+     - met
+   * - rf_in reflection from 50 ohm, worst from 2.4 GHz to 2.5 GHz, code 0 at the operating point
+     - at most -10
+     - -23.8
+     - -23.8
+     - -20.6
+     - dB
+     - 4 corners
+     - extracted selector_core, sign_stage and mixer
+     - met
+   * - 2.4 GHz LO delivered out of rf_in into the 50 ohm source, two-tone run
+     - at most -60
+     - -96.4
+     - -94.2
+     - -93.2
+     - dBm
+     - 4 corners
+     - extracted selector_core, sign_stage and mixer
      - met
    * - Verilog-A model: output amplitude spread over 32 codes
      - at most 1
-     - 0.301
-     - 0.302
-     - 0.304
+     - 0.173
+     - 0.175
+     - 0.177
      - dB
      - 4 corners
-     - model, fitted to the extracted core
+     - model, fitted to the extracted selector_core, sign_stage and mixer
      - met
 
 .. generated rows: end
@@ -398,16 +416,16 @@ The figures below show the main curves of the same run.
    :width: 80%
 
    Phase error and amplitude of each code at the sign-stage output, with the common offset removed, at tt
-   (0.132 deg at most) and at ff_hot, the corner of largest phase error (0.142 deg at most). Source: extracted
-   core. Run: whole sign-off of commit 308174a, configuration ``signoff/tandem_vane.toml``, bench
-   ``phase_sweep``, corners tt and ff_hot.
+   (0.026 deg at most) and at ss_cold, the corner of largest phase error (0.040 deg at most). Source:
+   extracted selector_core, sign_stage and mixer. Run: whole sign-off of commit 25f3121, configuration
+   ``signoff/tandem_vane.toml``, bench ``phase_sweep``, corners tt and ss_cold.
 
 .. figure:: datasheet_if_sweep.png
    :width: 80%
 
-   Phase error of each code at the IF output, with the common offset removed, at tt (0.377 deg at most).
-   Source: extracted core. Run: whole sign-off of commit 308174a, configuration ``signoff/tandem_vane.toml``,
-   bench ``if_sweep``, corner tt.
+   Phase error of each code at the IF output, with the common offset removed, at tt (0.246 deg at most).
+   Source: extracted selector_core, sign_stage and mixer. Run: whole sign-off of commit 25f3121, configuration
+   ``signoff/tandem_vane.toml``, bench ``if_sweep``, corner tt.
 
 .. generated figures: end
 
@@ -431,35 +449,58 @@ cell.
 .. generated drawn: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-These figures come from the whole sign-off of commit 308174a with configuration ``signoff/selector_core.toml``
-(``signoff run``), read from its ``report.json``. Its verdict was ``SIGNOFF PASS``.
+These figures come from the whole sign-off of commit 25f3121 with the configuration of each block
+(``signoff/CELL.toml``, ``signoff run``), read from its ``report.json``.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 10 25 35 16
 
-   * - Figure
-     - Value
-     - Detail
-   * - Area (``selector_core.area_um2``)
-     - 1,178.1 µm²
-     -
-   * - DRC
-     - pass
-     - no violation
-   * - LVS
-     - pass
-     - 132 devices and 84 ports match
+   * - Block
+     - Area (µm²)
+     - DRC
+     - LVS
+     - Verdict
+   * - ``selector_core``
+     - 1,232.5
+     - pass (no violation)
+     - pass (132 devices and 84 ports match)
+     - ``SIGNOFF PASS``
+   * - ``sign_stage``
+     - 323.9
+     - pass (no violation)
+     - pass (6 devices and 8 ports match)
+     - ``SIGNOFF PASS``
+   * - ``mixer``
+     - 17,626.8
+     - pass (no violation)
+     - pass (52 devices and 9 ports match)
+     - ``SIGNOFF PASS``
 
 .. generated drawn: end
 
-Each LO line carries 5.04 fF to 5.33 fF of extracted capacitance, a spread of 0.29 fF, and sel_p and sel_n
-carry 26.4 fF and 29.7 fF of wiring against a budget of 30 fF (``make extract`` at commit a2385e0,
-*Selector core layout*, Results).
+In the selector core each LO line carries 5.70 fF to 5.81 fF of extracted capacitance, a spread of 0.11 fF,
+and couples to sel_p and to sel_n alike within 0.002 fF. sel_p and sel_n carry 27.3 fF and 27.7 fF of
+wiring against a budget of 30 fF (``make extract`` at commit 08eae8e, *Selector core layout*, Results). In
+the sign stage lo_p and lo_n carry 12.6 fF of wiring each, against a budget of 20 fF (``make extract`` at
+commit defad88, *Sign stage layout*). In the mixer the quad sources carry 54 fF and 56 fF, the quad gates
+13 fF each and the LO pins 13 fF to 14 fF (``signoff extract signoff/mixer.toml mixer`` at commit
+bfae216, *Mixer layout*).
 
 .. figure:: selector_core_layout.png
    :width: 50%
 
    The selector core, drawn by ``layout/selector_core.py`` and pictured by ``make layout-image``.
+
+.. figure:: sign_stage_layout.png
+   :width: 50%
+
+   The sign stage, drawn by ``layout/sign_stage.py`` and pictured by ``make layout-image``.
+
+.. figure:: mixer_layout.png
+   :width: 50%
+
+   The mixer, drawn by ``layout/mixer.py`` and pictured by ``make layout-image``.
 
 Crossed corners
 ---------------
@@ -597,6 +638,46 @@ A row of the project's own holds the reflection at −10 dB or less from 2.4 GHz
 the 2.4 GHz LO out of ``rf_in`` at −60 dBm or less, at every corner.
 
 .. generated integration: begin
+..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
+
+These figures come from the whole sign-off of commit 25f3121 with configuration ``signoff/tandem_vane.toml``:
+S11 from bench ``rf_match``, the LO leakage from the waveforms of bench ``two_tone`` over its measured window.
+Source: extracted selector_core, sign_stage and mixer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rf_in S11, 2.4 to 2.5 GHz (dB)
+     - LO out of rf_in, 2.4 GHz (dBm)
+     - LO out of rf_in, 4.8 GHz (dBm)
+     - LO across the IF, 2.4 GHz (mV peak)
+     - LO across the IF, 4.8 GHz (mV peak)
+   * - tt
+     - -23.8
+     - -94.2
+     - -52.2
+     - 0.0848
+     - 0.0987
+   * - ss_cold
+     - -21.8
+     - -93.2
+     - -50.0
+     - 0.115
+     - 0.119
+   * - ss_hot
+     - -20.6
+     - -94.6
+     - -53.4
+     - 0.0483
+     - 0.0784
+   * - ff_hot
+     - -20.7
+     - -96.4
+     - -56.4
+     - 0.0395
+     - 0.0677
+
 .. generated integration: end
 
 Verilog-A model

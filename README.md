@@ -26,59 +26,47 @@ sign           └────────────────────�
 
 ## Results
 
-These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 308174a (2026-12-21,
-607 s on 8 cores). Both `signoff/selector_core.toml` and `signoff/tandem_vane.toml` ended `SIGNOFF PASS`, and
-`signoff/pending` holds no row. Every element bench simulates the drawn selector core as extracted by Magic
-(capacitance only), with the bias bank, the sign stage and the mixer as schematics. The sign-off's own table
-labels every row of the element "on the schematic", although its notes list only those three blocks as
-simulated from their netlists. Worst means the worst of the four corners (tt; ss at 1.71 V and -40 °C or
-85 °C with res and cap high; ff at 1.89 V and 85 °C with res and cap low).
+These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 25f3121 (2026-12-21,
+2,178 s on 8 cores, with other simulations sharing the machine for most of it). All four configurations
+ended `SIGNOFF PASS` and every planted fault was caught. `signoff/pending` holds no unmet row, only the two
+parts that come later (the drawn bias bank and the whole element drawn as one cell). Every element bench
+simulates the selector core, the sign stage and the mixer as extracted by Magic (capacitance only), with the
+bias bank from its schematic and estimated loads on the routes between the blocks. The sign-off's own table
+labels every row of the element "on the schematic" while the bias bank has no layout. Worst means the worst
+of the four corners (tt; ss at 1.71 V and -40 °C or 85 °C with res and cap high; ff at 1.89 V and 85 °C with
+res and cap low).
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.142° | ff_hot | extracted core | met |
-| Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.045° (code 19) | tt | extracted core | met |
-| Output amplitude spread over 32 codes | at most 1.0 dB | 0.240 dB | ff_hot | extracted core | met |
-| Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.028° | ss_cold | extracted core, both configurations | met |
-| IF leakage with all tails off, below the on level | at least 30 dB | 42.6 dB | ss_cold | extracted core | met |
-| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -0.94 dBm | ss_cold | extracted core | met |
-| Supply power | at most 36 mW | 20.3 mW | tt only | extracted core | met |
-| IF phase over 32 codes through the mixer | at most 4° | 0.377° | tt only | extracted core | met |
-| Conversion gain, RF port to differential IF | at least 0 dB | 5.04 dB | ff_hot | extracted core | met |
-| Model against transistors, phase per code | at most 1.5° | 0.199° | ss_cold | model, fitted to the extracted core | met |
-| Model's own amplitude spread over 32 codes (the project's row) | at most 1.0 dB | 0.304 dB | ss_hot | model, fitted to the extracted core | met |
-| Windows unsettled between their halves, every bench | 0 | 0 | every corner | extracted core and model | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Phase error over 32 codes, common offset removed | at most 4° (stretch 2°) | 0.040° | ss_cold | met |
+| Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.040° (code 19) | tt | met |
+| Output amplitude spread over 32 codes | at most 1.0 dB | 0.178 dB | ff_hot | met |
+| Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.013° | ff_hot | met |
+| IF leakage with all tails off, below the on level | at least 30 dB | 63.8 dB | ss_cold | met |
+| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -0.62 dBm | ss_cold | met |
+| Supply power | at most 36 mW | 20.3 mW | tt only | met |
+| IF phase over 32 codes through the mixer | at most 4° | 0.246° | tt only | met |
+| Conversion gain, RF port to differential IF | at least 0 dB | 4.05 dB | ff_hot | met |
+| Model against transistors, phase per code | at most 1.5° | 0.041° | ss_cold | met |
+| Model's own amplitude spread over 32 codes (the project's row) | at most 1.0 dB | 0.177 dB | ss_cold | met |
+| rf_in reflection from 50 Ω, 2.4 GHz to 2.5 GHz (the project's row) | at most -10 dB | -20.6 dB | ss_hot | met |
+| 2.4 GHz LO out of rf_in into 50 Ω (the project's row) | at most -60 dBm | -93.2 dBm | ss_cold | met |
+| Windows unsettled between their halves, every bench | 0 | 0 | every corner | met |
 
-The mismatch rows are specified on the schematic transistors. They run here on the extracted core, whose
-devices carry the same mismatch.
+Each drawn block also has a configuration of its own, which holds its DRC (the PDK's KLayout deck and
+Magic's full rules), its LVS and one locked row on that block alone, in the same CI run.
 
-| Drawn core | Figure | Source |
-|---|---|---|
-| Area (`selector_core.area_um2`) | 1,178.1 µm² (18.44 µm × 63.89 µm) | the same CI run |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, match | the same CI run |
-| LO line capacitance | 5.04 fF to 5.33 fF, spread 0.29 fF | `make extract` at commit a2385e0 |
-| Wiring on sel_p and sel_n, mutual counted twice | 26.4 fF and 29.7 fF, against 30 fF | `make extract` at commit a2385e0 |
+| Block | Area | Locked row on the block alone | Worst | Planted fault, caught by |
+|---|---|---|---|---|
+| selector_core | 1,232.5 µm² (19.24 µm × 64.06 µm) | LO disturbance at most 0.5° | 0.013° (ff_hot) | `lo_via_missing`, LVS |
+| sign_stage | 323.9 µm² (20.76 µm × 15.60 µm) | phase error at most 4°, ideal selector phases | 0.008° (ss_hot) | `crossed_pair_straight`, phase error |
+| mixer | 17,626.8 µm² (98.70 µm × 178.59 µm) | IIP3 at least -8 dBm, ideal LO at 410 mV | -1.05 dBm (ss_cold) | `bleed_whole_current`, IIP3 |
 
-All three planted faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error`,
-`tail_double_width` fails `model_amplitude_spread` (2.85 dB to 3.05 dB over the corners), and
-`lo_via_missing` fails LVS of the core. The crossed corners of process, supply, temperature and passives, and
-the edges of the LO port's tolerances, meet every limit on the extracted core (`doc/crossings.rst`, `make
-crossings` at commit fa0adbd). The least conversion gain there is 4.44 dB, at ff, 1.71 V, 85 °C with res and
-cap low and a 225 mV LO, and the least IIP3 is -1.72 dBm, at ff, 1.89 V, -40 °C with res and cap high.
-
-The Verilog-A model (`model/tandem_vane.va`, `make model`) is fitted at each corner to block runs of the
-transistors, and its `model` bench sets it beside the transistors over the 32 codes. Its mismatch sweep puts
-the worst code's sigma at 0.049° (code 13, 1,000 draws from 30 fixed-seed block runs, `make model-mismatch` at
-commit bc36951), and an eight-element array steered by its 32 codes points within 0.051° of an ideal 5-bit
-array short of endfire at every corner (`make array` at commit 86a3275). At tt the third-order products rise
-2.99 dB/dB and IIP3 reads 1.83 dBm to 1.99 dBm from -40 dBm to -20 dBm a tone once the IF has settled for
-120 ns. The sign-off's own window reads 0.64 dBm at -30 dBm, because a start-up residue still reaches the
-products there (*Two-tone linearity*, `make linearity` at commit 16a1d7d). With enable low, every LO line of
-the shared LO leads by 0.45° to 0.55°, most on lo7 at ss_hot (*Enable step on the shared LO*, `make
-enable-step` at commit 0a13853).
-
-The datasheet gives each row's least, typical and greatest value and plots the main curves from the same CI
-run. The layouts are described in `doc/selector_core_layout.rst` and `doc/sign_stage_layout.rst`.
+The element's own faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error` and
+`tail_double_width` fails `model_amplitude_spread`. Each layout page (`doc/selector_core_layout.rst`,
+`doc/sign_stage_layout.rst`, `doc/mixer_layout.rst`) gives the block's floorplan and its measured wiring.
+The datasheet gives each row's least, typical and greatest value, the integration figures of every corner
+(the rf_in match and the LO leakage at rf_in and across the IF), and the main curves, from the same run.
 
 ## The constant-load interpolator
 
