@@ -405,17 +405,40 @@ CPU time against the budget
 ---------------------------
 
 The table gives the ngspice analysis time of each run in the whole CI run that ``.ci/run`` made on a clean
-clone of commit 308174a, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
+clone of commit 25f3121, as ``.ci/bench_times.py`` printed it, against the CPU-minutes for each corner or
 sample budgeted in *tandem-vane architecture* (Measurement). Every element bench simulates the extracted
-selector core. The whole CI run took 607 s on 8 cores: the tests and the layout, then
-``signoff/selector_core.toml`` in 52 s (DRC, LVS, extraction, ``phase_sweep`` at four corners and the
-``lo_via_missing`` fault), then ``signoff/tandem_vane.toml`` in 516 s, of which the specification's rows took
-439 s and its faults check 77 s (``ninth_pair_not_inverted``, ``phase_sweep`` at four corners on a patched
-copy with its layout rebuilt, and ``tail_double_width``, the ``model`` bench at four corners on a patched
-copy, sharing the cores). The ``model`` bench's time is the sum of its three simulations at each corner (the
-unit runs, the transistors' 32 codes and the model's 32 codes). The first whole sign-off, on the schematic,
-took 1,814 s, and the sign-off of commit 13f65ed, before the model, took 471 s. Other work shared the machine
-during this run, so single runs read 15 % to 35 % slower than in the run of 13f65ed.
+selector core, sign stage and mixer. ``rf_match`` is a small-signal run, which prints no transient time.
+
+The whole CI run took 2,178 s on 8 cores, against the 30 minutes of *tandem-vane architecture* (Sign-off).
+Note that it did not have the machine to itself. ``make crossings`` (four runs at a time) and ``make
+compression`` (two at a time) ran beside it for about half of its length, so every time below is inflated.
+Single runs read about three times the CPU time of the same runs in the CI of 308174a (``phase_sweep`` 1.91
+against 0.60 CPU-minutes, ``two_tone`` 15.85 against 5.29), of which the extracted mixer and sign stage
+account for about 1.5 times (``two_tone`` at tt took 614 s of analysis with the schematic mixer and 902 s with
+the first drawn mixer, both with other work on the machine). This run therefore does not show the budget met.
+The configurations' wall times, each with its faults, against the budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall time in this run
+     - Budget
+   * - tests, layouts and model build
+     - about 80 s
+     - about 1 min
+   * - signoff/mixer.toml (DRC, LVS, ``mixer_two_tone`` at four corners, ``bleed_whole_current``)
+     - 420 s
+     - about 2 min
+   * - signoff/selector_core.toml (DRC, LVS, ``phase_sweep`` at four corners, ``lo_via_missing``)
+     - 98 s
+     - 0.6 min
+   * - signoff/sign_stage.toml (DRC, LVS, ``sign_sweep`` at four corners, ``crossed_pair_straight``)
+     - 10 s
+     - about 1 min
+   * - signoff/tandem_vane.toml (rows 1,312 s, faults 257 s)
+     - 1,570 s
+     - about 8 min, up to 14 min
 
 .. list-table::
    :header-rows: 1
@@ -428,82 +451,114 @@ during this run, so single runs read 15 % to 35 % slower than in the run of 13f6
      - A run
      - Budget, a run
      - Timepoints
+   * - mixer
+     - benches
+     - mixer_two_tone
+     - 4
+     - 8.7
+     - 2.18
+     - 1
+     - 240,032
+   * - mixer
+     - fault bleed_whole_current
+     - mixer_two_tone
+     - 4
+     - 16.1
+     - 4.01
+     - 1
+     - 240,032
    * - selector_core
      - benches
      - phase_sweep
      - 4
-     - 2.7
-     - 0.69
+     - 5.2
+     - 1.29
      - 1.2
-     - 21,591
+     - 21,586
+   * - sign_stage
+     - benches
+     - sign_sweep
+     - 4
+     - 0.1
+     - 0.02
+     - 0.25
+     - 21,416
+   * - sign_stage
+     - fault crossed_pair_straight
+     - sign_sweep
+     - 4
+     - 0.1
+     - 0.01
+     - 0.25
+     - 21,416
    * - tandem_vane
      - benches
      - if_leakage
      - 4
-     - 4.7
-     - 1.17
+     - 10.3
+     - 2.56
      - 0.8
      - 48,056
    * - tandem_vane
      - benches
      - if_sweep
      - 1
-     - 4.7
-     - 4.74
-     - 8.0
+     - 14.6
+     - 14.60
+     - 8
      - 41,878
    * - tandem_vane
      - benches
      - mismatch
      - 30
-     - 17.0
-     - 0.57
+     - 52.4
+     - 1.75
      - 1.2
-     - 162,699
+     - 162,711
    * - tandem_vane
      - benches
      - model
      - 4
-     - 4.3
-     - 1.07
-     - 3.0
-     - 56,610
+     - 15.8
+     - 3.95
+     - 3
+     - 56,599
    * - tandem_vane
      - benches
      - phase_sweep
      - 4
-     - 2.4
-     - 0.60
+     - 7.6
+     - 1.91
      - 1.2
-     - 21,591
+     - 21,586
    * - tandem_vane
      - benches
      - two_tone
      - 4
-     - 21.1
-     - 5.29
+     - 63.4
+     - 15.85
      - 3.5
      - 240,032
    * - tandem_vane
      - fault ninth_pair_not_inverted
      - phase_sweep
      - 4
-     - 2.1
-     - 0.53
+     - 10.1
+     - 2.52
      - 1.2
-     - 21,591
+     - 21,586
    * - tandem_vane
      - fault tail_double_width
      - model
      - 4
-     - 4.3
-     - 1.07
-     - 3.0
+     - 14.7
+     - 3.67
+     - 3
      - 56,644
 
-``two_tone`` (2 ps) and ``if_leakage`` (5 ps) are over their budget for each run, because no convergence run
-has set their step yet. They still fit, because every other bench, the model bench too, runs well under its
-budget.
+``two_tone`` (2 ps) and ``if_leakage`` (5 ps) still have no step set by a convergence run, and the mixer's
+own ``mixer_two_tone`` (2 ps) takes the same step as ``two_tone``. They are the levers if the landing CI's
+own printed times pass the budget.
 
 Bench step and code slot
 ------------------------
