@@ -27,7 +27,7 @@ sign           └────────────────────�
 ## Results
 
 These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 25f3121 (2026-12-21,
-2,178 s on 8 cores, with other simulations sharing the machine for most of it). All four configurations
+2,178 s on 8 cores, with other simulations sharing the machine for about half of it). All four configurations
 ended `SIGNOFF PASS` and every planted fault was caught. `signoff/pending` holds no unmet row, only the two
 parts that come later (the drawn bias bank and the whole element drawn as one cell). Every element bench
 simulates the selector core, the sign stage and the mixer as extracted by Magic (capacitance only), with the
