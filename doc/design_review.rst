@@ -233,8 +233,9 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - The sel and vdd lines start below the bottom shield so that every line crosses them alike, alternate
        rows flip their unit drain order, and each line's remaining difference is trimmed by the width of an
        output line where it crosses that LO line.
-     - ``make extract`` prints every line's coupling to each output and their difference. ``if_leakage`` at
-       every corner.
+     - ``make extract`` prints every line's coupling to each output and their difference (0.002 fF at most
+       at commit 08eae8e). ``if_leakage`` at every corner, 63.8 dB at ss_cold at worst in the CI run of
+       25f3121.
    * - R26
      - The extracted core showed an error of about +-0.13 deg with a 16-code period that the schematic
        lacked, which fits a constant LO leak at the selector outputs.
@@ -242,4 +243,5 @@ reading checked the drawn-core plan and the sign-off tool's manual against the p
      - The cause was confirmed by putting the old per-line imbalance on the schematic as capacitors, which
        reproduced every code within 0.014 deg, and the balance of R25 removed it.
      - ``phase_sweep``'s per-code errors on the extracted core against the schematic, tabled in the design
-       notes (*Design notes*, Selector core layout).
+       notes (*Design notes*, Selector core layout). ``phase_error`` at every corner, 0.040 deg at worst in
+       the CI run of 25f3121.
