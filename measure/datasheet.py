@@ -16,7 +16,7 @@ from . import schedule
 from .benches import if_sweep, phase_codes
 from .phasor import MeasureError, code_errors, phase_deg
 from .raw import RawFileError, read_raw
-from .runs import FIGURE, list_table
+from .runs import list_table, scan_log
 
 RUN = os.path.join("build", "signoff", "tandem_vane")
 DOC = os.path.join("doc", "datasheet.rst")
@@ -253,16 +253,8 @@ def run_figures(folder, bench, corner):
     figures = {}
     for name in ("run.log", "post.log"):
         path = os.path.join(folder, "spec", bench, corner, name)
-        if not os.path.isfile(path):
-            continue
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                found = FIGURE.match(line)
-                if found:
-                    try:
-                        figures[found.group(1)] = float(found.group(2))
-                    except ValueError:
-                        pass
+        if os.path.isfile(path):
+            figures.update(scan_log(path)[0])
     return figures
 
 

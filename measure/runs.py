@@ -73,6 +73,26 @@ def read_manifest(out):
         return json.load(handle)
 
 
+def scan_log(path):
+    """The 'name = value' figures, the last CPU seconds and the last timepoint count that one log printed."""
+    figures, cpu, points = {}, None, None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+            match = CPU.search(line)
+            if match:
+                cpu = float(match.group(1))
+            match = POINTS.search(line)
+            if match:
+                points = int(match.group(1))
+    return figures, cpu, points
+
+
 def read_run(entry, bench, wanted):
     """Figures of one run, its CPU seconds and timepoints, and what went wrong, if anything.
 
@@ -82,20 +102,10 @@ def read_run(entry, bench, wanted):
     logs, posts = run_logs(entry, bench)
     figures, cpu, points = {}, None, None
     for path in logs + [post for post in posts if os.path.isfile(post)]:
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if match:
-                    try:
-                        figures[match.group(1)] = float(match.group(2))
-                    except ValueError:
-                        pass
-                match = CPU.search(line)
-                if match:
-                    cpu = float(match.group(1))
-                match = POINTS.search(line)
-                if match:
-                    points = int(match.group(1))
+        found, found_cpu, found_points = scan_log(path)
+        figures.update(found)
+        cpu = found_cpu if found_cpu is not None else cpu
+        points = found_points if found_points is not None else points
 
     missing = [name for name in wanted if name not in figures]
     problem = None
