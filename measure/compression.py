@@ -2,6 +2,7 @@
 
 import os
 import sys
+import textwrap
 
 import numpy as np
 
@@ -89,11 +90,10 @@ def table(out=OUT, doc=DOC):
         "conversion gain column is the element's own definition (IF against the tone at ``rf_in``), at the",
         "lowest level. A window whose halves differ by more than 0.1 deg or 0.05 dB is unsettled.",
         "",
-        f"The runs were made by ``make compression`` at commit {manifest['commit']} with configuration",
-        f"``{manifest['config']}``, one ``signoff sim`` a run as listed under Runs. The netlists are those that the",
-        "configuration simulates, as its notes in each run's folder say.",
-        "",
-    ]
+    ] + textwrap.wrap(
+        f"Every figure below comes from {runs.simulated(manifest, BENCH)}, made by ``make compression`` at "
+        f"commit {manifest['commit']} with configuration ``{manifest['config']}``, one ``signoff sim`` a run as "
+        "listed under Runs.", 104) + [""]
 
     # compression point of each corner
     summary = []

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+import textwrap
 import tomllib
 
 from . import runs as runner
@@ -178,11 +179,11 @@ def table(out=OUT, doc=DOC):
         "runs use the sign-off's own cells and benches. No crossing gates CI. ``make crossings`` repeats every",
         "run, and ``python3 -m measure.crossings table`` then writes this page from them.",
         "",
-        "Every figure below comes from the extracted selector core with the schematic netlists of the bias",
-        "bank, the sign stage and the mixer, as the sign-off configuration simulates them, made by",
-        f"``make crossings`` at commit {manifest['commit']} with configuration ``{manifest['config']}``, one",
-        "``signoff sim`` a run as listed under Runs. A figure that misses the specification's limit is marked",
-        "(miss), and a run that failed shows as failed.",
+    ] + textwrap.wrap(
+        f"Every figure below comes from {runner.simulated(manifest, 'two_tone')}, as the sign-off configuration "
+        f"simulates them, made by ``make crossings`` at commit {manifest['commit']} with configuration "
+        f"``{manifest['config']}``, one ``signoff sim`` a run as listed under Runs. A figure that misses the "
+        "specification's limit is marked (miss), and a run that failed shows as failed.", 104) + [
         "",
         "Figures",
         "-------",

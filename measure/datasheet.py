@@ -16,15 +16,13 @@ from . import schedule
 from .benches import if_sweep, phase_codes
 from .phasor import MeasureError, code_errors, phase_deg
 from .raw import RawFileError, read_raw
-from .runs import list_table, scan_log
+from .runs import DRAWN, list_table, netlist_source, scan_log
 
 RUN = os.path.join("build", "signoff", "tandem_vane")
 DOC = os.path.join("doc", "datasheet.rst")
 PHASE_PNG = "datasheet_phase_sweep.png"
 IF_PNG = "datasheet_if_sweep.png"
 TYPICAL = "tt"
-DRAWN = ("selector_core", "sign_stage", "mixer")
-EXTRACTED = ", extracted by Magic"
 # integration figures of each corner as (bench, figure, heading)
 INTEGRATION = (("rf_match", "s11_worst_db", "rf_in S11, 2.4 to 2.5 GHz (dB)"),
                ("two_tone", "lo_rf_in_dbm", "LO out of rf_in, 2.4 GHz (dBm)"),
@@ -123,38 +121,13 @@ def row_status(report, name, stretch, measured=True):
     raise DatasheetError(f"the run's report has no verdict on the row {name}")
 
 
-def drawn_order(cells):
-    """Cells in the order of DRAWN, any others after them by name."""
-    return tuple(cell for cell in DRAWN if cell in cells) + tuple(sorted(set(cells) - set(DRAWN)))
-
-
-def extracted_cells(path):
-    """Cells that a run's cells.spice names as extracted."""
-    with open(path) as handle:
-        return drawn_order({line[1:].split(",")[0].strip() for line in handle
-                            if line.startswith("*") and EXTRACTED in line})
-
-
-def cell_list(cells):
-    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-
-
 def bench_source(folder, bench):
     """What a bench simulated: the extracted blocks or the schematic, from the cells of its runs."""
     runs = os.path.join(folder, "spec", bench)
     cells = [os.path.join(runs, run, "cells.spice") for run in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
-    cells = [path for path in cells if os.path.isfile(path)]
-    if not cells:
-        return "not run"
-    found = {extracted_cells(path) for path in cells}
-    if found == {()}:
-        source = "schematic"
-    elif len(found) == 1:
-        source = f"extracted {cell_list(found.pop())}"
-    else:
-        source = f"extracted {cell_list(drawn_order({cell for names in found for cell in names}))} in some runs"
+    source = netlist_source(cells)
     # the model bench fits the model to block runs and sets it beside the transistors
-    return f"model, fitted to the {source}" if bench == "model" else source
+    return f"model, fitted to the {source}" if bench == "model" and source != "not run" else source
 
 
 def worst_corner(figures):

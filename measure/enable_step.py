@@ -77,8 +77,8 @@ def table(out=OUT, doc=DOC):
         f"{schedule.ENABLE_EARLY * 1e9:g} ns to the last one, which shows how far from final the step still is. "
         "A window is unsettled when its two halves differ by more than 0.1 deg or 0.05 dB. The supply current is "
         "the mean over the same windows before the fall and at the end.",
-        "Every figure below comes from the extracted selector core with the schematic netlists of the bias "
-        f"bank, the sign stage and the mixer, made by ``make enable-step`` at commit {manifest['commit']} with "
+        f"Every figure below comes from {runs.simulated(manifest, BENCH)}, made by ``make enable-step`` at "
+        f"commit {manifest['commit']} with "
         f"configuration ``{manifest['config']}``, which adds the bench to the sign-off configuration, one "
         "``signoff sim`` a corner as listed under Runs.",
     ]

@@ -174,10 +174,11 @@ def table(out=OUT, doc=DOC):
         f"more than {LEVEL_TOLERANCE_DB:g} dB is listed as failed. The run of ``two_tone`` at -30 dBm takes no",
         "``--at`` and is the sign-off's run at tt exactly.",
         "",
-        "Every figure below comes from the extracted selector core with the schematic netlists of the bias",
-        f"bank, the sign stage and the mixer, made by ``make linearity`` at commit {manifest['commit']} with",
-        f"configuration ``{SIGNOFF_CONFIG}`` (``two_tone``) or ``{manifest['config']}``, which adds",
-        f"``two_tone_settled`` to it, at the {CORNER} corner, one ``signoff sim`` a run as listed under Runs.",
+    ] + textwrap.wrap(
+        f"Every figure below comes from {runs.simulated(manifest, 'two_tone')}, made by ``make linearity`` at "
+        f"commit {manifest['commit']} with configuration ``{SIGNOFF_CONFIG}`` (``two_tone``) or "
+        f"``{manifest['config']}``, which adds ``two_tone_settled`` to it, at the {CORNER} corner, one "
+        "``signoff sim`` a run as listed under Runs.", 104) + [
         "The IF tone (50 MHz) and the third-order products (40 MHz and 70 MHz) are given in dBV, the rms of",
         "the differential IF voltage across the rated 0.3 pF load a side. The conversion gain is the 50 MHz",
         "IF tone against the 2.45 GHz tone at ``rf_in``. IIP3 is the available power of one tone plus half",

@@ -12,6 +12,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 POINTS = re.compile(r"Transient timepoints\s*=\s*([0-9]+)")
 ERROR = re.compile(r"error|fail|abort", re.I)
+DRAWN = ("selector_core", "sign_stage", "mixer")
+EXTRACTED = ", extracted by Magic"
 
 
 def commit():
@@ -20,6 +22,55 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "model", "signoff",
                             "layout"], capture_output=True, text=True).stdout.strip()
     return (head or "unknown") + (" with uncommitted changes" if dirty else "")
+
+
+def drawn_order(cells):
+    """Cells in the order of DRAWN, any others after them by name."""
+    return tuple(cell for cell in DRAWN if cell in cells) + tuple(sorted(set(cells) - set(DRAWN)))
+
+
+def extracted_cells(path):
+    """Cells that a run's cells.spice names as extracted."""
+    with open(path) as handle:
+        return drawn_order({line[1:].split(",")[0].strip() for line in handle
+                            if line.startswith("*") and EXTRACTED in line})
+
+
+def cell_list(cells):
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
+
+
+def netlist_source(paths):
+    """What a set of runs simulated, from their cells.spice files: the extracted blocks or the schematic."""
+    paths = [path for path in paths if os.path.isfile(path)]
+    if not paths:
+        return "not run"
+    found = {extracted_cells(path) for path in paths}
+    if found == {()}:
+        return "schematic"
+    if len(found) == 1:
+        return f"extracted {cell_list(found.pop())}"
+    return f"extracted {cell_list(drawn_order({cell for names in found for cell in names}))} in some runs"
+
+
+def manifest_source(manifest, bench):
+    """What the runs of a sweep's manifest simulated for one bench."""
+    paths = []
+    for entry in manifest["runs"]:
+        folder = os.path.join(entry["out"], "spec", bench)
+        if os.path.isdir(folder):
+            paths += [os.path.join(folder, run, "cells.spice") for run in sorted(os.listdir(folder))]
+    return netlist_source(paths)
+
+
+def simulated(manifest, bench):
+    """The netlists that a sweep's runs of one bench simulated, in words."""
+    source = manifest_source(manifest, bench)
+    if source == "schematic":
+        return "every block from its schematic netlist"
+    if source == "not run":
+        return "no netlist, because no run left its cells"
+    return f"the {source}, with every other block from its schematic netlist"
 
 
 def run_all(todo, jobs, out, config, label):

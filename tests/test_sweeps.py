@@ -130,3 +130,16 @@ def test_list_table_writes_empty_cells_bare_and_checks_rows():
     assert lines[-2:] == ["   * - 10", "     -"]
     with pytest.raises(MeasureError):
         runs.list_table(["Code", "Sigma"], [[1, 0.04, 9]])
+
+
+@pytest.mark.parametrize("cells,words", [((), "every block from its schematic netlist"),
+                                         (("mixer", "selector_core"), "the extracted selector_core and mixer, "
+                                                                      "with every other block from its schematic netlist")])
+def test_sweep_names_the_netlists_its_runs_simulated(tmp_path, cells, words):
+    folder = tmp_path / "run" / "spec" / "two_tone" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench two_tone\n"
+                                        + "".join(f"* {cell}, extracted by Magic\n" for cell in cells) + "* bias_bank\n")
+    manifest = {"runs": [{"name": "run", "out": str(tmp_path / "run")}]}
+    assert runs.simulated(manifest, "two_tone") == words
+    assert runs.simulated({"runs": []}, "two_tone") == "no netlist, because no run left its cells"
