@@ -508,8 +508,8 @@ Crossed corners
 Beyond the four sign-off corners, ``phase_sweep`` and ``two_tone`` were run at eight crossings of process,
 supply, temperature and passives and at the edges of the LO port's tolerances (*Crossed corners*). Every
 figure meets its limit there, and no window is left unsettled. The table gives the worst of each figure over
-those runs. They come from the extracted core with the bias bank, the sign stage and the mixer as
-schematics, made by ``make crossings`` at commit fa0adbd with configuration ``benches/crossings.toml``.
+those runs. They come from the extracted selector core, sign stage and mixer with the bias bank as a
+schematic, made by ``make crossings`` at commit 7f274eb with configuration ``benches/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -520,26 +520,26 @@ schematics, made by ``make crossings`` at commit fa0adbd with configuration ``be
      - Crossing
    * - Phase error
      - at most 4°
-     - 0.146°
-     - ff, 1.71 V, 85 °C, res and cap high
+     - 0.042°
+     - ss, 1.71 V, −40 °C, res and cap high, 225 mV LO at 1.35 V
    * - Amplitude spread
      - at most 1 dB
-     - 0.241 dB
+     - 0.179 dB
      - ff, 1.71 V, 85 °C, res and cap low
    * - LO disturbance
      - at most 0.5°
-     - 0.037°
+     - 0.019°
      - ff, 1.89 V, −40 °C, res and cap high
    * - IIP3
      - at least −8 dBm
-     - −1.723 dBm
+     - −1.34 dBm
      - ff, 1.89 V, −40 °C, res and cap high
    * - Conversion gain
      - at least 0 dB
-     - 4.445 dB
+     - 3.44 dB
      - ff, 1.71 V, 85 °C, res and cap low, 225 mV LO
 
-The supply power reaches 21.4 mW at 1.89 V. The specification limits it at the typical corner only.
+The supply power reaches 21.5 mW at 1.89 V. The specification limits it at the typical corner only.
 
 Power-down and idle states
 --------------------------
