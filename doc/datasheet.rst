@@ -680,6 +680,10 @@ Source: extracted selector_core, sign_stage and mixer.
 
 .. generated integration: end
 
+With one tone at 2.45 GHz and code 0 held, the gain falls 1 dB below its small-signal value at an input of
+−6.8 dBm available at tt, and 3.5 dB at 0 dBm (``make compression`` at commit 25f3121, *Input compression*,
+the same three blocks extracted). The IIP3 rows above give the third-order products at −30 dBm a tone.
+
 Verilog-A model
 ---------------
 

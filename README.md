@@ -68,6 +68,17 @@ The element's own faults are caught in the same run: `ninth_pair_not_inverted` f
 The datasheet gives each row's least, typical and greatest value, the integration figures of every corner
 (the rf_in match and the LO leakage at rf_in and across the IF), and the main curves, from the same run.
 
+Outside CI, the crossed corners of process, supply, temperature and passives, and the edges of the LO port's
+tolerances, meet every limit on the element with the three blocks extracted (`doc/crossings.rst`, `make
+crossings` at commit 7f274eb). The least conversion gain there is 3.44 dB, at ff, 1.71 V, 85 °C with res and
+cap low and a 225 mV LO, and the least IIP3 is -1.34 dBm, at ff, 1.89 V, -40 °C with res and cap high. The
+input 1 dB compression point is -6.8 dBm available at tt (`doc/compression.rst`, `make compression` at commit
+25f3121). The other sweeps were made before the sign stage and the mixer were drawn, with the selector core
+extracted and the other blocks as schematics, and each page names its run: the model's mismatch sweep
+(`make model-mismatch` at commit bc36951), the eight-element array pattern (`make array` at commit 86a3275),
+two-tone linearity against level (`make linearity` at commit 16a1d7d) and the LO step as `enable` falls
+(`make enable-step` at commit 0a13853).
+
 ## The constant-load interpolator
 
 Each of the 32 unit slots (16 pairs, two units each) has one tail source of 0.2 mA. In the 18 selector slots
