@@ -18,6 +18,12 @@ def _supply_current(waves):
     raise MeasureError("raw file has no supply current i(vvdd)")
 
 
+def _time_mean(time, values, start, stop):
+    """Mean of values over [start, stop], weighted by time."""
+    inside = (time >= start) & (time <= stop)
+    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def _code_windows(time, wave, windows, label):
     return [window_tone(time, wave, schedule.LO_HZ, start, stop, label=f"{label}, code {code}")
             for code, (start, stop) in enumerate(windows)]
@@ -70,10 +76,7 @@ def phase_sweep(waves):
 
     # supply power, worst code
     supply = vector(waves, "v(vdd)") * _supply_current(waves)
-    powers = []
-    for start, stop in windows:
-        inside = (time >= start) & (time <= stop)
-        powers.append(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    powers = [_time_mean(time, supply, start, stop) for start, stop in windows]
     figures.append(("power_mw", 1e3 * max(powers)))
 
     # swings per code, one side
@@ -255,16 +258,14 @@ def compression(waves):
 
 def mixer_two_tone(waves):
     """Two-tone figures of the mixer alone, with the LO swing across its pins and its supply current."""
-    figures = two_tone(waves, IF_NODES, "v(rf_in)", "v(rf_drive)")
+    figures = two_tone(waves)
     time = vector(waves, "time")
     start, stop = schedule.tone_window(float(time[-1]))
     lo = vector(waves, "v(lo_p)") - vector(waves, "v(lo_n)")
     swing = abs(fit(time, lo, start, stop, [schedule.LO_HZ])[schedule.LO_HZ])
     if swing < 1e-6:
         raise MeasureError(f"the LO across the mixer's pins reads {swing:.3g} V")
-    current = _supply_current(waves)
-    inside = (time >= start) & (time <= stop)
-    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    mean = _time_mean(time, _supply_current(waves), start, stop)
     return figures + [("lo_pin_mv", 1e3 * swing), ("supply_ma", 1e3 * float(mean))]
 
 
@@ -300,9 +301,7 @@ def enable_step(waves):
     # supply current before the fall and at the end, averaged over time
     current = _supply_current(waves)
     for name, label, scale in (("enabled", "supply_enabled_ma", 1e3), ("disabled", "supply_disabled_ua", 1e6)):
-        start, stop = windows[name]
-        inside = (time >= start) & (time <= stop)
-        mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        mean = _time_mean(time, current, *windows[name])
         figures.append((label, scale * float(mean)))
     return figures + settling(checked)
 

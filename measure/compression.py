@@ -111,13 +111,13 @@ def table(out=OUT, doc=DOC):
     # gain against level
     lines += ["Gain against level", "------------------", "",
               "Gain change is the gain against the open-circuit source less its value at the lowest level.", ""]
+    by_level = {corner: {row["level"]: row["figures"] for row in collected[corner][0]} for corner in CORNERS}
     cells = []
     for level in LEVELS_DBM:
         cell = [f"{level:g}"]
         for corner in CORNERS:
-            rows = {row["level"]: row for row in collected[corner][0]}
-            low = rows[min(LEVELS_DBM)]["figures"]
-            figures = rows[level]["figures"]
+            low = by_level[corner][min(LEVELS_DBM)]
+            figures = by_level[corner][level]
             if figures is None or low is None:
                 cell.append("failed")
                 continue

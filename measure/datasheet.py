@@ -16,7 +16,7 @@ from . import schedule
 from .benches import if_sweep, phase_codes
 from .phasor import MeasureError, code_errors, phase_deg
 from .raw import RawFileError, read_raw
-from .runs import DRAWN, list_table, netlist_source, scan_log
+from .runs import DRAWN, cells_files, list_table, netlist_source, scan_log
 
 RUN = os.path.join("build", "signoff", "tandem_vane")
 DOC = os.path.join("doc", "datasheet.rst")
@@ -123,9 +123,7 @@ def row_status(report, name, stretch, measured=True):
 
 def bench_source(folder, bench):
     """What a bench simulated: the extracted blocks or the schematic, from the cells of its runs."""
-    runs = os.path.join(folder, "spec", bench)
-    cells = [os.path.join(runs, run, "cells.spice") for run in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
-    source = netlist_source(cells)
+    source = netlist_source(cells_files(os.path.join(folder, "spec", bench)))
     # the model bench fits the model to block runs and sets it beside the transistors
     return f"model, fitted to the {source}" if bench == "model" and source != "not run" else source
 
@@ -199,7 +197,7 @@ def rows_block(folder, config, commit, corners, rows, values, report):
 
 def drawn_block(folder, commit):
     """Area, DRC and LVS of each drawn block, from the sign-off run of its own configuration."""
-    lines, verdicts = [], []
+    lines = []
     for cell in DRAWN:
         cell_run = os.path.join(os.path.dirname(os.path.normpath(folder)), cell)
         report = read_report(cell_run)
@@ -214,7 +212,6 @@ def drawn_block(folder, commit):
             texts = "; ".join(item["text"] for item in checks[check]["items"])
             row.append(f"{checks[check]['status']} ({texts})")
         lines.append(row + [f"``SIGNOFF {report['verdict']}``"])
-        verdicts.append(cell)
     intro = paragraph(f"These figures come from the whole sign-off of commit {commit} with the configuration of "
                       f"each block (``signoff/CELL.toml``, ``signoff run``), read from its ``report.json``.")
     header = ["Block", "Area (µm²)", "DRC", "LVS", "Verdict"]

@@ -53,14 +53,17 @@ def netlist_source(paths):
     return f"extracted {cell_list(drawn_order({cell for names in found for cell in names}))} in some runs"
 
 
+def cells_files(folder):
+    """The cells.spice of every run under one bench's folder, spec/BENCH, of a sign-off or sim run."""
+    if not os.path.isdir(folder):
+        return []
+    return [os.path.join(folder, run, "cells.spice") for run in sorted(os.listdir(folder))]
+
+
 def manifest_source(manifest, bench):
     """What the runs of a sweep's manifest simulated for one bench."""
-    paths = []
-    for entry in manifest["runs"]:
-        folder = os.path.join(entry["out"], "spec", bench)
-        if os.path.isdir(folder):
-            paths += [os.path.join(folder, run, "cells.spice") for run in sorted(os.listdir(folder))]
-    return netlist_source(paths)
+    return netlist_source([path for entry in manifest["runs"]
+                           for path in cells_files(os.path.join(entry["out"], "spec", bench))])
 
 
 def simulated(manifest, bench):
