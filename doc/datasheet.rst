@@ -174,7 +174,7 @@ holds it for 260 ns.
 .. generated control: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-The timing and the hardened block's figures come from the whole sign-off of commit 731fff9 with configuration
+The timing and the hardened block's figures come from the whole sign-off of commit a942736 with configuration
 ``signoff/tandem_vane.toml``, bench ``flow``, which runs the stock flow on sky130hd and times the routed block
 at its slow and fast corners. Each timing figure is the worse of the two corners.
 
@@ -186,21 +186,21 @@ at its slow and fast corners. Each timing figure is the worse of the two corners
    * - sclk period, at least (ns)
      - 5
    * - sdi setup before the rising sclk (ns)
-     - 0.13
+     - 0.11
    * - sdi hold after the rising sclk (ns)
-     - 0.32
+     - 0.34
    * - sdo delay after the falling sclk, least (ns)
-     - 0.41
+     - 0.42
    * - sdo delay after the falling sclk, greatest (ns)
-     - 1.68
+     - 1.73
    * - load rising after the last rising sclk, at least (ns)
-     - 2.65
+     - 2.58
    * - next rising sclk after load rising, at least (ns)
-     - -0.12
+     - -0.13
    * - sclk skew allowed, next element earlier, stated (ns)
      - 0.50
    * - sclk skew, next element earlier, computed limit (ns)
-     - 0.69
+     - 0.66
    * - sclk skew allowed, next element later, stated (ns)
      - 2.00
    * - sclk skew, next element later, computed limit (ns)
@@ -212,33 +212,33 @@ at its slow and fast corners. Each timing figure is the worse of the two corners
    * - Hardened block
      - Value
    * - setup slack, slow corner (ns)
-     - 0.031
+     - 0.034
    * - hold slack, slow corner (ns)
-     - 0.531
+     - 0.530
    * - setup slack, fast corner (ns)
-     - 0.425
+     - 0.426
    * - hold slack, fast corner (ns)
-     - 0.122
+     - 0.127
    * - detailed-route DRC violations
      - 0
    * - nets breaking the antenna rule
      - 0
    * - cells, fill, taps and decaps left out
-     - 92
+     - 101
    * - cell area (um2)
-     - 1,208.7
+     - 1,391.3
    * - block width (um)
-     - 62.3
+     - 66.7
    * - block height (um)
-     - 62.3
+     - 66.7
    * - block area (um2)
-     - 3,881.3
+     - 4,452.9
    * - gate-level chain of eight, failed checks
      - 0
    * - gate-level chain of eight, checks
-     - 2772
+     - 3108
    * - RTL logic bench, failed checks of all
-     - 0 of 26095
+     - 0 of 57879
 
 The mixed-signal figures come from the same run, bench ``cosim``. Source: extracted selector_core, sign_stage
 and mixer.
@@ -252,22 +252,22 @@ and mixer.
      - sclk edges with a wrong sdo
      - Unsettled windows
    * - tt
-     - 6.55e-05
+     - 0.000192
      - 0
      - 0
      - 0
    * - ss_cold
-     - 0.000177
+     - 0.000577
      - 0
      - 0
      - 0
    * - ss_hot
-     - 0.000131
+     - 0.000356
      - 0
      - 0
      - 0
    * - ff_hot
-     - 2.27e-05
+     - 7.31e-05
      - 0
      - 0
      - 0
@@ -352,7 +352,7 @@ schematic transistors. They run here on the extracted blocks, whose devices carr
 .. generated rows: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-Every figure in this table comes from the whole sign-off of commit 731fff9 with configuration
+Every figure in this table comes from the whole sign-off of commit a942736 with configuration
 ``signoff/tandem_vane.toml`` (``signoff run``), read from its ``spec/values.csv``. The least and greatest
 values are taken over the runs named in the Runs column, and the typical value is the one at tt. The status is
 the sign-off's own verdict on the row.
@@ -373,7 +373,7 @@ the sign-off's own verdict on the row.
    * - Whole element: IF phase over 32 codes, common offset removed
      - at most 4
      -
-     - 0.276
+     - 0.307
      -
      - deg
      - tt
@@ -381,27 +381,27 @@ the sign-off's own verdict on the row.
      - met
    * - Two-tone IIP3, available power, tones at 2.45 and 2.46 GHz
      - at least -8
-     - -1.48
-     - -0.165
-     - 1.68
+     - -0.638
+     - 0.404
+     - 1.37
      - dBm
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met
    * - Two-tone IIP3, stretch goal
      - at least -3
-     - -1.48
-     - -0.165
-     - 1.68
+     - -0.638
+     - 0.404
+     - 1.37
      - dBm
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met (stretch)
    * - Whole element: conversion gain, RF port to differential IF
      - at least 0
-     - 4.05
-     - 6.92
-     - 8.52
+     - 3.52
+     - 6.02
+     - 7.71
      - dB
      - 4 corners
      - extracted selector_core, sign_stage and mixer
@@ -409,26 +409,26 @@ the sign-off's own verdict on the row.
    * - Verilog-A model against the transistors, phase for each of 32 codes
      - at most 1.5
      - 0.0222
-     - 0.0262
-     - 0.0376
+     - 0.0265
+     - 0.0385
      - deg
      - 4 corners
      - model, fitted to the extracted selector_core, sign_stage and mixer
      - met
    * - Phase error over 32 codes, common offset removed (sign-stage output)
      - at most 4
-     - 0.0203
+     - 0.0204
      - 0.0257
-     - 0.0364
+     - 0.0362
      - deg
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met
    * - Phase error over 32 codes, stretch goal
      - at most 2
-     - 0.0203
+     - 0.0204
      - 0.0257
-     - 0.0364
+     - 0.0362
      - deg
      - 4 corners
      - extracted selector_core, sign_stage and mixer
@@ -444,8 +444,8 @@ the sign-off's own verdict on the row.
      - met
    * - Phase disturbance at the LO inputs over all code steps, worst input
      - at most 0.5
-     - 0.0115
-     - 0.0115
+     - 0.00867
+     - 0.0114
      - 0.0127
      - deg
      - 4 corners
@@ -454,7 +454,7 @@ the sign-off's own verdict on the row.
    * - Supply power, worst code, typical
      - at most 36
      -
-     - 20.6
+     - 23.7
      -
      - mW
      - tt
@@ -462,9 +462,9 @@ the sign-off's own verdict on the row.
      - met
    * - IF output with all tails off, below the on level
      - at least 30
-     - 63.1
-     - 66.2
-     - 68.6
+     - 64.7
+     - 67.6
+     - 71.1
      - dB
      - 4 corners
      - extracted selector_core, sign_stage and mixer
@@ -472,7 +472,7 @@ the sign-off's own verdict on the row.
    * - Mismatch sigma of the phase error, code 1, offset over 32 codes
      - at most 1.5
      -
-     - 0.0313
+     - 0.0309
      -
      - deg
      - tt, sigma of 30 samples
@@ -481,7 +481,7 @@ the sign-off's own verdict on the row.
    * - Mismatch sigma of the phase error, code 10, offset over 32 codes
      - at most 1.5
      -
-     - 0.0137
+     - 0.0138
      -
      - deg
      - tt, sigma of 30 samples
@@ -490,7 +490,7 @@ the sign-off's own verdict on the row.
    * - Mismatch sigma of the phase error, code 19, offset over 32 codes
      - at most 1.5
      -
-     - 0.0383
+     - 0.0384
      -
      - deg
      - tt, sigma of 30 samples
@@ -499,7 +499,7 @@ the sign-off's own verdict on the row.
    * - Mismatch sigma of the phase error, code 28, offset over 32 codes
      - at most 1.5
      -
-     - 0.0163
+     - 0.0160
      -
      - deg
      - tt, sigma of 30 samples
@@ -507,14 +507,14 @@ the sign-off's own verdict on the row.
      - met
    * - Sign-stage phase of codes 0, 1, 15, 16 and 31 set through phase_register, against the same pins driven from PWL sources at the same instants
      - at most 0.01
-     - 2.27e-05
-     - 6.55e-05
-     - 0.000177
+     - 7.31e-05
+     - 0.000192
+     - 0.000577
      - deg
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met
-   * - Reset state and codes whose register outputs, read at the bridges, differ from the code map
+   * - Reset state and codes whose register outputs, read at the bridges, differ from the code map and the gain state loaded
      - at most 0
      - 0
      - 0
@@ -523,7 +523,7 @@ the sign-off's own verdict on the row.
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met
-   * - Rising sclk edges at which sdo does not show the bit shifted in seven edges before
+   * - Rising sclk edges at which sdo does not show the bit shifted in ten edges before
      - at most 0
      - 0
      - 0
@@ -561,9 +561,9 @@ the sign-off's own verdict on the row.
      - met
    * - IF in standby, below the on level with code 0
      - at least 30
-     - 52.7
-     - 58.3
-     - 58.3
+     - 44.9
+     - 54.0
+     - 54.0
      - dB
      - 4 corners
      - extracted selector_core, sign_stage and mixer
@@ -577,10 +577,46 @@ the sign-off's own verdict on the row.
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met
+   * - Worst gain state's error from 1.5 dB a state below state 0, code 0
+     - at most 0.3
+     - 0.107
+     - 0.127
+     - 0.158
+     - dB
+     - 4 corners
+     - extracted selector_core, sign_stage and mixer
+     - met
+   * - Worst gain state's IF phase against state 0, code 0
+     - at most 1
+     - 0.549
+     - 0.648
+     - 1.17
+     - deg
+     - 4 corners
+     - extracted selector_core, sign_stage and mixer
+     - missed, pending
+   * - Peak sidelobe at broadside of eight elements in states 0, 1, 4 and 7 from the centre out, from the states measured
+     - at most -22
+     - -24.5
+     - -24.5
+     - -24.4
+     - dB
+     - 4 corners
+     - extracted selector_core, sign_stage and mixer
+     - met
+   * - Gain-step windows whose halves differ by more than 0.1 deg or 0.05 dB
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - windows
+     - 4 corners
+     - extracted selector_core, sign_stage and mixer
+     - met
    * - phase_register worst setup slack at the slow corner, 5% derate
      - at least 0
      -
-     - 0.0312
+     - 0.0341
      -
      - ns
      - tt
@@ -589,7 +625,7 @@ the sign-off's own verdict on the row.
    * - phase_register worst hold slack at the slow corner, 5% derate
      - at least 0
      -
-     - 0.531
+     - 0.530
      -
      - ns
      - tt
@@ -598,7 +634,7 @@ the sign-off's own verdict on the row.
    * - phase_register worst setup slack at the fast corner, 5% derate
      - at least 0
      -
-     - 0.425
+     - 0.426
      -
      - ns
      - tt
@@ -607,7 +643,7 @@ the sign-off's own verdict on the row.
    * - phase_register worst hold slack at the fast corner, 5% derate
      - at least 0
      -
-     - 0.122
+     - 0.127
      -
      - ns
      - tt
@@ -703,20 +739,20 @@ the sign-off's own verdict on the row.
      - 4 corners
      - model, fitted to the extracted selector_core, sign_stage and mixer
      - met
-   * - rf_in reflection from 50 ohm, worst from 2.4 GHz to 2.5 GHz, code 0 at the operating point
+   * - rf_in reflection from 50 ohm, worst from 2.4 GHz to 2.5 GHz and over the eight gain states, code 0 at the operating point
      - at most -10
-     - -23.8
-     - -23.8
-     - -20.6
+     - -22.2
+     - -22.2
+     - -19.7
      - dB
      - 4 corners
      - extracted selector_core, sign_stage and mixer
      - met
    * - 2.4 GHz LO delivered out of rf_in into the 50 ohm source, two-tone run
      - at most -60
-     - -96.5
-     - -94.3
-     - -93.3
+     - -101
+     - -98.6
+     - -98.6
      - dBm
      - 4 corners
      - extracted selector_core, sign_stage and mixer
@@ -743,14 +779,14 @@ The figures below show the main curves of the same run.
 
    Phase error and amplitude of each code at the sign-stage output, with the common offset removed, at tt
    (0.026 deg at most) and at ss_cold, the corner of largest phase error (0.036 deg at most). Source:
-   extracted selector_core, sign_stage and mixer. Run: whole sign-off of commit 731fff9, configuration
+   extracted selector_core, sign_stage and mixer. Run: whole sign-off of commit a942736, configuration
    ``signoff/tandem_vane.toml``, bench ``phase_sweep``, corners tt and ss_cold.
 
 .. figure:: datasheet_if_sweep.png
    :width: 80%
 
-   Phase error of each code at the IF output, with the common offset removed, at tt (0.276 deg at most).
-   Source: extracted selector_core, sign_stage and mixer. Run: whole sign-off of commit 731fff9, configuration
+   Phase error of each code at the IF output, with the common offset removed, at tt (0.307 deg at most).
+   Source: extracted selector_core, sign_stage and mixer. Run: whole sign-off of commit a942736, configuration
    ``signoff/tandem_vane.toml``, bench ``if_sweep``, corner tt.
 
 .. generated figures: end
@@ -767,15 +803,15 @@ cell.
   row's eight at the row's height, and the LO pins sit on its right edge (*Selector core layout*).
 - The sign stage holds its straight and crossed pairs interdigitated in one diffusion about one centre, with
   the two loads side by side (*Sign stage layout*).
-- The mixer holds the gm pair and the switching quad in common-centroid rows wired on short local spines,
-  with the LO coupling MIMs on either side of the quad, its own bias generator, the bleed pfets in an nwell
-  away from the RF input, and the other MIMs beside a channel that carries the bias and RF-input nets
-  (*Mixer layout*).
+- The mixer holds its 40 gm units a side in thermometer groups, their DC twins and the switching quad in
+  rows wired on short local spines, with the LO coupling MIMs on either side of the quad, its own bias
+  generator and gain decoder, the bleed pfets in an nwell away from the RF input, and the other MIMs beside a
+  channel that carries the bias and RF-input nets (*Mixer layout*).
 
 .. generated drawn: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-These figures come from the whole sign-off of commit 731fff9 with the configuration of each block
+These figures come from the whole sign-off of commit a942736 with the configuration of each block
 (``signoff/CELL.toml``, ``signoff run``), read from its ``report.json``.
 
 .. list-table::
@@ -798,9 +834,9 @@ These figures come from the whole sign-off of commit 731fff9 with the configurat
      - pass (6 devices and 8 ports match)
      - ``SIGNOFF PASS``
    * - ``mixer``
-     - 17,626.8
+     - 35,731.4
      - pass (no violation)
-     - pass (52 devices and 9 ports match)
+     - pass (317 devices and 12 ports match)
      - ``SIGNOFF OPEN``
 
 .. generated drawn: end
@@ -809,9 +845,9 @@ In the selector core each LO line carries 5.70 fF to 5.81 fF of extracted capaci
 and couples to sel_p and to sel_n alike within 0.002 fF. sel_p and sel_n carry 27.3 fF and 27.7 fF of
 wiring against a budget of 30 fF (``make extract`` at commit 08eae8e, *Selector core layout*, Results). In
 the sign stage lo_p and lo_n carry 12.6 fF of wiring each, against a budget of 20 fF (``make extract`` at
-commit defad88, *Sign stage layout*). In the mixer the quad sources carry 54 fF and 56 fF, the quad gates
-13 fF each and the LO pins 13 fF to 14 fF (``signoff extract signoff/mixer.toml mixer`` at commit
-bfae216, *Mixer layout*).
+commit defad88, *Sign stage layout*). In the mixer the quad sources carry 92.2 fF and 90.5 fF, the quad
+gates 13.1 fF each and the LO pins 13.3 fF and 13.8 fF (``signoff extract signoff/mixer.toml mixer`` at
+commit c2e79c8, *Mixer layout*).
 
 .. figure:: selector_core_layout.png
    :width: 50%
@@ -836,7 +872,7 @@ supply, temperature and passives and at the edges of the LO port's tolerances (*
 figure meets its limit there, and no window is left unsettled. The table gives the worst of each figure over
 those runs. They come from the extracted selector core, sign stage and mixer with the bias bank as a
 schematic, made by ``make crossings`` at commit 0f5078e with configuration ``benches/crossings.toml``, on the
-bias bank with standby and the mixer with its 156 µA reference.
+bias bank with standby and the mixer with its 156 µA reference, a run that predates the mixer's gain steps.
 
 .. list-table::
    :header-rows: 1
@@ -866,7 +902,9 @@ bias bank with standby and the mixer with its 156 µA reference.
      - 3.44 dB
      - ff, 1.71 V, 85 °C, res and cap low, 225 mV LO
 
-The supply power reaches 21.7 mW at 1.89 V. The specification limits it at the typical corner only.
+At the four sign-off corners the supply power at the worst code is greatest at ff_hot, 25.4 mW at 1.89 V and
+85 °C (whole sign-off of commit a942736, bench ``phase_sweep``). The specification limits it at the typical
+corner only.
 
 Power-down and idle states
 --------------------------
@@ -879,31 +917,27 @@ one by one.
 
 The step was run at the four sign-off corners with code 0 held, ``enable`` falling at 20 ns and the run
 ending at 400 ns (``make enable-step`` at commit 0a13853, *Enable step on the shared LO*, extracted core
-with the other blocks as schematics). Every LO line leads by 0.45° to 0.55° once ``enable`` is low, and no
-line's amplitude moves by more than 0.004 dB.
+with the other blocks as schematics, a run that predates the mixer's gain steps). Every LO line leads by
+0.45° to 0.55° once ``enable`` is low, and no line's amplitude moves by more than 0.004 dB. The supply
+current with ``enable`` high is the current at code 0 in the standby table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Phase step, worst line
-     - Supply current, enabled
      - Supply current, disabled
    * - tt
      - 0.512° (lo8)
-     - 11.30 mA
      - 50.16 µA
    * - ss_cold
      - 0.541° (lo8)
-     - 11.17 mA
      - 50.11 µA
    * - ss_hot
      - 0.545° (lo7)
-     - 11.32 mA
      - 50.22 µA
    * - ff_hot
      - 0.477° (lo8)
-     - 11.45 mA
      - 53.08 µA
 
 The testbench draws the 50 µA reference from vdd, and the bias bank keeps sinking it while disabled, so the
@@ -936,7 +970,7 @@ so allow about 300 ns after ``standby`` falls before you use the IF.
 .. generated standby: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-These figures come from the whole sign-off of commit 731fff9 with configuration ``signoff/tandem_vane.toml``,
+These figures come from the whole sign-off of commit a942736 with configuration ``signoff/tandem_vane.toml``,
 bench ``standby_step``. Source: extracted selector_core, sign_stage and mixer.
 
 .. list-table::
@@ -952,31 +986,31 @@ bench ``standby_step``. Source: extracted selector_core, sign_stage and mixer.
    * - tt
      - 0.0196
      - 0.00910
-     - 11.4
+     - 13.2
      - 6.56
-     - 58.3
-     - 223
+     - 54.0
+     - 237
    * - ss_cold
      - 0.0187
      - 0.00874
-     - 11.3
+     - 12.8
      - 6.56
-     - 52.7
-     - 263
+     - 46.4
+     - 275
    * - ss_hot
      - 0.0181
      - 0.00799
-     - 11.4
+     - 13.1
      - 6.56
-     - 52.9
-     - 261
+     - 44.9
+     - 274
    * - ff_hot
      - 0.0204
      - 0.0100
-     - 11.6
+     - 13.4
      - 6.56
-     - 56.9
-     - 179
+     - 52.8
+     - 197
 
 .. generated standby: end
 
@@ -1002,7 +1036,264 @@ that corner's measured states, at −22 dB or lower (bench ``gain_steps``: code 
 current is given as a ratio to state 0's, from the drop across the IF load.
 
 .. generated gain: begin
+..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
+
+These figures come from the whole sign-off of commit a942736 with configuration ``signoff/tandem_vane.toml``,
+bench ``gain_steps``. Source: extracted selector_core, sign_stage and mixer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State
+     - Gain against state 0 (dB)
+     - Error from 1.5 dB a state (dB)
+     - IF phase against state 0 (deg)
+     - Quad current against state 0
+     - IF common mode (V)
+   * - tt
+     - 0
+     - 0.00
+     - +0.000
+     - +0.000
+     - 1.0000
+     - 1.260
+   * - tt
+     - 1
+     - -1.40
+     - +0.100
+     - -0.079
+     - 0.9995
+     - 1.260
+   * - tt
+     - 2
+     - -3.08
+     - -0.082
+     - -0.155
+     - 0.9993
+     - 1.260
+   * - tt
+     - 3
+     - -4.41
+     - +0.090
+     - -0.112
+     - 0.9991
+     - 1.260
+   * - tt
+     - 4
+     - -5.98
+     - +0.017
+     - -0.043
+     - 0.9988
+     - 1.260
+   * - tt
+     - 5
+     - -7.39
+     - +0.115
+     - +0.118
+     - 0.9987
+     - 1.260
+   * - tt
+     - 6
+     - -9.05
+     - -0.052
+     - +0.452
+     - 0.9984
+     - 1.260
+   * - tt
+     - 7
+     - -10.37
+     - +0.127
+     - +0.648
+     - 0.9984
+     - 1.260
+   * - ss_cold
+     - 0
+     - 0.00
+     - +0.000
+     - +0.000
+     - 1.0000
+     - 1.168
+   * - ss_cold
+     - 1
+     - -1.41
+     - +0.094
+     - -0.093
+     - 0.9992
+     - 1.169
+   * - ss_cold
+     - 2
+     - -3.09
+     - -0.090
+     - -0.174
+     - 0.9990
+     - 1.169
+   * - ss_cold
+     - 3
+     - -4.42
+     - +0.079
+     - -0.130
+     - 0.9988
+     - 1.169
+   * - ss_cold
+     - 4
+     - -6.00
+     - +0.002
+     - -0.070
+     - 0.9983
+     - 1.169
+   * - ss_cold
+     - 5
+     - -7.40
+     - +0.098
+     - +0.130
+     - 0.9983
+     - 1.169
+   * - ss_cold
+     - 6
+     - -9.07
+     - -0.071
+     - +0.510
+     - 0.9980
+     - 1.170
+   * - ss_cold
+     - 7
+     - -10.39
+     - +0.107
+     - +0.745
+     - 0.9981
+     - 1.170
+   * - ss_hot
+     - 0
+     - 0.00
+     - +0.000
+     - +0.000
+     - 1.0000
+     - 1.094
+   * - ss_hot
+     - 1
+     - -1.41
+     - +0.095
+     - -0.068
+     - 1.0001
+     - 1.094
+   * - ss_hot
+     - 2
+     - -3.09
+     - -0.094
+     - -0.139
+     - 1.0003
+     - 1.094
+   * - ss_hot
+     - 3
+     - -4.42
+     - +0.077
+     - -0.067
+     - 1.0002
+     - 1.094
+   * - ss_hot
+     - 4
+     - -6.00
+     - +0.005
+     - +0.048
+     - 0.9999
+     - 1.094
+   * - ss_hot
+     - 5
+     - -7.40
+     - +0.105
+     - +0.335
+     - 0.9999
+     - 1.094
+   * - ss_hot
+     - 6
+     - -9.06
+     - -0.056
+     - +0.827
+     - 0.9996
+     - 1.094
+   * - ss_hot
+     - 7
+     - -10.37
+     - +0.130
+     - +1.173
+     - 0.9996
+     - 1.094
+   * - ff_hot
+     - 0
+     - 0.00
+     - +0.000
+     - +0.000
+     - 1.0000
+     - 1.374
+   * - ff_hot
+     - 1
+     - -1.39
+     - +0.106
+     - -0.047
+     - 1.0003
+     - 1.374
+   * - ff_hot
+     - 2
+     - -3.07
+     - -0.070
+     - -0.116
+     - 1.0003
+     - 1.374
+   * - ff_hot
+     - 3
+     - -4.39
+     - +0.106
+     - -0.076
+     - 1.0001
+     - 1.374
+   * - ff_hot
+     - 4
+     - -5.96
+     - +0.038
+     - -0.004
+     - 0.9997
+     - 1.374
+   * - ff_hot
+     - 5
+     - -7.36
+     - +0.139
+     - +0.118
+     - 0.9997
+     - 1.374
+   * - ff_hot
+     - 6
+     - -9.02
+     - -0.023
+     - +0.394
+     - 0.9994
+     - 1.374
+   * - ff_hot
+     - 7
+     - -10.34
+     - +0.158
+     - +0.549
+     - 0.9993
+     - 1.374
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak sidelobe, states 0, 1, 4 and 7 from the centre (dB)
+   * - tt
+     - -24.46
+   * - ss_cold
+     - -24.47
+   * - ss_hot
+     - -24.43
+   * - ff_hot
+     - -24.45
+
 .. generated gain: end
+
+The IF phase row is missed at ss_hot, by state 7, and is open in the sign-off. The smallest gm groups lag the
+others there (*Design notes*, Gain steps).
 
 Linearity
 ---------
@@ -1017,7 +1308,7 @@ and IIP3 reads 1.83 dBm to 1.99 dBm at every level. The fitted lines meet at 1.9
 own bench measures from 20 ns to 120 ns, where a start-up residue still reaches the third-order products, so
 it reads IIP3 0.64 dBm at −30 dBm, 1.19 dB under the settled figure, and its rows err on the safe side.
 These figures come from the extracted core with the other blocks as schematics, at tt (``make linearity`` at
-commit 16a1d7d, *Two-tone linearity*).
+commit 16a1d7d, *Two-tone linearity*, a run that predates the mixer's gain steps).
 
 .. list-table::
    :header-rows: 1
@@ -1055,7 +1346,7 @@ the 2.4 GHz LO out of ``rf_in`` at −60 dBm or less, at every corner.
 .. generated integration: begin
 ..   Written by python3 -m measure.datasheet from a sign-off run. Rerun it rather than editing this block.
 
-These figures come from the whole sign-off of commit 731fff9 with configuration ``signoff/tandem_vane.toml``:
+These figures come from the whole sign-off of commit a942736 with configuration ``signoff/tandem_vane.toml``:
 S11 from bench ``rf_match``, the LO leakage from the waveforms of bench ``two_tone`` over its measured window.
 Source: extracted selector_core, sign_stage and mixer.
 
@@ -1069,35 +1360,36 @@ Source: extracted selector_core, sign_stage and mixer.
      - LO across the IF, 2.4 GHz (mV peak)
      - LO across the IF, 4.8 GHz (mV peak)
    * - tt
-     - -23.8
-     - -94.3
-     - -52.3
-     - 0.0856
-     - 0.0986
+     - -22.2
+     - -98.6
+     - -57.2
+     - 0.0836
+     - 0.115
    * - ss_cold
-     - -21.8
-     - -93.3
-     - -49.9
-     - 0.116
-     - 0.119
-   * - ss_hot
-     - -20.6
-     - -94.7
-     - -53.5
-     - 0.0481
-     - 0.0780
-   * - ff_hot
      - -20.7
-     - -96.5
-     - -56.4
-     - 0.0401
-     - 0.0677
+     - -99.8
+     - -57.2
+     - 0.0877
+     - 0.140
+   * - ss_hot
+     - -19.7
+     - -101
+     - -59.9
+     - 0.0384
+     - 0.0915
+   * - ff_hot
+     - -19.9
+     - -99.7
+     - -60.3
+     - 0.0580
+     - 0.0811
 
 .. generated integration: end
 
 With one tone at 2.45 GHz and code 0 held, the gain falls 1 dB below its small-signal value at an input of
 −6.8 dBm available at tt, and 3.5 dB at 0 dBm (``make compression`` at commit 25f3121, *Input compression*,
-the same three blocks extracted). The IIP3 rows above give the third-order products at −30 dBm a tone.
+the same three blocks extracted, a run that predates the mixer's gain steps). The IIP3 rows above give the
+third-order products at −30 dBm a tone.
 
 Verilog-A model
 ---------------
@@ -1146,26 +1438,30 @@ The model carries the 32-code mismatch sweep (``make model-mismatch``, *Model mi
 spreads come from 30 fixed-seed block runs at tt, and 1,000 parameter sets drawn from them with their own
 covariance give the sigma of every code's phase error. The worst code is code 13 at 0.049°, against the
 specification's 1.5°, and at the four codes that the transistors' mismatch rows run, the model's sigma is
-1.06 to 1.25 times the transistors' (``make model-mismatch`` at commit bc36951).
+1.06 to 1.25 times the transistors' (``make model-mismatch`` at commit bc36951, a run that predates the
+mixer's gain steps).
 
 .. figure:: model_mismatch.png
    :width: 80%
 
    Mismatch sigma of the phase error of each code, from the model with 1,000 parameter sets drawn with the
    block runs' own covariance, against the transistors' 30-sample mismatch rows. Source: model, fitted to the
-   extracted core. Run: ``make model-mismatch`` at commit bc36951, tt.
+   extracted core. Run: ``make model-mismatch`` at commit bc36951, tt, a run that predates the mixer's gain
+   steps.
 
 With the model's per-code phase and amplitude, an eight-element array at half-wavelength spacing steered by
 the 32 codes points within 0.051° of the ideal 5-bit array at every steering angle short of endfire (within
 0.19° at endfire, where the pattern is flat), holds
 its peak sidelobe within 0.18 dB of the ideal 12.80 dB, and loses at most 0.00004 dB of gain, at each of the
-four corners (``make array`` at commit 86a3275, *Eight-element array pattern*).
+four corners (``make array`` at commit 86a3275, *Eight-element array pattern*, a run that predates the
+mixer's gain steps).
 
 .. figure:: array.png
    :width: 80%
 
    Pattern of the eight-element array at tt for three steering steps, model against the ideal 5-bit array,
-   and their difference. Source: model, fitted to the extracted core. Run: ``make array`` at commit 86a3275.
+   and their difference. Source: model, fitted to the extracted core. Run: ``make array`` at commit 86a3275,
+   a run that predates the mixer's gain steps.
 
 Making this datasheet
 ---------------------

@@ -773,6 +773,13 @@ each, so CI's CPU-minutes come out about 1.5 times a lone run's even with nothin
 ngspice's device bypass (``bypass=1``) took 2.5 times as many iterations and ``method=gear`` 1.4 times as
 long, so neither helps.
 
+The CI run that ``.ci/run`` made on a clean clone of commit a942736, with nothing else on the machine, took
+2,216 s, so the 30 minutes are still not met. The configurations took 431 s (mixer, rows 162 s and faults
+269 s), 48 s (selector_core), 6 s (sign_stage) and 1,661 s (tandem_vane, rows 1,320 s and faults 340 s),
+after 55 s of tests. ``.ci/bench_times.py`` printed 70.0 CPU-minutes for the four ``cosim`` runs, 44.5 for the
+30 ``mismatch`` samples, 20.8 for ``standby_step``, 16.7 for ``gain_steps``, 11.2 for ``two_tone`` and 10.0
+for ``mixer_gain_steps`` (2.5 a corner).
+
 Bench step and code slot
 ------------------------
 

@@ -215,4 +215,3 @@ Open items
   beside the bias, supply, IF and thermometer nets.
 - The gm and bleed drains are contacted over their top 0.8 um, and the extraction holds no resistance, so
   no simulated figure includes the drop across the uncontacted diffusion.
-- On the element with this mixer no bench has been run.

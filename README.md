@@ -32,17 +32,20 @@ load, rst_n    │ 10-bit shift register, decoder, holding register, falling-edg
 
 ## Results
 
-These figures come from the whole CI run that `.ci/run` made on a clean clone of commit 731fff9 (2026-12-21,
-3,937 s on 8 cores, with nothing else running). The element, the selector core and the sign stage ended
-`SIGNOFF PASS`. The mixer ended `SIGNOFF OPEN`, because the planted slip `bleed_whole_current` no longer
-fails the IIP3 row since the mixer's reference was raised to 156 µA; the same slip is caught by a second
-entry against the mixer's own gain row, and the miss is listed in `signoff/pending` with its figures.
-`signoff/pending` holds no unmet row of the specification, only that fault and the two parts that come later
-(the drawn bias bank and the whole element drawn as one cell). Every element bench simulates the selector
-core, the sign stage and the mixer as extracted by Magic (capacitance only), with the bias bank from its
-schematic and estimated loads on the routes between the blocks. The sign-off's own table labels every row of
-the element "on the schematic" while the bias bank has no layout. Worst means the worst of the four corners
-(tt; ss at 1.71 V and -40 °C or 85 °C with res and cap high; ff at 1.89 V and 85 °C with res and cap low).
+These figures come from the whole CI run that `.ci/run` made on a clean clone of commit a942736 (2026-12-22,
+2,216 s on 8 cores with nothing else running, over the 30 minutes that *tandem-vane architecture* budgets).
+The selector core and the sign stage ended `SIGNOFF PASS`, and the element and the mixer ended
+`SIGNOFF OPEN`. The element and the mixer miss the same row of the project's own at ss_hot, where the IF
+phase of gain state 7 moves by 1.17° (element) and 1.19° (mixer alone) against state 0, over the 1° row,
+because the smallest gm groups lag the others. The mixer's planted slip `bleed_whole_current` no longer fails
+the IIP3 row (under the slip IIP3 reads -7.15 dBm at ss_cold against the -8 dBm limit), and the same slip is
+caught by a second entry against the mixer's own gain row. Each of these is listed in `signoff/pending` with
+its figures, beside the two parts that come later (the drawn bias bank and the whole element drawn as one
+cell). Every element bench simulates the selector core, the sign stage and the mixer as extracted by Magic
+(capacitance only), with the bias bank from its schematic and estimated loads on the routes between the
+blocks. The sign-off's own table labels every row of the element "on the schematic" while the bias bank has
+no layout. Worst means the worst of the four corners (tt; ss at 1.71 V and -40 °C or 85 °C with res and cap
+high; ff at 1.89 V and 85 °C with res and cap low).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -50,51 +53,56 @@ the element "on the schematic" while the bias bank has no layout. Worst means th
 | Mismatch sigma of that error, codes 1, 10, 19, 28 (30 samples) | at most 1.5° | 0.038° (code 19) | tt | met |
 | Output amplitude spread over 32 codes | at most 1.0 dB | 0.178 dB | ff_hot | met |
 | Phase disturbance at the LO inputs as the code steps | at most 0.5° | 0.013° | ff_hot | met |
-| IF leakage with all tails off, below the on level | at least 30 dB | 63.1 dB | ss_cold | met |
-| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -1.48 dBm | ss_cold | met |
-| Supply power | at most 36 mW | 20.6 mW | tt only | met |
-| IF phase over 32 codes through the mixer | at most 4° | 0.276° | tt only | met |
-| Conversion gain, RF port to differential IF | at least 0 dB | 4.05 dB | ff_hot | met |
-| Model against transistors, phase per code | at most 1.5° | 0.038° | ss_cold | met |
+| IF leakage with all tails off, below the on level | at least 30 dB | 64.7 dB | ss_cold | met |
+| Two-tone IIP3, available power | at least -8 dBm (stretch -3 dBm) | -0.64 dBm | ss_cold | met |
+| Supply power | at most 36 mW | 23.7 mW | tt only | met |
+| IF phase over 32 codes through the mixer | at most 4° | 0.307° | tt only | met |
+| Conversion gain, RF port to differential IF | at least 0 dB | 3.52 dB | ff_hot | met |
+| Model against transistors, phase per code | at most 1.5° | 0.039° | ss_cold | met |
 | Model's own amplitude spread over 32 codes (the project's row) | at most 1.0 dB | 0.176 dB | ss_cold | met |
-| rf_in reflection from 50 Ω, 2.4 GHz to 2.5 GHz (the project's row) | at most -10 dB | -20.6 dB | ss_hot | met |
-| 2.4 GHz LO out of rf_in into 50 Ω (the project's row) | at most -60 dBm | -93.3 dBm | ss_cold | met |
+| rf_in reflection from 50 Ω, 2.4 GHz to 2.5 GHz, every gain state (the project's row) | at most -10 dB | -19.7 dB | ss_hot | met |
+| 2.4 GHz LO out of rf_in into 50 Ω (the project's row) | at most -60 dBm | -98.6 dBm | tt | met |
 | LO pin step into standby, worst pin and window (the project's row) | at most 0.05° | 0.0204° | ff_hot | met |
-| IF in standby, below code 0 (the project's row) | at least 30 dB | 52.7 dB | ss_cold | met |
-| Phase set through phase_register against pin-driven, codes 0, 1, 15, 16, 31 (the project's row) | at most 0.01° | 0.00018° | ss_cold | met |
+| IF in standby, below code 0 (the project's row) | at least 30 dB | 44.9 dB | ss_hot | met |
+| Phase set through phase_register against pin-driven, codes 0, 1, 15, 16, 31 (the project's row) | at most 0.01° | 0.00058° | ss_cold | met |
 | Edge of the pin-driven run against the register's (the project's row) | at most 25 ps | 12.5 ps | tt | met |
 | phase_register RTL bench and gate-level chain of eight, failed checks (the project's rows) | 0 | 0 and 0 | tt run | met |
-| phase_register setup and hold slack, slow and fast corners, 5 % derate at 200 MHz (the project's rows) | at least 0 ns | 0.031 ns (setup, slow) | flow | met |
+| phase_register setup and hold slack, slow and fast corners, 5 % derate at 200 MHz (the project's rows) | at least 0 ns | 0.034 ns (setup, slow) | flow | met |
+| Gain state's error from 1.5 dB a state below state 0 (the project's row) | at most 0.3 dB | 0.158 dB | ff_hot | met |
+| Gain state's IF phase against state 0 (the project's row) | at most 1° | 1.17° (state 7) | ss_hot | missed, open |
+| Peak sidelobe of the tapered array, states 0, 1, 4 and 7 as measured (the project's row) | at most -22 dB | -24.4 dB | ss_hot | met |
 | Windows unsettled between their halves, every bench | 0 | 0 | every corner | met |
 
 Each drawn block also has a configuration of its own, which holds its DRC (the PDK's KLayout deck and
-Magic's full rules), its LVS and one locked row on that block alone, in the same CI run.
+Magic's full rules), its LVS and one locked row on that block alone, in the same CI run. The mixer's own
+configuration also holds the gain-step rows on the mixer alone.
 
-| Block | Area | Locked row on the block alone | Worst | Planted fault, caught by |
-|---|---|---|---|---|
-| selector_core | 1,232.5 µm² (19.24 µm × 64.06 µm) | LO disturbance at most 0.5° | 0.013° (ff_hot) | `lo_via_missing`, LVS |
-| sign_stage | 323.9 µm² (20.76 µm × 15.60 µm) | phase error at most 4°, ideal selector phases | 0.008° (ss_hot) | `crossed_pair_straight`, phase error |
-| mixer | 17,626.8 µm² (98.70 µm × 178.59 µm) | IIP3 at least -8 dBm, ideal LO at 410 mV | -1.22 dBm (ss_cold) | `bleed_whole_current_gain`, mixer gain row; `bleed_whole_current` against IIP3 is open |
+| Block | Area | LVS match | Locked row on the block alone | Worst | Planted fault, caught by |
+|---|---|---|---|---|---|
+| selector_core | 1,232.5 µm² (19.24 µm × 64.06 µm) | 132 devices, 84 ports | LO disturbance at most 0.5° | 0.013° (ff_hot) | `lo_via_missing`, LVS |
+| sign_stage | 323.9 µm² (20.76 µm × 15.60 µm) | 6 devices, 8 ports | phase error at most 4°, ideal selector phases | 0.008° (ss_hot) | `crossed_pair_straight`, phase error |
+| mixer | 35,731.4 µm² (127.90 µm × 279.37 µm) | 317 devices, 12 ports | IIP3 at least -8 dBm, ideal LO at 410 mV | -0.13 dBm (ss_cold) | `bleed_whole_current_gain`, mixer gain row; `gm_groups_exchanged`, gain-step error row; `bleed_whole_current` against IIP3 is open |
 
-The element's own faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error` and
-`tail_double_width` fails `model_amplitude_spread`. Each layout page (`doc/selector_core_layout.rst`,
-`doc/sign_stage_layout.rst`, `doc/mixer_layout.rst`) gives the block's floorplan and its measured wiring.
-The datasheet gives each row's least, typical and greatest value, the integration figures of every corner
-(the rf_in match and the LO leakage at rf_in and across the IF), and the main curves, from the same run.
+The element's own faults are caught in the same run: `ninth_pair_not_inverted` fails `phase_error`,
+`tail_double_width` fails `model_amplitude_spread` and `decoder_slip` fails `logic_failures`. Each layout
+page (`doc/selector_core_layout.rst`, `doc/sign_stage_layout.rst`, `doc/mixer_layout.rst`) gives the block's
+floorplan and its measured wiring. The datasheet gives each row's least, typical and greatest value, the
+integration figures of every corner (the rf_in match and the LO leakage at rf_in and across the IF), each
+gain state at every corner, and the main curves, from the same run.
 
 Outside CI, the crossed corners of process, supply, temperature and passives, and the edges of the LO port's
 tolerances, meet every limit on the element with the three blocks extracted (`doc/crossings.rst`, `make
-crossings` at commit 0f5078e, with standby and the 156 µA mixer reference). The least conversion gain there is
-3.44 dB, at ff, 1.71 V, 85 °C with res and cap low and a 225 mV LO, and the least IIP3 is -2.20 dBm, at ff,
-1.89 V, -40 °C with res and cap high. All 32 codes shifted through the phase register at tt match the
-pin-driven element within 0.0002°, with the 10-bit word and the gain-step mixer (`doc/cosim.rst`, `make
-cosim` at commit 0c5f891). The
-input 1 dB compression point is -6.8 dBm available at tt (`doc/compression.rst`, `make compression` at commit
-25f3121). The other sweeps were made before the sign stage and the mixer were drawn, with the selector core
-extracted and the other blocks as schematics, and each page names its run: the model's mismatch sweep
-(`make model-mismatch` at commit bc36951), the eight-element array pattern (`make array` at commit 86a3275),
-two-tone linearity against level (`make linearity` at commit 16a1d7d) and the LO step as `enable` falls
-(`make enable-step` at commit 0a13853).
+crossings` at commit 0f5078e, with standby and the 156 µA mixer reference, a run that predates the mixer's
+gain steps). The least conversion gain there is 3.44 dB, at ff, 1.71 V, 85 °C with res and cap low and a
+225 mV LO, and the least IIP3 is -2.20 dBm, at ff, 1.89 V, -40 °C with res and cap high. All 32 codes
+shifted through the phase register at tt match the pin-driven element within 0.0002°, with the 10-bit word
+and the gain-step mixer (`doc/cosim.rst`, `make cosim` at commit 0c5f891). The input 1 dB compression point
+is -6.8 dBm available at tt (`doc/compression.rst`, `make compression` at commit 25f3121, a run that predates
+the mixer's gain steps). The other sweeps were made before the sign stage and the mixer were drawn, and so
+before the gain steps, with the selector core extracted and the other blocks as schematics, and each page
+names its run: the model's mismatch sweep (`make model-mismatch` at commit bc36951), the eight-element array
+pattern (`make array` at commit 86a3275), two-tone linearity against level (`make linearity` at commit
+16a1d7d) and the LO step as `enable` falls (`make enable-step` at commit 0a13853).
 
 ## The constant-load interpolator
 
